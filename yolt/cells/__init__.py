@@ -1,0 +1,11 @@
+"""One layout module per cell, each with build(layout) returning its klayout.db.Cell."""
+
+import importlib
+
+NAMES = ["yolt_inv_1", "yolt_tap_1", "yolt_th22_1"]
+
+
+def module(name):
+    if name not in NAMES:
+        raise KeyError(f"no layout module for {name!r}")
+    return importlib.import_module(f"{__name__}.{name}")
