@@ -1,0 +1,124 @@
+Row template
+============
+
+Every YOLT row cell is 3.33 um high and a whole number of ``yolt_site`` sites wide. A site is 0.48 um by 3.33 um and
+is defined in ``lef/yolt_site.lef``. The numbers live in ``yolt/template.py`` as integer nanometres, and the shared
+parts of a cell (rails, wells, implants and markers) are drawn by ``yolt/row.py``.
+
+Rows and tracks
+---------------
+
+The row holds nine horizontal met1 tracks at a 0.37 um pitch, from 0.185 um. The vertical tracks for li1 and met2 run at
+a 0.48 um pitch from 0.24 um, one in the middle of each site. Every signal pin is on li1 and covers an mcon-sized square
+around at least one crossing of a vertical track and a met1 track, so the router can land on it without a jog. Where a
+pin net also carries met1 inside the cell, that met1 is part of the pin.
+
+Cells abut and flip as in the kit. VGND runs along the bottom edge and VPWR along the top, each on met1 and li1, so that
+flipped rows share them. Wells and substrate have their own ports, VPB and VNB, and only ``yolt_tap_1`` ties them to the
+rails.
+
+Cell plan
+---------
+
+Each logic cell has one nfet strip along the bottom and one pfet strip along the top. Gates sit on the site edges, so a
+poly column can serve an nfet and a pfet at once. Between the strips lie three rows for poly contacts and li1 links.
+Rows 1 and 2 lie on met1 tracks, so that input pins placed there have their access point on the row.
+
+.. list-table:: Template numbers
+   :header-rows: 1
+
+   * - item
+     - value
+     - set by
+   * - cell height
+     - 3.33 um
+     - specification
+   * - site width
+     - 0.48 um
+     - ours, one vertical track per site
+   * - met1 track pitch
+     - 0.37 um
+     - specification
+   * - met1 rail
+     - 0.48 um, centred on the edge
+     - m1.1, and the kit's rail width
+   * - li1 rail
+     - 0.17 um, centred on the edge
+     - li.1
+   * - rail mcons
+     - one on each vertical track
+     - ct.2
+   * - diffusion to cell edge
+     - 0.14 um
+     - difftap.3 (0.27 um) across an abutment
+   * - nfet strip
+     - 0.235 um to 0.655 um
+     - poly.8 end cap and poly.2 to the flipped row's poly
+   * - pfet strip
+     - 1.985 um to 3.095 um
+     - licon.9 and psdm.5a from the poly contact row 2, poly.8 and poly.2 at the top
+   * - lvt finger
+     - 0.42 um or more
+     - the least nfet_01v8_lvt width that has an ngspice model bin
+   * - gate length
+     - 0.15 um
+     - poly.1a
+   * - gate pitch
+     - 0.48 um
+     - poly.2 between two side-by-side poly pads
+   * - end contact
+     - 0.215 um from the end gate
+     - licon.11
+   * - poly contact rows
+     - 0.93, 1.295 and 1.665 um
+     - licon.14 from the nfet strip, licon.9 with psdm.5a from the pfet strip, li.3 between rows
+   * - N-well edge
+     - 1.29 um, 0.19 um past the side edges and the top
+     - ours, between difftap.9 from the nfet (0.995 um) and difftap.8 around the pfet (1.805 um), with nwell.2a across abutting cells
+   * - implant edge
+     - nsdm below 1.29 um, psdm above, each 0.19 um past its rail
+     - nsd.5a and psd.5a around the diffusion
+   * - lvtn
+     - below 0.835 um, across the cell
+     - lvtn.4b around the lvt gates, lvtn.2 across a tap cell
+   * - npc
+     - 0.745 um to 1.85 um, across the cell
+     - licon.6 around the poly contacts, licon.4 from the diffusion contacts
+   * - cell marker
+     - areaid.standardc (81/4) over the cell
+     - specification
+   * - tap distance
+     - 15 um from any diffusion
+     - LU.2 and LU.3, and signoff's tap rule
+
+The tap cell
+------------
+
+``yolt_tap_1`` is one site wide, so that it also fills a one-site gap in the central block (design review R1). Its ptap
+and ntap each sit in an implant island. The strip between island and rail is 0.38 um (nsd.1 and psd.1), and each island
+keeps 0.42 um from the opposite implant of its neighbours, so that no two implant corners meet at a cell edge. The tap
+cell draws no lvtn or npc, which leaves 0.48 um between the neighbours' bands, above the 0.38 um of lvtn.2 and the
+0.27 um of npc.2.
+
+Results
+-------
+
+The figures below come from ``signoff run signoff/central.toml`` as run by ``make test``.
+
+.. list-table:: Cell areas and sign-off of the drawn views
+   :header-rows: 1
+
+   * - cell
+     - area
+     - drc, abutment, lvs, pex, lef, original
+   * - ``yolt_inv_1``
+     - 3.197 um2
+     - pass
+   * - ``yolt_tap_1``
+     - 1.598 um2
+     - pass (original does not compare cells with no device)
+   * - ``yolt_th22_1``
+     - 11.189 um2
+     - pass
+
+The kit's ``sky130_fd_sc_hd__inv_1`` is 3.754 um2, from its LEF size of 1.38 um by 2.72 um.
