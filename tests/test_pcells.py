@@ -34,6 +34,7 @@ def test_two_finger_nfet(canvas):
     assert device.gates == [480, 960]
     assert device.contacts == columns == [265, 720, 1175]
     assert boxes(canvas.region("diff.drawing")) == [diffusion]
+    assert device.licons == [235 + (420 - 170) // 2]   # one licon, centred on the finger
 
 
 def test_least_lvt_width(canvas):

@@ -89,8 +89,13 @@ def gate_area(layout, cell, li1):
 
 
 def cell_lef(gds: Path, name: str, ports: list, source: str):
+    if not gds.is_file():
+        raise LefError(f"there is no GDS file {gds}")
     layout = db.Layout()
-    layout.read(str(gds))
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise LefError(f"{gds} cannot be read: {error}") from None
     cell = layout.cell(name)
     if cell is None:
         raise LefError(f"{gds} holds no cell {name}")

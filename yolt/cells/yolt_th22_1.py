@@ -39,12 +39,13 @@ def build(layout: db.Layout) -> db.Cell:
     for x in (y_net, z_net, n2_left, n2_right):
         canvas.box("li1.drawing", x - half, n_top - half, x + half, LOW_VIA + t.MCON // 2)
 
-    # Y: nfet drain up to row 0, across to the Y gate, and over to the pfet drain on met1
+    # Y: nfet drain up to row 0, across to the Y gate, and over to the pfet drain on met1, which
+    # is widened to centre on the track at x = 0.24 um
     canvas.box("li1.drawing", y_net - half, n_top - half, y_net + half, row0 + t.LICON // 2)
     poly_contact(canvas, GATES[3], row0, li_left=y_net - half)
     via_stack(canvas, y_net, LOW_VIA)
     via_stack(canvas, y_net, HIGH_VIA)
-    canvas.box("met1.drawing", y_net - 115, LOW_VIA - 145, y_net + 115, HIGH_VIA + 145)
+    canvas.box("met1.drawing", 240 - 115, LOW_VIA - 145, y_net + 115, HIGH_VIA + 145)
     canvas.label("met1.label", "Y", 240, row2)
 
     # Z: both drains on a met1 strap, which takes the inverter gate from row 1
