@@ -6,18 +6,22 @@ PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
 CELLS := yolt_inv_1 yolt_tap_1 yolt_th22_1
-SOURCES := $(wildcard yolt/*.py)
+LOGIC := yolt_inv_1 yolt_th22_1
+JOBS ?= $(shell nproc)
+LAYOUT := yolt/pcells.py yolt/row.py yolt/template.py yolt/gds.py yolt/cells/__init__.py
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/yolt_site.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBS := build/lib/yolt_tt_0p50v_25c.lib build/lib/yolt_ss_0p50v_n40c.lib
+VERILOG := $(LOGIC:%=build/verilog/%.v)
 
 # Each stage prints its wall time.
 stage = @start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all gds extract lef views test pytest signoff pending clean
+.PHONY: all gds extract lef lib verilog views test pytest signoff pending clean
 .DELETE_ON_ERROR:
 
-all: gds extract lef
+all: gds extract lef lib verilog
 
 $(VENV)/stamp: requirements.txt
 	$(PYTHON_BASE) -m venv --system-site-packages $(VENV)
@@ -27,13 +31,13 @@ $(VENV)/stamp: requirements.txt
 # layout
 gds: $(GDS)
 
-build/gds/%.gds: yolt/cells/%.py $(SOURCES) | $(VENV)/stamp
+build/gds/%.gds: yolt/cells/%.py $(LAYOUT) | $(VENV)/stamp
 	$(PYTHON) -m yolt.gds $* $@
 
 # extraction by signoff, for characterisation and benches
 extract: $(EXTRACTED)
 
-$(EXTRACTED) &: $(GDS) $(CELLS:%=cells/%.cdl) signoff/central.toml
+$(EXTRACTED) &: $(GDS) $(CELLS:%=cells/%.cdl)
 	$(SIGNOFF) extract signoff/central.toml $(CELLS)
 
 # abstracts, compared with the committed lef/ by signoff's rebuilt check
@@ -45,14 +49,29 @@ build/lef/yolt_site.lef: yolt/lef.py yolt/template.py | $(VENV)/stamp
 build/lef/%.lef: build/gds/%.gds cells/%.cdl yolt/lef.py | $(VENV)/stamp
 	$(PYTHON) -m yolt.lef cell $* $< cells/$*.cdl $@
 
-# copy the rebuilt abstracts into the committed views
-views: lef
+# timing views, compared with the committed lib/ and verilog/ by signoff's rebuilt check
+lib: $(LIBS)
+
+$(LIBS) &: $(EXTRACTED) yolt/characterise.py yolt/liberty.py yolt/logic.py | $(VENV)/stamp
+	$(PYTHON) -m yolt.characterise --jobs $(JOBS) --lib build/lib $(CELLS)
+
+verilog: $(VERILOG)
+
+$(VERILOG) &: build/lib/yolt_tt_0p50v_25c.lib yolt/verilog.py yolt/logic.py | $(VENV)/stamp
+	$(PYTHON) -m yolt.verilog $< build/verilog $(LOGIC)
+
+# copy the rebuilt views into the committed ones
+views: lef lib verilog
 	cp $(LEF) lef/
+	cp $(LIBS) lib/
+	cp $(VERILOG) verilog/
 
 test:
 	$(call stage,$(MAKE) --no-print-directory gds,layout)
 	$(call stage,$(MAKE) --no-print-directory extract,extraction)
 	$(call stage,$(MAKE) --no-print-directory lef,abstracts)
+	$(call stage,$(MAKE) --no-print-directory lib,characterisation)
+	$(call stage,$(MAKE) --no-print-directory verilog,verilog)
 	$(call stage,$(MAKE) --no-print-directory pytest,pytest)
 	$(call stage,$(MAKE) --no-print-directory signoff,signoff central)
 	@$(MAKE) --no-print-directory pending

@@ -1,0 +1,137 @@
+Characterisation
+================
+
+``yolt/characterise.py`` times the cells on the netlists that ``signoff extract`` writes into ``build/extracted/``, with
+the kit's combined models in ngspice 45 and ``gmin=1e-15``. ``make lib`` runs it and writes one whole Liberty file per
+corner into ``build/lib/``. ``yolt/verilog.py`` then writes each cell's Verilog model from the tt file. ``make views``
+copies both into ``lib/`` and ``verilog/``, which signoff's ``rebuilt`` check compares with a fresh build on every run.
+
+Sessions
+--------
+
+Each cell and corner is one ngspice session. It loads the models once and walks the grid with ``alterparam`` and
+``reset``, so that a grid point costs one transient per input sequence. A further session per corner takes the DC
+operating point of every settled state of every cell for leakage. Sessions run in parallel, at most one per core
+(``--jobs``, by default ``nproc``), each with one ngspice thread in its own folder under ``build/characterise/``.
+
+A grid point whose output has not settled to within 0.2% of the supply before the next input edge is run again with
+a window three times as long, and then nine times. A point that still fails stops the characterisation with an error,
+and no Liberty file is written.
+
+Corners and grid
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process, supply, temperature
+     - input slews (20% to 80%)
+     - output loads
+   * - tt
+     - tt, 0.50 V, 25 C
+     - 10, 30, 90, 270, 810 and 2430 ns
+     - 1, 2.5, 6.25, 15.6, 39.1 and 97.7 fF
+   * - ss
+     - ss, 0.50 V, -40 C
+     - 1, 3, 9, 27, 81 and 243 us
+     - as at tt
+
+Both axes are geometric, slews with a ratio of 3 and loads with a ratio of 2.5. The loads run from one light fanout to
+a long net with several TH gates on it. The slews at each corner span the output slews that the cells themselves give
+over that load range, which run from 20 ns to 0.9 us at tt and from 2 us to 120 us at ss in the first calibration runs.
+
+Arcs
+----
+
+``yolt/logic.py`` describes each cell as a state machine. A threshold cell's next output is high once its weighted
+inputs reach the threshold, low once every input is low, and otherwise what it holds. From this we list every settled
+state and every single-input edge that moves the output from it. These are the arcs and their side states. Inputs of
+the TH cells come out positive unate, and the inverter's input negative unate.
+
+For each input the characteriser builds one transient that starts from a state whose output does not depend on what
+was stored, toggles the input once each way where that leaves the output alone, then walks to the side state of the
+rising arc, makes the measured edge, walks to the side state of the falling arc and makes the second measured edge. So
+the rise and the fall of an arc share a transient. The largest time step is a twentieth of the fastest edge at the grid
+point, which is the input ramp or, at a light load, the expected output edge. Where an input has several side states,
+the table holds the slowest at each grid point.
+
+.. list-table:: Measurements
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - input edge
+     - a straight ramp, its slew taken between 20% and 80% of the supply
+   * - delay
+     - 50% of the input to the last 50% crossing of the output
+   * - output slew
+     - 20% to 80% of the output, last crossings
+   * - pin capacitance
+     - charge that the input source delivers over the swing, at the lightest grid point, averaged over every edge of the pin
+   * - output energy
+     - energy from VPWR and VPB over the event, less the standing current, and less the load's C V\ :sup:`2` on a rising output
+   * - input energy
+     - the same for an input toggle that leaves the output alone
+   * - leakage
+     - DC power of all sources in each settled state, held states included, at ``gmin=1e-15``
+
+The inverter has only two settled states, so it has two leakage states. TH22 has six, of which four are held.
+
+Results
+-------
+
+The figures below are the tt and ss Liberty entries at the second slew and the second load of the grid, which are also
+the delays of the Verilog specify blocks. They come from ``make lib`` as run by ``make test``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell and arc
+     - tt rise
+     - tt fall
+     - ss rise
+     - ss fall
+   * - ``yolt_inv_1``, A to Y
+     - 45.8 ns
+     - 47.0 ns
+     - 5.21 us
+     - 4.58 us
+   * - ``yolt_th22_1``, A to Y
+     - 212 ns
+     - 210 ns
+     - 22.8 us
+     - 23.7 us
+   * - ``yolt_th22_1``, B to Y
+     - 217 ns
+     - 222 ns
+     - 23.3 us
+     - 24.9 us
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - pin capacitance, tt
+     - pin capacitance, ss
+     - mean leakage, tt
+     - mean leakage, ss
+   * - ``yolt_inv_1``
+     - A 1.76 fF
+     - A 1.66 fF
+     - 2.14 pW
+     - 0.34 fW
+   * - ``yolt_th22_1``
+     - A 3.24 fF, B 3.43 fF
+     - A 3.06 fF, B 3.22 fF
+     - 5.13 pW
+     - 1.09 fW
+
+TH22's DATA and NULL delays differ by under 5% at tt, with 1.11 um pfets against 0.42 um lvt nfets. In
+``signoff run signoff/central.toml`` every delay, slew, capacitance, energy and leakage item of ``arcs`` passes at both
+corners.
+
+Hold time of the state node
+---------------------------
+
+STEP_NS_TEXT

@@ -1,0 +1,175 @@
+Design review findings
+======================
+
+The plan was reviewed once before any design work, and a second reading of the plan and the specification raised three
+more cases. This page is our own record of both: each finding in our words, how the plan or the design answers it, and
+the test or run that covers it. Where that test does not exist yet, the row says so, and ``signoff/pending`` holds a
+``brief:`` row for the part that will carry it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A one- or two-site gap in a placed row splits the N-well into pieces closer than the kit's 1.27 um well spacing,
+       so the central block fails routed DRC.
+     - high
+     - ``yolt_tap_1`` is one site wide and fills every gap in the central block. FILL cells do the same in the full macro.
+     - signoff ``routed`` on both blocks, not built yet (``brief:block:yolt_central``). The tap cell itself passes drc
+       and abutment in ``signoff run signoff/central.toml``.
+   * - R2
+     - With HOLD DATA cut, TH22 in DATA with one input dropped floats its state node and flips only after 63 to 117 us
+       at tt 25 C, and never at -40 C, so neither the 1 us logic vectors nor a bench that only holds full DATA catch the
+       planted fault.
+     - high
+     - The fault cuts schematic and layout alike. The noise bench enters every hold state from both sides. Each
+       statetable cell gets ``step_ns`` of three times its measured flip time. -40 C is recorded as unable to catch a
+       floating node.
+     - the ``[[fault]]`` entries and ``noise_hold``, not built yet (``brief:fault:th22_hold_cut``,
+       ``brief:bench:noise_hold``, ``brief:view:step_ns``)
+   * - R3
+     - TH22N with A = B = 1 lets Y rise after RST falls, so an RST arc written positive unate with side states from the
+       threshold fails signoff's liberty check.
+     - high
+     - Senses and side states come from the statetable, and RST arcs are characterised on their own.
+     - signoff ``liberty`` and ``arcs`` on TH22N, not built yet (``brief:cell:yolt_th22n_1``)
+   * - R4
+     - Icarus ignores specify blocks without ``-gspecify``, so a UDP ring loops at time zero and hangs CI.
+     - medium
+     - ``-gspecify`` on every Icarus build, and each run ends on a handshake count with a simulated-time watchdog.
+     - the Icarus testbenches, not built yet (``brief:icarus:adder``, ``brief:icarus:ring``)
+   * - R5
+     - ngspice's default gmin puts 0.5 pA across every off device, 48 times the real ss leakage of TH22 at -40 C.
+     - medium
+     - ``gmin=1e-15`` in every simulation. One ss leakage and the ss supply sweep are repeated at 1e-16.
+     - ``[spice] options`` in ``signoff/central.toml`` sets the gmin of every signoff simulation. The cross-check at
+       1e-16 is not built yet (``brief:study:gmin``).
+   * - R6
+     - At ss -40 C a fixed ring window reports a slow ring as stopped near 0.42 V, and a run one step lower agrees.
+     - medium
+     - Each supply's window is sized from a TH22 delay measured at that supply. The cross-check below uses a ten times
+       longer window and ten times lower gmin.
+     - ``make vmin``, not built yet (``brief:study:vmin``)
+   * - R7
+     - Separate rise and fall transients for every arc overrun the characterisation budget, and one fixed step per corner
+       reads the fastest tt slew 34% high.
+     - medium
+     - Rise and fall share one transient, and the largest step is 1/20 of the fastest edge at each grid point.
+     - the characteriser's stage time in CI and signoff ``arcs``, not built yet (``brief:view:characteriser``)
+   * - R8
+     - A noise hold scaled to the ss delay costs about an hour of CPU per CI run.
+     - medium
+     - A fixed 50 us per hold state at every corner and temperature, since a floating node flips in under 1 us at 125 C.
+     - the CI stage time and ``spec:noise_hold_*``, not built yet (``brief:bench:noise_hold``)
+   * - R9
+     - A decade-spaced index interpolates TH22's tt delay 12% low between points.
+     - medium
+     - A 6 by 6 geometric index with a ratio of 3 or less per corner, covering the macro's slews and loads.
+     - a mid-point comparison in the characteriser's tests, not built yet (``brief:view:characteriser``)
+   * - R10
+     - OpenROAD's ``tapcell -distance 14`` leaves taps 27.84 um apart and none at row ends.
+     - low
+     - Tap distance and row-end taps are set from the 15 um limit.
+     - signoff ``drc`` on both blocks and a flow test of the largest tap distance, not built yet
+       (``brief:block:yolt_central``, ``brief:block:flow_tap_test``)
+
+Second review
+-------------
+
+These cases came from reading the plan and the specification. For each we ran the shortest simulation that would show
+it, on schematic netlists of the kit's devices at 0.5 V with ``gmin=1e-15``.
+
+Case 1: macro outputs against a pad load
+   The plan drives the macro outputs with BUF_2 or INV_4 and gives no load for them. ``benches/review/pad_load.sp``
+   drives 5 pF with an inverter of four 0.42 um lvt nfet fingers and four 1.11 um pfet fingers, from a 10 ns edge.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - tt, 25 C
+        - ss, -40 C
+      * - fall delay
+        - 7.67 us
+        - 707 us
+      * - rise delay
+        - 8.18 us
+        - 961 us
+      * - ring half period, from the plan's schematic ring
+        - 1.05 us
+        - 108 us
+      * - delay over half period
+        - 7.3 to 7.8
+        - 6.5 to 8.9
+
+   The figures come from ``ngspice -b benches/review/pad_load.sp``. The deck loads the kit's ``ss`` section and runs tt
+   by setting ``corner_factor`` to 0, since ngspice 45 will not switch ``.lib`` sections inside one deck. The case holds:
+   the pad never follows the ring. We add the rule that the pad and instrument load of every macro output is stated,
+   that each output has a driver (tapered, or a level shifter toward a 1.8 V receiver) that follows the ring into that
+   load, and that the ring, chain and adder benches run with it. The output drivers and benches are not built yet
+   (``brief:macro:output_load`` and the bench rows).
+
+Case 2: no pass limit on the comparison with the kit
+   The plan reports the comparison of INV_1, TH12 and TH23 with the kit's ``inv_1``, ``or2_1`` and ``maj3_1`` but
+   sets no bar, so a library that loses could be released. We add the rule that each compared cell must beat its kit
+   counterpart in area, delay and energy on extracted netlists at tt and ss, and that every loss stands as a row in
+   ``signoff/pending``. Our area estimate for TH23 before layout, on the template of ``doc/template.rst``, is 20
+   transistors in ten shared gate columns. At the 0.48 um gate pitch with 0.215 um end contacts its diffusion spans
+   9 x 0.48 + 2 x 0.34 = 5.0 um, which with the 0.14 um margins needs 11 sites, 5.28 um by 3.33 um, or 17.6 um2. The
+   kit's ``maj3_1`` is 3.68 um by 2.72 um, 10.0 um2, from its LEF. TH23 therefore loses on area by a wide margin, since
+   its hysteresis costs eight more transistors than a majority gate. The same count for TH12 gives 4 sites, 6.39 um2,
+   against 6.26 um2 for ``or2_1``. ``yolt_inv_1`` as drawn is 3.20 um2 against 3.75 um2 for ``inv_1``. The case
+   holds. The comparison study and its rows are not built yet (``brief:study:kit_comparison``,
+   ``brief:compare:yolt_th23_1``).
+
+Case 3: the least RST pulse of TH22N
+   ``benches/review/th22n_reset.sp`` builds TH22N as a schematic with the sizes of our TH22 and a 5 fF load. It sets
+   DATA, drops B so that the gate holds Y high, and then pulses RST from that held state.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - ss, -40 C
+        - tt, 25 C
+      * - assert delay, RST rise to Y fall
+        - 4.14 us
+        - 47.5 ns
+      * - RST rise to Z rising through half the supply
+        - 13.1 us
+        - 126 ns
+      * - Y after a pulse of 1.5 assert delays
+        - 0.5 V, back in DATA
+        - 0.5 V, back in DATA
+      * - shortest pulse of the list 1, 2, 5, 10, 20 and 50 assert delays that holds NULL
+        - 8.28 us (2 assert delays)
+        - 95.0 ns (2 assert delays)
+
+   The figures come from ``ngspice -b benches/review/th22n_reset.sp``. The case holds: a pulse only a little longer than
+   the assert delay lets the output inverter pull Y back up. The least safe width lies between 1.5 and 2 assert delays
+   at both corners. We add the rule that the shortest RST pulse that leaves each reset cell in its reset state, from
+   its slowest held state at each corner, is measured and published as ``min_pulse_width`` in Liberty and as ``$width``
+   in Verilog. TH22N is not built yet (``brief:cell:yolt_th22n_1``).
+
+Resolution of the second review
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - resolution
+   * - 1
+     - not built yet, listed as ``brief:macro:output_load``, with the rule above
+   * - 2
+     - not built yet, listed as ``brief:study:kit_comparison`` and ``brief:compare:yolt_th23_1``, with the rule above
+   * - 3
+     - not built yet, listed as ``brief:cell:yolt_th22n_1``, with the rule above

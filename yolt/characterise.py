@@ -1,0 +1,321 @@
+"""Characterisation of the extracted cells in ngspice 45, one session per cell and corner.
+
+python -m yolt.characterise [--jobs N] [--corners tt ss] CELL ...
+"""
+
+import argparse
+import concurrent.futures
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import logic
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+OPTIONS = "gmin=1e-15 klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+SUPPLIES = {"VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0}
+LOWER, MIDDLE, UPPER = 0.2, 0.5, 0.8     # slew and delay thresholds of the library
+SETTLED = 0.002                          # share of the swing left when the next edge comes, so that the standing current is leakage
+PASSES = 3                               # windows tried at a grid point: the estimate, then three and nine times it
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    slews: tuple          # input slews, 20% to 80%, in s
+    loads: tuple          # output loads in F
+    base: float           # settling time scale: base + per_farad * load, from the first schematic runs
+    per_farad: float
+
+    def window(self, slew, load):
+        return slew / (UPPER - LOWER) + 6 * (self.base + self.per_farad * load)
+
+
+LOADS = tuple(round(1e-15 * 2.5 ** k, 18) for k in range(6))
+CORNERS = {
+    "tt": Corner("tt", "tt", 0.5, 25.0, tuple(10e-9 * 3 ** k for k in range(6)), LOADS, 60e-9, 8e-9 / 1e-15),
+    "ss": Corner("ss", "ss", 0.5, -40.0, tuple(1e-6 * 3 ** k for k in range(6)), LOADS, 12e-6, 1.2e-6 / 1e-15),
+}
+
+
+def netlist_ports(path: Path, cell: str):
+    if not path.is_file():
+        raise CharacteriseError(f"there is no extracted netlist {path}; run make extract")
+    text = path.read_text()
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.strip() and not re.match(r"^(\*|\.|\+|[xXcCrRmM]\S*\s)", line.strip()):
+            raise CharacteriseError(f"{path}:{number}: cannot read the line {line.strip()!r}")
+    found = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
+    if not found:
+        raise CharacteriseError(f"{path} has no .subckt {cell}")
+    return found[1].split()
+
+
+def node(port):
+    return port.lower()
+
+
+def sources(gate, steps):
+    """PWL sources whose level at each step is a parameter, so that alterparam can reshape them."""
+    lines = []
+    for pin in gate.inputs:
+        points = [f"0 {{vdd*{pin.lower()}0}}"]
+        for k in range(1, steps):
+            points.append(f"{{{k}*window-ramp/2}} {{vdd*{pin.lower()}{k - 1}}}")
+            points.append(f"{{{k}*window+ramp/2}} {{vdd*{pin.lower()}{k}}}")
+        lines.append(f"v{pin.lower()} {node(pin)} 0 pwl({' '.join(points)})")
+    return lines
+
+
+def deck(gate, corner, netlist, ports, plan, folder, points):
+    steps = max(len(sequence.vectors) for sequence in plan)
+    levels = {f"{pin.lower()}{k}": 0 for pin in gate.inputs for k in range(steps)}
+    lines = [f"* yolt characterisation of {gate.name} at {corner.name}", f".lib {MODELS} {corner.process}",
+             f".include {netlist}", f".option seed=1 {OPTIONS}", f".temp {corner.temp:g}",
+             f".param vdd={corner.vdd:g} ramp=1n window=1u load=1f " + " ".join(f"{key}=0" for key in levels)]
+    lines += [f"v{port.lower()} {node(port)} 0 {corner.vdd * SUPPLIES[port]:g}" for port in ports if port in SUPPLIES]
+    lines += sources(gate, steps)
+    lines += ["cload y 0 {load}", f"xdut {' '.join(node(port) for port in ports)} {gate.name}"]
+    probes = " ".join([f"v({node(pin)})" for pin in gate.inputs] + ["v(y)"]
+                      + [f"i(v{port.lower()})" for port in ports if SUPPLIES.get(port) == 1]
+                      + [f"i(v{pin.lower()})" for pin in gate.inputs])
+    control = [".control", "set num_threads=1", "set wr_singlescale", "option noinit"]
+    runs = []
+    for index, (slew, load, window, sequence) in enumerate(points):
+        ramp = slew / (UPPER - LOWER)
+        vectors = sequence.vectors + [sequence.vectors[-1]] * (steps - len(sequence.vectors))
+        values = {f"{pin.lower()}{k}": vector[n] for k, vector in enumerate(vectors) for n, pin in enumerate(gate.inputs)}
+        control += [f"alterparam {key}={value:g}" for key, value in values.items()]
+        control += [f"alterparam ramp={ramp:.6g}", f"alterparam window={window:.6g}", f"alterparam load={load:.6g}", "reset"]
+        # Largest step: a twentieth of the fastest edge, which is the input ramp or, at a light load, the output's.
+        fastest = min(ramp, 2 * (corner.base + corner.per_farad * load))
+        stop = len(sequence.vectors) * window
+        control += [f"tran {fastest / 20:.6g} {stop:.6g} 0 {fastest / 20:.6g}", f"wrdata run{index}.txt {probes}", "destroy all"]
+        runs.append({"index": index, "slew": slew, "load": load, "window": window, "sequence": plan.index(sequence)})
+    control += ["quit", ".endc", ".end"]
+    (folder / "deck.sp").write_text("\n".join(lines + control) + "\n")
+    return runs
+
+
+def plan_points(corner, plan, windows=None):
+    for slew in corner.slews:
+        for load in corner.loads:
+            for sequence in plan:
+                key = (slew, load, plan.index(sequence))
+                yield slew, load, (windows or {}).get(key, corner.window(slew, load)), sequence
+
+
+def ngspice(folder, minutes):
+    log = folder / "ngspice.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                                timeout=60 * minutes, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    except subprocess.TimeoutExpired:
+        raise CharacteriseError(f"ngspice ran past {minutes} minutes in {folder}") from None
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^Error|could not find a valid modelname|aborted", result.stdout + result.stderr, re.M | re.I):
+        raise CharacteriseError(f"ngspice failed in {folder}; see {log}")
+    return log
+
+
+def crossings(time, volts, level, edge):
+    over = (volts - level) * (1 if edge else -1)
+    at = np.flatnonzero((over[:-1] < 0) & (over[1:] >= 0))
+    return time[at] + (time[at + 1] - time[at]) * over[at] / (over[at] - over[at + 1])
+
+
+def charge(time, amperes, start, stop):
+    """Charge delivered between start and stop, less the standing current just before stop.
+
+    The sample on the next edge's breakpoint carries its first kick, so the standing current is the mean over the
+    3% to 1% of the span before stop, and the integral ends 0.5% short of it.
+    """
+    span = stop - start
+    end = stop - 0.005 * span
+    inside = (time >= start) & (time <= end)
+    tail = (time >= stop - 0.03 * span) & (time <= stop - 0.01 * span)
+    t, i = time[inside], amperes[inside]
+    if len(t) < 2 or not tail.any():
+        raise CharacteriseError(f"too few samples between {start:g} and {stop:g} s")
+    return float(np.trapezoid(i - amperes[tail].mean(), t))
+
+
+def measure(gate, corner, run, sequence, data, supplies):
+    """Delays, slews, energies and input charges of one transient, or None where an edge did not settle."""
+    time, found = data[0], {"arcs": [], "quiet": [], "charges": []}
+    output = data[1 + len(gate.inputs)]
+    supply = data[2 + len(gate.inputs):2 + len(gate.inputs) + supplies]
+    fed = data[2 + len(gate.inputs) + supplies:]
+    vdd, window = corner.vdd, run["window"]
+    ramp = run["slew"] / (UPPER - LOWER)
+    for step in range(1, len(sequence.vectors)):
+        # Each event runs from the start of its input ramp to the start of the next one.
+        middle = step * window
+        start, stop = middle - ramp / 2, (step + 1) * window - ramp / 2
+        before, after = sequence.vectors[step - 1], sequence.vectors[step]
+        moved = [pin for n, pin in enumerate(gate.inputs) if before[n] != after[n]]
+        if len(moved) != 1:
+            raise CharacteriseError(f"step {step} of a sequence moves {moved}")
+        pin = moved[0]
+        edge = after[gate.inputs.index(pin)]
+        near_end = output[(time > stop - 0.05 * window) & (time <= stop)]
+        supplied = sum(charge(time, -amperes, start, stop) for amperes in supply) * vdd
+        taken = charge(time, -fed[gate.inputs.index(pin)], start, stop) * (1 if edge else -1)
+        if step in sequence.measured:
+            arc = sequence.measured[step]
+            target = vdd * arc.output_edge
+            if abs(near_end[-1] - target) > SETTLED * vdd if len(near_end) else True:
+                return None
+            inside = (time >= start) & (time <= stop)
+            first, last = (UPPER, LOWER) if arc.output_edge == 0 else (LOWER, UPPER)
+            crossed, low, high = (crossings(time[inside], output[inside], share * vdd, arc.output_edge) for share in (MIDDLE, first, last))
+            if not len(crossed) or not len(low) or not len(high):
+                return None
+            found["arcs"].append({
+                "pin": arc.pin, "output_edge": arc.output_edge, "side": list(arc.start.vector), "held": arc.start.output,
+                "delay": float(crossed[-1] - middle), "slew": float(high[-1] - low[-1]),
+                "energy": supplied - (run["load"] * vdd ** 2 if arc.output_edge else 0.0)})
+            found["charges"].append({"pin": pin, "edge": edge, "switching": True, "charge": taken})
+        elif step in sequence.quiet:
+            if abs(near_end[-1] - np.interp(start, time, output)) > SETTLED * vdd if len(near_end) else True:
+                return None
+            found["quiet"].append({"pin": pin, "edge": edge, "energy": supplied})
+            found["charges"].append({"pin": pin, "edge": edge, "switching": False, "charge": taken})
+        elif not len(near_end) or min(abs(near_end[-1]), abs(near_end[-1] - vdd)) > SETTLED * vdd:
+            return None
+    return found
+
+
+def characterise(name, corner, root=ROOT, minutes=30):
+    """Run one cell at one corner; returns the measured points and writes them to build/characterise."""
+    gate = logic.GATES.get(name)
+    if gate is None:
+        raise CharacteriseError(f"no logic description of {name}")
+    netlist = root / "build/extracted" / f"{name}.spice"
+    ports = netlist_ports(netlist, name)
+    plan = logic.sequences(gate)
+    folder = root / "build/characterise" / corner.name / name
+    folder.mkdir(parents=True, exist_ok=True)
+    supplies = sum(1 for port in ports if SUPPLIES.get(port) == 1)
+    windows, results = {}, {}
+    for attempt in range(PASSES):
+        todo = [(slew, load, window, sequence) for slew, load, window, sequence in plan_points(corner, plan, windows)
+                if (slew, load, plan.index(sequence)) not in results]
+        if not todo:
+            break
+        runs = deck(gate, corner, netlist.resolve(), ports, plan, folder, todo)
+        ngspice(folder, minutes)
+        for run in runs:
+            file = folder / f"run{run['index']}.txt"
+            if not file.is_file():
+                raise CharacteriseError(f"ngspice wrote no {file}")
+            data = np.loadtxt(file).T
+            key = (run["slew"], run["load"], run["sequence"])
+            found = measure(gate, corner, run, plan[run["sequence"]], data, supplies)
+            if found is None:
+                windows[key] = run["window"] * 3
+            else:
+                results[key] = found
+            file.unlink()
+        print(f"characterise: {name} {corner.name} pass {attempt + 1}: {len(results)} of {len(plan) * 36} transients", flush=True)
+    missing = [key for key in ((s, l, n) for s in corner.slews for l in corner.loads for n in range(len(plan))) if key not in results]
+    if missing:
+        raise CharacteriseError(f"{name} {corner.name}: {len(missing)} transients never settled, first at slew {missing[0][0]:g} s, load {missing[0][1]:g} F")
+    points = [{"slew": slew, "load": load, "sequence": n, **results[(slew, load, n)]}
+              for slew in corner.slews for load in corner.loads for n in range(len(plan))]
+    record = {"cell": name, "corner": corner.name, "points": points}
+    (folder / "points.json").write_text(json.dumps(record, indent=1))
+    return record
+
+
+def leakage(names, corner, root=ROOT, minutes=10):
+    """DC power of every settled state of each cell, at gmin 1e-15 and at 1e-16, from one session per corner."""
+    folder = root / "build/characterise" / corner.name / "leakage"
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f"* yolt leakage at {corner.name}", f".lib {MODELS} {corner.process}",
+             f".option seed=1 {OPTIONS} abstol=1e-18 vntol=1e-7 itl1=1000", f".temp {corner.temp:g}"]
+    lines += [f".include {(root / 'build/extracted' / f'{name}.spice').resolve()}" for name in names]
+    prints, cases = [], []
+    for name in names:
+        gate = logic.GATES[name]
+        ports = netlist_ports(root / "build/extracted" / f"{name}.spice", name)
+        for state in logic.leakage_states(gate):
+            k = len(cases)
+            volts = {port: corner.vdd * SUPPLIES[port] for port in ports if port in SUPPLIES}
+            volts |= {pin: corner.vdd * level for pin, level in zip(gate.inputs, state.vector)}
+            nets = {port: f"{node(port)}_{k}" for port in ports}
+            lines += [f"v{port.lower()}_{k} {nets[port]} 0 {value:g}" for port, value in volts.items()]
+            lines.append(f"x{k} {' '.join(nets[port] for port in ports)} {name}")
+            lines.append(f".nodeset v(y_{k})={corner.vdd * state.output:g}")
+            if gate.holds:
+                lines.append(f".nodeset v(x{k}.z)={corner.vdd * (1 - state.output):g}")
+            terms = [f"({value:g})*i(v{port.lower()}_{k})" for port, value in volts.items() if value]
+            prints.append(f"let power{k} = -({' + '.join(terms) or '0'})")
+            prints.append(f"print power{k} v(y_{k})")
+            cases.append({"cell": name, "when": logic.when(gate, state), "vector": list(state.vector), "output": state.output})
+    control = [".control", "set num_threads=1", "op", *prints, "option gmin=1e-16", "op", *prints, "quit", ".endc", ".end"]
+    (folder / "deck.sp").write_text("\n".join(lines + control) + "\n")
+    log = ngspice(folder, minutes)
+    values = re.findall(r"^power(\d+)\s*=\s*(\S+)", log.read_text(), re.M)
+    outputs = re.findall(r"^v\(y_(\d+)\)\s*=\s*(\S+)", log.read_text(), re.M)
+    if len(values) != 2 * len(cases) or len(outputs) != 2 * len(cases):
+        raise CharacteriseError(f"the leakage run printed {len(values)} of {2 * len(cases)} figures; see {log}")
+    for k, case in enumerate(cases):
+        case["power"], case["power_gmin_1e-16"] = float(values[k][1]), float(values[len(cases) + k][1])
+        held = float(outputs[k][1])
+        if abs(held - corner.vdd * case["output"]) > 0.1 * corner.vdd:
+            raise CharacteriseError(f"{case['cell']} lost its state {case['when']} in the leakage run; see {log}")
+    (folder / "leakage.json").write_text(json.dumps(cases, indent=1))
+    return cases
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m yolt.characterise")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--lib", type=Path, default=ROOT / "build/lib")
+    args = parser.parse_args(argv)
+    from . import liberty
+    started = time.time()
+    try:
+        unknown = [name for name in args.corners if name not in CORNERS] + [name for name in args.cells if name not in logic.GATES and name != "yolt_tap_1"]
+        if unknown:
+            raise CharacteriseError(f"unknown corner or cell: {' '.join(unknown)}")
+        timed = [name for name in args.cells if name in logic.GATES]
+        work = [(name, CORNERS[corner]) for corner in args.corners for name in timed]
+        with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            jobs = {pool.submit(characterise, name, corner): (name, corner.name) for name, corner in work}
+            jobs |= {pool.submit(leakage, timed, CORNERS[corner]): ("leakage", corner) for corner in args.corners}
+            results = {}
+            for job in concurrent.futures.as_completed(jobs):
+                results[jobs[job]] = job.result()
+                print(f"characterise: {' '.join(jobs[job])} done after {time.time() - started:.0f} s", flush=True)
+        for corner in args.corners:
+            points = {name: results[(name, corner)] for name in timed}
+            liberty.write(args.lib / liberty.file_name(CORNERS[corner]), CORNERS[corner], args.cells, points, results[("leakage", corner)])
+    except (CharacteriseError, OSError, ValueError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    print(f"characterise: {len(work)} sessions in {time.time() - started:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,180 @@
+"""Cell functions as state machines, and the arcs that characterisation must cover."""
+
+import itertools
+from collections import deque
+from dataclasses import dataclass, field
+
+
+@dataclass(frozen=True)
+class Gate:
+    """A threshold gate with hysteresis (threshold set), or a combinational cell given by a Python function."""
+    name: str
+    inputs: tuple
+    threshold: int = 0
+    weights: tuple = ()
+    combinational: object = None      # vector -> level, for cells that hold nothing
+    expression: str = ""              # Liberty function of a combinational cell
+
+    @property
+    def holds(self):
+        return self.combinational is None
+
+    def next(self, vector, state):
+        """The output after the inputs take vector, from the stored state (None while unknown)."""
+        if not self.holds:
+            return self.combinational(vector)
+        weights = self.weights or (1,) * len(self.inputs)
+        if sum(weight * level for weight, level in zip(weights, vector)) >= self.threshold:
+            return 1
+        if not any(vector):
+            return 0
+        return state
+
+    def rows(self):
+        """Statetable rows: (input words, next word)."""
+        found = []
+        for vector in itertools.product((0, 1), repeat=len(self.inputs)):
+            level = self.next(vector, None)
+            found.append((" ".join("LH"[bit] for bit in vector), "N" if level is None else "LH"[level]))
+        return found
+
+
+@dataclass(frozen=True)
+class State:
+    vector: tuple
+    output: int
+
+
+@dataclass(frozen=True)
+class Arc:
+    """An input edge that moves the output from a side state."""
+    pin: str
+    input_edge: int
+    output_edge: int
+    start: State
+
+    @property
+    def sense(self):
+        return "positive_unate" if self.input_edge == self.output_edge else "negative_unate"
+
+
+@dataclass
+class Sequence:
+    """Input vectors applied one after another from a settled start; marked steps are measured."""
+    vectors: list
+    measured: dict = field(default_factory=dict)   # step index: Arc
+    quiet: dict = field(default_factory=dict)      # step index: (pin, edge) that leaves the output alone
+
+
+GATES = {
+    "yolt_inv_1": Gate("yolt_inv_1", ("A",), combinational=lambda vector: 1 - vector[0], expression="!A"),
+    "yolt_th22_1": Gate("yolt_th22_1", ("A", "B"), threshold=2),
+}
+
+
+def flip(vector, at):
+    return tuple(1 - level if n == at else level for n, level in enumerate(vector))
+
+
+def states(gate):
+    """Every settled state: vector and the output it can hold."""
+    found = []
+    for vector in itertools.product((0, 1), repeat=len(gate.inputs)):
+        for output in (0, 1):
+            if gate.next(vector, output) == output:
+                found.append(State(vector, output))
+    return found
+
+
+def arcs(gate):
+    """{(pin, output edge): [Arc]} over every side state that lets the pin move the output."""
+    found = {}
+    for state in states(gate):
+        for at, pin in enumerate(gate.inputs):
+            after = gate.next(flip(state.vector, at), state.output)
+            if after is not None and after != state.output:
+                arc = Arc(pin, 1 - state.vector[at], after, state)
+                found.setdefault((pin, after), []).append(arc)
+    return found
+
+
+def slowest(cases):
+    """The case with the greatest delay, from (delay, case) pairs. Ties keep the first."""
+    cases = list(cases)
+    if not cases:
+        raise ValueError("no side state to choose from")
+    best = cases[0]
+    for case in cases[1:]:
+        if case[0] > best[0]:
+            best = case
+    return best
+
+
+def forced(gate):
+    """Settled states whose output does not depend on what was stored, to start a transient from."""
+    return [state for state in states(gate) if gate.next(state.vector, 1 - state.output) == state.output]
+
+
+def path(gate, start, goal):
+    """The shortest list of vectors that leads from start to the goal state, one input at a time."""
+    queue, seen = deque([(start, [])]), {start}
+    while queue:
+        state, steps = queue.popleft()
+        if state == goal:
+            return steps
+        for at in range(len(gate.inputs)):
+            vector = flip(state.vector, at)
+            nxt = State(vector, gate.next(vector, state.output))
+            if nxt.output is not None and nxt not in seen:
+                seen.add(nxt)
+                queue.append((nxt, steps + [vector]))
+    raise ValueError(f"{gate.name}: no way from {start} to {goal}")
+
+
+def quiet_toggles(gate, pin):
+    """A settled state from which the pin goes and comes back without moving the output, or None."""
+    at = gate.inputs.index(pin)
+    for state in states(gate):
+        there = gate.next(flip(state.vector, at), state.output)
+        back = gate.next(state.vector, there)
+        if there == state.output and back == state.output:
+            return state
+    return None
+
+
+def sequences(gate):
+    """One sequence per input and per pair of side states: a quiet toggle, then the rise case, then the fall case."""
+    table, found = arcs(gate), []
+    start = forced(gate)[0]
+    for pin in gate.inputs:
+        rises, falls = table.get((pin, 1), []), table.get((pin, 0), [])
+        quiet = quiet_toggles(gate, pin)
+        for n in range(max(len(rises), len(falls))):
+            vectors, marks, hushed, state = [start.vector], {}, {}, start
+            if quiet and n == 0:
+                vectors += path(gate, state, quiet)
+                at = gate.inputs.index(pin)
+                for edge in (1 - quiet.vector[at], quiet.vector[at]):
+                    vectors.append(flip(vectors[-1], at))
+                    hushed[len(vectors) - 1] = (pin, edge)
+                state = quiet
+            for arc in [case[n % len(case)] for case in (rises, falls) if case]:
+                vectors += path(gate, state, arc.start)
+                vectors.append(flip(arc.start.vector, gate.inputs.index(pin)))
+                marks[len(vectors) - 1] = arc
+                state = State(vectors[-1], arc.output_edge)
+            found.append(Sequence(vectors, marks, hushed))
+    return found
+
+
+def leakage_states(gate):
+    """Every settled state, held ones included."""
+    return states(gate)
+
+
+def when(gate, state):
+    """Liberty's condition for a settled state."""
+    terms = [pin if level else f"!{pin}" for pin, level in zip(gate.inputs, state.vector)]
+    if gate.holds and gate.next(state.vector, 1 - state.output) != state.output:
+        terms.append("Y" if state.output else "!Y")
+    return " & ".join(terms)
