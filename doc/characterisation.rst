@@ -2,7 +2,7 @@ Characterisation
 ================
 
 ``yolt/characterise.py`` times the cells on the netlists that ``signoff extract`` writes into ``build/extracted/``, with
-the kit's combined models in ngspice 45 and ``gmin=1e-15``. ``make lib`` runs it and writes one whole Liberty file per
+the kit's combined models in ngspice 45 and ``gmin=1e-18``. ``make lib`` runs it and writes one whole Liberty file per
 corner into ``build/lib/``. ``yolt/verilog.py`` then writes each cell's Verilog model from the tt file. ``make views``
 copies both into ``lib/`` and ``verilog/``, which signoff's ``rebuilt`` check compares with a fresh build on every run.
 
@@ -74,9 +74,13 @@ the table holds the slowest at each grid point.
    * - input energy
      - the same for an input toggle that leaves the output alone
    * - leakage
-     - DC power of all sources in each settled state, held states included, at ``gmin=1e-15``
+     - DC power of all sources in each settled state, held states included
 
 The inverter has only two settled states, so it has two leakage states. TH22 has six, of which four are held.
+
+At ss -40 C our cells leak well under 1 fA, so every run uses ``gmin=1e-18`` rather than the plan's 1e-15, which
+carries 0.5 fA across each junction. The leakage session repeats each operating point at 1e-19, 1e-15 and 1e-16. TH22's
+ss leakage moves by under 1% from 1e-18 to 1e-19 and by 63 to 81% from 1e-15 to 1e-16 (design review R5).
 
 Results
 -------

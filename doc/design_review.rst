@@ -49,9 +49,14 @@ First review
    * - R5
      - ngspice's default gmin puts 0.5 pA across every off device, 48 times the real ss leakage of TH22 at -40 C.
      - medium
-     - ``gmin=1e-15`` in every simulation. One ss leakage and the ss supply sweep are repeated at 1e-16.
-     - ``[spice] options`` in ``signoff/central.toml`` sets the gmin of every signoff simulation. The cross-check at
-       1e-16 is not built yet (``brief:study:gmin``).
+     - The plan set ``gmin=1e-15`` in every simulation, with one ss leakage and the ss supply sweep repeated at 1e-16.
+       Our extracted TH22 leaks under 1 fA at ss -40 C, and its leakage moved by 63 to 81% from 1e-15 to 1e-16, so the
+       plan's value is itself too high there. Every simulation now runs at ``gmin=1e-18``, and the cross-check is at
+       1e-19, where TH22's ss leakage moves by under 1%.
+     - ``[spice] options`` in ``signoff/central.toml`` and the characteriser's options. The tests
+       ``test_th22_ss_leakage_independent_of_gmin`` (1e-18 against 1e-19) and
+       ``test_th22_ss_leakage_at_the_plans_gmin`` (1e-15 against 1e-16, a listed miss, ``miss:gmin_1e-15``). The ss
+       supply sweep is not built yet (``brief:study:gmin``).
    * - R6
      - At ss -40 C a fixed ring window reports a slow ring as stopped near 0.42 V, and a run one step lower agrees.
      - medium
@@ -85,7 +90,7 @@ Second review
 -------------
 
 These cases came from reading the plan and the specification. For each we ran the shortest simulation that would show
-it, on schematic netlists of the kit's devices at 0.5 V with ``gmin=1e-15``.
+it, on schematic netlists of the kit's devices at 0.5 V with ``gmin=1e-15``, the plan's value at the time.
 
 Case 1: macro outputs against a pad load
    The plan drives the macro outputs with BUF_2 or INV_4 and gives no load for them. ``benches/review/pad_load.sp``

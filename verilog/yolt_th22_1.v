@@ -45,6 +45,6 @@ module yolt_th22_1 (Y, A, B);
 
   specify
     (A => Y) = (212.4100, 209.7300);
-    (B => Y) = (217.0400, 222.3000);
+    (B => Y) = (217.0400, 222.3100);
   endspecify
 endmodule

@@ -21,7 +21,10 @@ from . import logic
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-OPTIONS = "gmin=1e-15 klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+# At ss -40 C a cell leaks well under 1 fA, so gmin=1e-15 on every junction outweighs it (design review R5).
+GMIN = 1e-18
+CROSS_CHECKS = (1e-19, 1e-15, 1e-16)
+OPTIONS = f"gmin={GMIN:g} klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 SUPPLIES = {"VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0}
 LOWER, MIDDLE, UPPER = 0.2, 0.5, 0.8     # slew and delay thresholds of the library
 SETTLED = 0.002                          # share of the swing left when the next edge comes, so that the standing current is leakage
@@ -245,7 +248,7 @@ def characterise(name, corner, root=ROOT, minutes=30):
 
 
 def leakage(names, corner, root=ROOT, minutes=10):
-    """DC power of every settled state of each cell, at gmin 1e-15 and at 1e-16, from one session per corner."""
+    """DC power of every settled state of each cell, at GMIN and at each cross-check gmin, from one session per corner."""
     folder = root / "build/characterise" / corner.name / "leakage"
     folder.mkdir(parents=True, exist_ok=True)
     lines = [f"* yolt leakage at {corner.name}", f".lib {MODELS} {corner.process}",
@@ -269,18 +272,24 @@ def leakage(names, corner, root=ROOT, minutes=10):
             prints.append(f"let power{k} = -({' + '.join(terms) or '0'})")
             prints.append(f"print power{k} v(y_{k})")
             cases.append({"cell": name, "when": logic.when(gate, state), "vector": list(state.vector), "output": state.output})
-    control = [".control", "set num_threads=1", "op", *prints, "option gmin=1e-16", "op", *prints, "quit", ".endc", ".end"]
+    control = [".control", "set num_threads=1", "op", *prints]
+    for gmin in CROSS_CHECKS:
+        control += [f"option gmin={gmin:g}", "op", *prints]
+    control += ["quit", ".endc", ".end"]
     (folder / "deck.sp").write_text("\n".join(lines + control) + "\n")
     log = ngspice(folder, minutes)
     values = re.findall(r"^power(\d+)\s*=\s*(\S+)", log.read_text(), re.M)
     outputs = re.findall(r"^v\(y_(\d+)\)\s*=\s*(\S+)", log.read_text(), re.M)
-    if len(values) != 2 * len(cases) or len(outputs) != 2 * len(cases):
-        raise CharacteriseError(f"the leakage run printed {len(values)} of {2 * len(cases)} figures; see {log}")
+    runs = 1 + len(CROSS_CHECKS)
+    if len(values) != runs * len(cases) or len(outputs) != runs * len(cases):
+        raise CharacteriseError(f"the leakage run printed {len(values)} of {runs * len(cases)} figures; see {log}")
     for k, case in enumerate(cases):
-        case["power"], case["power_gmin_1e-16"] = float(values[k][1]), float(values[len(cases) + k][1])
-        held = float(outputs[k][1])
-        if abs(held - corner.vdd * case["output"]) > 0.1 * corner.vdd:
-            raise CharacteriseError(f"{case['cell']} lost its state {case['when']} in the leakage run; see {log}")
+        case["power"] = float(values[k][1])
+        case["cross_checks"] = {f"{gmin:g}": float(values[(n + 1) * len(cases) + k][1]) for n, gmin in enumerate(CROSS_CHECKS)}
+        for n in range(runs):
+            held = float(outputs[n * len(cases) + k][1])
+            if abs(held - corner.vdd * case["output"]) > 0.1 * corner.vdd:
+                raise CharacteriseError(f"{case['cell']} lost its state {case['when']} in the leakage run; see {log}")
     (folder / "leakage.json").write_text(json.dumps(cases, indent=1))
     return cases
 
