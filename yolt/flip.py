@@ -20,7 +20,10 @@ VDD = 0.5
 LOAD = 2.5e-15
 RAMP = 10e-9
 DATA_AT = 1e-6
+# B falls 19 us after DATA because Y takes about 5 us to rise at -40 C.
 DROP_AT = 20e-6
+# Hold the step to half an input ramp over the whole window, so that the slow flip at 25 C is timed as finely as
+# the fast one at 125 C.
 MAX_STEP = RAMP / 2
 WINDOW_US = 2000.0
 FLIP_LEVEL = 0.25

@@ -14,6 +14,8 @@ class Gate:
     weights: tuple = ()
     combinational: object = None      # vector -> level, for cells that hold nothing
     expression: str = ""              # Liberty function of a combinational cell
+    reset: str = ""                   # an active-high input that forces the output to reset_level
+    reset_level: int = 0
 
     @property
     def holds(self):
@@ -23,10 +25,13 @@ class Gate:
         """The output after the inputs take vector, from the stored state (None while unknown)."""
         if not self.holds:
             return self.combinational(vector)
-        weights = self.weights or (1,) * len(self.inputs)
-        if sum(weight * level for weight, level in zip(weights, vector)) >= self.threshold:
+        levels = dict(zip(self.inputs, vector))
+        if self.reset and levels.pop(self.reset):
+            return self.reset_level
+        weights = self.weights or (1,) * len(levels)
+        if sum(weight * level for weight, level in zip(weights, levels.values())) >= self.threshold:
             return 1
-        if not any(vector):
+        if not any(levels.values()):
             return 0
         return state
 
@@ -69,6 +74,7 @@ class Sequence:
 GATES = {
     "yolt_inv_1": Gate("yolt_inv_1", ("A",), combinational=lambda vector: 1 - vector[0], expression="!A"),
     "yolt_th22_1": Gate("yolt_th22_1", ("A", "B"), threshold=2),
+    "yolt_th22n_1": Gate("yolt_th22n_1", ("A", "B", "RST"), threshold=2, reset="RST", reset_level=0),
 }
 
 

@@ -8,14 +8,14 @@ Both strips share one gate order, so each poly column serves an nfet and a pfet:
 import klayout.db as db
 
 from .. import template as t
-from ..pcells import NFET, PFET, Canvas, mos, poly_contact, via_stack
+from ..pcells import NFET, PFET, Canvas, mos, poly_contact
 from ..row import frame, to_rail
+from ..wiring import LOW_VIA, landing, rail_link, riser, strap
 
 NAME = "yolt_th22_1"
 WIDTH = 7 * t.SITE_WIDTH
 GATES = [480, 960, 1440, 1920, 2400, 2880]
 CONTACTED = [True, True, False, True, True, True, True]
-LOW_VIA, HIGH_VIA = 530, t.HEIGHT - 530     # mcons on the strap ends, clear of the rails (m1.2)
 
 
 def build(layout: db.Layout) -> db.Cell:
@@ -27,7 +27,6 @@ def build(layout: db.Layout) -> db.Cell:
     y_net, rail_left, z_net, n2_left, rail_right, n2_right = n.contacts
     n_top = n.licons[-1] + t.LICON + t.LI_LICON_END
     p_bottom = p.licons[0] - t.LI_LICON_END
-    half = t.LI_WIDTH // 2
     row0, row1, row2 = t.POLY_ROWS
 
     # rails
@@ -37,30 +36,23 @@ def build(layout: db.Layout) -> db.Cell:
 
     # nfet strap tops that carry an mcon
     for x in (y_net, z_net, n2_left, n2_right):
-        canvas.box("li1.drawing", x - half, n_top - half, x + half, LOW_VIA + t.MCON // 2)
+        riser(canvas, x, n_top - t.LICON, LOW_VIA + t.MCON // 2)
 
     # Y: nfet drain up to row 0, across to the Y gate, and over to the pfet drain on met1, which
     # is widened to centre on the track at x = 0.24 um
-    canvas.box("li1.drawing", y_net - half, n_top - half, y_net + half, row0 + t.LICON // 2)
-    poly_contact(canvas, GATES[3], row0, li_left=y_net - half)
-    via_stack(canvas, y_net, LOW_VIA)
-    via_stack(canvas, y_net, HIGH_VIA)
-    canvas.box("met1.drawing", 240 - 115, LOW_VIA - 145, y_net + 115, HIGH_VIA + 145)
+    riser(canvas, y_net, n_top - t.LICON, row0 + t.LICON // 2)
+    poly_contact(canvas, GATES[3], row0, li_left=y_net - t.LI_WIDTH // 2)
+    strap(canvas, y_net, left=240 - 115)
     canvas.label("met1.label", "Y", 240, row2)
 
     # Z: both drains on a met1 strap, which takes the inverter gate from row 1
-    via_stack(canvas, z_net, LOW_VIA)
-    via_stack(canvas, z_net, HIGH_VIA)
-    canvas.box("met1.drawing", z_net - 115, LOW_VIA - 145, z_net + 115, HIGH_VIA + 145)
+    strap(canvas, z_net)
     poly_contact(canvas, GATES[0], row1, li_right=770)
-    via_stack(canvas, 685, row1)
-    canvas.box("met1.drawing", 570, row1 - 145, z_net + 115, row1 + 145)
+    landing(canvas, 685, row1, z_net)
 
     # n2 and p2 on met1 near the rails
-    for y in (LOW_VIA, HIGH_VIA):
-        via_stack(canvas, n2_left, y, along="horizontal")
-        via_stack(canvas, n2_right, y, along="horizontal")
-        canvas.box("met1.drawing", n2_left - 145, y - 115, n2_right + 145, y + 115)
+    for y in (LOW_VIA, t.HEIGHT - LOW_VIA):
+        rail_link(canvas, n2_left, n2_right, y)
 
     # inputs: A on row 1, B on row 2
     poly_contact(canvas, GATES[2], row1, li_right=GATES[4])
