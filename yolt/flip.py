@@ -1,9 +1,10 @@
-"""Flip time of a TH22 with HOLD DATA cut, on the extracted netlist at tt.
+"""Flip time of a threshold cell with HOLD DATA cut, on the extracted netlist at tt.
 
 python -m yolt.flip CELL [--temp 25] [--window-us 2000] [--netlist PATH]
 """
 
 import argparse
+import itertools
 import os
 import re
 import subprocess
@@ -11,16 +12,18 @@ import sys
 import time
 from pathlib import Path
 
+from . import logic
+from .characterise import GMIN
+
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-OPTIONS = "seed=1 gmin=1e-15 klu method=gear reltol=1e-3"
-PORTS = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
+OPTIONS = f"seed=1 gmin={GMIN:g} klu method=gear reltol=1e-3"
 SUPPLIES = {"VPWR": 0.5, "VPB": 0.5, "VGND": 0.0, "VNB": 0.0}
 VDD = 0.5
 LOAD = 2.5e-15
 RAMP = 10e-9
 DATA_AT = 1e-6
-# B falls 19 us after DATA because Y takes about 5 us to rise at -40 C.
+# The dropped inputs fall 19 us after DATA because Y takes about 5 us to rise at -40 C.
 DROP_AT = 20e-6
 # Hold the step to half an input ramp over the whole window, so that the slow flip at 25 C is timed as finely as
 # the fast one at 125 C.
@@ -78,34 +81,50 @@ def ports(text, cell):
     if not found:
         raise FlipError(f"the netlist has no .subckt {cell}")
     names = found[1].split()
-    if sorted(name.upper() for name in names) != sorted(PORTS):
-        raise FlipError(f".subckt {cell} has ports {' '.join(names)}, expected {' '.join(PORTS)}")
+    gate = logic.GATES.get(cell)
+    wanted = set(SUPPLIES) | {"Y"} | set(gate.inputs if gate else ())
+    if gate is None or not gate.holds or {name.upper() for name in names} != wanted:
+        raise FlipError(f".subckt {cell} has ports {' '.join(names)}, which are not those of a threshold cell with hold")
     return names
+
+
+def held(cell):
+    """(inputs that rise to DATA, inputs that then fall): the fewest inputs left high that still hold DATA."""
+    gate = logic.GATES[cell]
+    data = [pin for pin in gate.inputs if pin != gate.reset]
+    for count in range(1, len(data)):
+        for kept in itertools.combinations(data, count):
+            vector = tuple(int(pin in kept) for pin in gate.inputs)
+            if gate.next(vector, 1) == 1 and gate.next(vector, 0) == 0:
+                return data, [pin for pin in data if pin not in kept]
+    raise FlipError(f"{cell} has no state that holds DATA")
 
 
 # deck
 
-def instance(tag, subckt, names):
+def instance(tag, subckt, names, cell):
     nodes = {name: f"{name.lower()}_{tag}" for name in names}
     lines = [f"v{name.lower()}_{tag} {nodes[name]} 0 {SUPPLIES[name.upper()]:g}" for name in names if name.upper() in SUPPLIES]
     rise = f"0 0 {DATA_AT:g} 0 {DATA_AT + RAMP:g} {VDD:g}"
     fall = f"{DROP_AT:g} {VDD:g} {DROP_AT + RAMP:g} 0"
     by_port = {name.upper(): nodes[name] for name in names}
-    lines += [f"va_{tag} {by_port['A']} 0 pwl({rise})",
-              f"vb_{tag} {by_port['B']} 0 pwl({rise} {fall})",
-              f"cload_{tag} {by_port['Y']} 0 {LOAD:g}",
-              f"x{tag} {' '.join(nodes[name] for name in names)} {subckt}"]
+    raised, dropped = held(cell)
+    for pin in logic.GATES[cell].inputs:
+        wave = "0" if pin not in raised else f"pwl({rise} {fall})" if pin in dropped else f"pwl({rise})"
+        lines.append(f"v{pin.lower()}_{tag} {by_port[pin]} 0 {wave}")
+    lines += [f"cload_{tag} {by_port['Y']} 0 {LOAD:g}", f"x{tag} {' '.join(nodes[name] for name in names)} {subckt}"]
     return lines
 
 
 def deck(cell, names, temp, window_us):
     stop = DROP_AT + window_us * 1e-6
-    probes = "v(b_cut) v(y_cut) v(y_intact)"
+    first = held(cell)[1][0].lower()
+    probes = f"v({first}_cut) v(y_cut) v(y_intact)"
     lines = [f"* {cell} with HOLD DATA cut beside the intact cell, tt {temp:g} C",
              f".lib {MODELS} tt", ".include cut.spice", ".include intact.spice",
              f".option {OPTIONS}", f".temp {temp:g}", ""]
-    lines += instance("cut", f"{cell}_cut", names) + [""]
-    lines += instance("intact", cell, names) + [""]
+    lines += instance("cut", f"{cell}_cut", names, cell) + [""]
+    lines += instance("intact", cell, names, cell) + [""]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "option noinit", f"save {probes}",
               f"tran {MAX_STEP:g} {stop:.6g} 0 {MAX_STEP:g}", f"wrdata flip.txt {probes}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -151,10 +170,10 @@ def measure(netlist_path, cell, temp=25.0, window_us=WINDOW_US, folder=None):
     (folder / "deck.sp").write_text(deck(cell, names, temp, window_us))
     ngspice(folder)
 
-    times, b_cut, y_cut, y_intact = waveforms(folder / "flip.txt")
-    drop = falling(times, b_cut, VDD / 2, DROP_AT - RAMP)
+    times, dropped, y_cut, y_intact = waveforms(folder / "flip.txt")
+    drop = falling(times, dropped, VDD / 2, DROP_AT - RAMP)
     if drop is None:
-        raise FlipError(f"B of the cut cell never fell in {folder}")
+        raise FlipError(f"the dropped input of the cut cell never fell in {folder}")
     at_drop = min(range(len(times)), key=lambda k: abs(times[k] - drop))
     if y_cut[at_drop] < HELD_LEVEL:
         raise FlipError(f"the cut cell's Y is {y_cut[at_drop]:.3f} V when B falls, so it never reached DATA")

@@ -1,0 +1,603 @@
+"""Threshold cells drawn from their transistor networks: gate order, strips, and wiring on li1 and met1.
+
+A cell module lists its nfets and pfets as (gate, one side, other side). We look for one gate order that both strips
+can follow with the fewest diffusion breaks, draw one poly column per gate through both strips, and wire the nets on a
+small grid: three li1 rows between the strips, li1 risers and met1 tracks on the contact columns, and mcons between them.
+"""
+
+import copy
+import heapq
+import itertools
+from dataclasses import dataclass, field
+
+from . import template as t
+from .pcells import NFET, PFET, Canvas, LayoutError, mos, poly_contact
+from .row import frame, to_rail
+
+RAILS = {"VGND", "VPWR"}
+BREAK_PITCH = 2 * t.GATE_PITCH          # two end contacts and difftap.3 between them
+ROWS = t.POLY_ROWS                      # li1 rows between the strips
+LEVELS = (530, 930, 1295, 1665, 2035, 2405, t.HEIGHT - 530)   # met1 levels on the contact columns
+VIA_OF_ROW = {0: 1, 1: 2, 2: 3}         # met1 level above each li1 row
+N_STRAP_TOP, P_STRAP_BOTTOM = 615, 2035
+LI_SPACE, MET1_SPACE, MCON_SPACE = 170, 140, 190
+PAD_REACH, RISER_REACH = 165, 85        # li1 half widths at a poly pad and on a contact column
+VIA_PAD = (145, 115)                    # met1 around an mcon: m1.5 across, m1.4 along
+WIRE = 70                               # half of m1.1
+TRACKS_Y = (1295, 1665)                 # met1 tracks that rows 1 and 2 lie on
+
+
+class RoutingError(LayoutError):
+    def __init__(self, text, net=None, gate=None):
+        super().__init__(text)
+        self.net, self.gate = net, gate
+
+
+@dataclass(frozen=True)
+class Fet:
+    gate: str
+    one: str
+    other: str
+
+
+@dataclass
+class Plan:
+    gates: list                     # gate net at each position
+    n_nodes: list                   # per strip, for each gap: (left net, right net); equal nets mean shared diffusion
+    p_nodes: list
+    breaks: int = 0
+
+
+# Gate order
+
+def orders(nfets, pfets, first, most=2000):
+    """Gate orders that both strips can follow, fewest breaks first. first names the gate at the left end."""
+    found, best = [], [len(nfets) + 1]
+
+    def options(fets, used, node, gate):
+        # continue from the node where a free fet of this gate touches it, else start a new diffusion
+        going = [(n, fet.other if node == fet.one else fet.one, node) for n, fet in enumerate(fets)
+                 if n not in used and fet.gate == gate and node in (fet.one, fet.other)]
+        if going:
+            return going
+        fresh = [(n, fet.other, fet.one) for n, fet in enumerate(fets) if n not in used and fet.gate == gate]
+        return fresh + [(n, fet.one, fet.other) for n, fet in enumerate(fets) if n not in used and fet.gate == gate]
+
+    def step(nused, pused, nnode, pnode, gates, nchain, pchain, breaks):
+        if breaks > best[0] or len(found) >= most:
+            return
+        if len(nused) == len(nfets):
+            best[0] = min(best[0], breaks)
+            found.append((breaks, Plan(list(gates), list(nchain), list(pchain), breaks)))
+            return
+        labels = [first] if not gates else sorted({fet.gate for n, fet in enumerate(nfets) if n not in nused})
+        for gate in labels:
+            for nn, nnext, nstart in options(nfets, nused, nnode, gate):
+                for pn, pnext, pstart in options(pfets, pused, pnode, gate):
+                    cost = int(bool(gates) and (nstart != nnode or pstart != pnode))
+                    step(nused | {nn}, pused | {pn}, nnext, pnext, gates + [gate], nchain + [(nstart, nnext)],
+                         pchain + [(pstart, pnext)], breaks + cost)
+
+    if sorted(fet.gate for fet in nfets) != sorted(fet.gate for fet in pfets):
+        raise LayoutError("the nfets and pfets do not have the same gates")
+    step(frozenset(), frozenset(), None, None, [], [], [], 0)
+    found.sort(key=lambda entry: (entry[0], spread(entry[1])))
+    return [plan for _, plan in found]
+
+
+def spread(plan):
+    """Gate positions that each net's gates and contacts stretch over, summed: a rough measure of the wiring."""
+    reach = {}
+    for position, gate in enumerate(plan.gates):
+        reach.setdefault(gate, []).append(2 * position)
+    for position, ((n_left, n_right), (p_left, p_right)) in enumerate(zip(plan.n_nodes, plan.p_nodes)):
+        for net, at in ((n_left, 2 * position - 1), (n_right, 2 * position + 1), (p_left, 2 * position - 1), (p_right, 2 * position + 1)):
+            if net not in RAILS:
+                reach.setdefault(net, []).append(at)
+    return sum(max(places) - min(places) for places in reach.values())
+
+
+# Placement
+
+@dataclass
+class Column:
+    x: int
+    net: str
+    side: str               # "n" or "p"
+    contacted: bool = True
+
+
+@dataclass
+class Placement:
+    width: int
+    gates: list             # (x, net)
+    columns: list           # Column per strip contact
+    strips: dict            # side: [(gate indices, contacted flags, contact nets)]
+
+
+def place(plan, externals):
+    """Gate positions on the site edges, two sites apart at a break, and each strip's contact columns."""
+    xs = [t.GATE_PITCH]
+    for n in range(1, len(plan.gates)):
+        broken = plan.n_nodes[n][0] != plan.n_nodes[n - 1][1] or plan.p_nodes[n][0] != plan.p_nodes[n - 1][1]
+        xs.append(xs[-1] + (BREAK_PITCH if broken else t.GATE_PITCH))
+    end = t.GATE_LENGTH // 2 + 55 + t.LICON // 2
+    right = xs[-1] + end + t.LICON // 2 + 40 + t.DIFF_MARGIN
+    width = -(-right // t.SITE_WIDTH) * t.SITE_WIDTH
+    uses = {}
+    for side, nodes in (("n", plan.n_nodes), ("p", plan.p_nodes)):
+        for left, right_net in nodes:
+            for net in (left, right_net):
+                uses[side, net] = uses.get((side, net), 0) + 1
+    gate_nets = {net for net in plan.gates}
+    columns, strips = [], {}
+    for side, nodes in (("n", plan.n_nodes), ("p", plan.p_nodes)):
+        segments, current = [], None
+        for n, (left, right_net) in enumerate(nodes):
+            if current is None or left != nodes[n - 1][1]:
+                current = {"gates": [], "nets": [left]}
+                segments.append(current)
+            current["gates"].append(n)
+            current["nets"].append(right_net)
+        strips[side] = []
+        for segment in segments:
+            nets, gates = segment["nets"], segment["gates"]
+            x_columns = [xs[gates[0]] - end] + [(xs[a] + xs[b]) // 2 for a, b in zip(gates, gates[1:])] + [xs[gates[-1]] + end]
+            flags = []
+            for k, (x, net) in enumerate(zip(x_columns, nets)):
+                inner = 0 < k < len(nets) - 1
+                # an inner node between two fets that nothing else touches needs no contact
+                needed = not inner or net in RAILS or net in externals or net in gate_nets or uses[side, net] > 2
+                flags.append(needed)
+                columns.append(Column(x, net, side, needed))
+            strips[side].append((gates, flags, nets))
+    return Placement(width, list(zip(xs, plan.gates)), columns, strips)
+
+
+# Routing grid
+
+LEVEL_SPANS = {"n": (440, N_STRAP_TOP), "p": (P_STRAP_BOTTOM, P_STRAP_BOTTOM + 170)}
+LEVEL_SPANS |= {row: (y - 85, y + 85) for row, y in enumerate(ROWS)}
+
+
+@dataclass
+class Grid:
+    placement: Placement
+    li: dict = field(default_factory=dict)        # (x, row) -> net, for rows 0 to 2
+    li_shapes: list = field(default_factory=list) # (box, net) of li1 drawn so far
+    pads: dict = field(default_factory=dict)      # gate x -> (row, "horizontal" or "vertical")
+    vias: dict = field(default_factory=dict)      # (x, met1 level) -> net
+    met1: dict = field(default_factory=dict)      # (x, level) -> net
+    wires: dict = field(default_factory=dict)     # ((x, level), (x, level)) -> net
+    waiting: dict = field(default_factory=dict)   # contact column x -> a net that still has to reach it
+    routed: set = field(default_factory=set)
+    reserved: dict = field(default_factory=dict)  # net -> (x, y, layer) kept free for the router's mcon
+
+    def __post_init__(self):
+        self.xs = sorted({x for x, _ in self.placement.gates} | {column.x for column in self.placement.columns})
+        self.index = {x: n for n, x in enumerate(self.xs)}
+        self.contacts = sorted({column.x for column in self.placement.columns})
+        self.contact_index = {x: n for n, x in enumerate(self.contacts)}
+        self.gate_of = dict(self.placement.gates)
+        self.strapped = {side: {column.x for column in self.placement.columns if column.side == side and column.contacted}
+                         for side in "np"}
+
+    def contact_xs(self):
+        return self.contacts
+
+    def gate_xs(self):
+        return self.gate_of.keys()
+
+    def gate_net(self, x):
+        return self.gate_of.get(x)
+
+    def li_clear(self, net, boxes):
+        """Whether li1 boxes of net keep li.3 from every other net's li1."""
+        return not any(owner != net and _distance(box, other) < LI_SPACE for box in boxes for other, owner in self.li_shapes)
+
+    def pad_box(self, x, row, kind):
+        y = ROWS[row]
+        return (x - PAD_REACH, y - 85, x + PAD_REACH, y + 85) if kind == "horizontal" else (x - 85, y - PAD_REACH, x + 85, y + PAD_REACH)
+
+    def pad_fits(self, x, row, extra=()):
+        """The first pad kind that fits at the gate x on row, with extra (box, net) taken as drawn; or None."""
+        net = self.gate_of[x]
+        if self.li.get((x, row)) not in (None, net):
+            return None
+        for kind in ("horizontal", "vertical"):
+            box = self.pad_box(x, row, kind)
+            if not any(owner != net and _distance(box, other) < LI_SPACE for other, owner in [*self.li_shapes, *extra]):
+                return kind
+        return None
+
+    def starved(self, net, extra):
+        """An unpadded gate of another net near the extra boxes that no longer has a row for its pad, or None."""
+        for x, gate_net in self.placement.gates:
+            if gate_net == net or x in self.pads:
+                continue
+            if not any(_distance(box, (x - 400, 0, x + 400, t.HEIGHT)) == 0 for box, _ in extra):
+                continue
+            if not any(self.pad_fits(x, row, extra) for row in range(3)):
+                return x
+        return None
+
+    def crowds(self, net, x, row):
+        """How many unpadded gates of other nets li1 of net at (x, row) would stand beside."""
+        return sum(1 for gate_x, gate_net in self.placement.gates
+                   if gate_net != net and gate_x not in self.pads and abs(gate_x - x) < 500)
+
+    def shapes(self, net=None):
+        """met1 and mcon boxes of the other nets: (left, bottom, right, top, layer)."""
+        found = []
+        for (x, level), owner in self.met1.items():
+            if owner != net:
+                dx, dy = VIA_PAD if (x, level) in self.vias else (WIRE, WIRE)
+                found.append((x - dx, LEVELS[level] - dy, x + dx, LEVELS[level] + dy, "met1"))
+        for (a, b), owner in self.wires.items():
+            if owner != net:
+                found.append(_wire_box(a, b) + ("met1",))
+        for (x, level), owner in self.vias.items():
+            if owner != net:
+                found.append((x - 85, LEVELS[level] - 85, x + 85, LEVELS[level] + 85, "mcon"))
+        for owner, (x, y, _) in self.reserved.items():
+            if owner != net:
+                found.append((x - VIA_PAD[0], y - VIA_PAD[1], x + VIA_PAD[0], y + VIA_PAD[1], "met1"))
+                found.append((x - 85, y - 85, x + 85, y + 85, "mcon"))
+        return found
+
+    def met1_free(self, net, box, layer="met1"):
+        space = MET1_SPACE if layer == "met1" else MCON_SPACE
+        return not any(other[4] == layer and _distance(box, other) < space for other in self.shapes(net))
+
+
+def _wire_box(a, b):
+    (xa, la), (xb, lb) = a, b
+    return (min(xa, xb) - WIRE, min(LEVELS[la], LEVELS[lb]) - WIRE, max(xa, xb) + WIRE, max(LEVELS[la], LEVELS[lb]) + WIRE)
+
+
+def _distance(one, two):
+    dx = max(0, max(one[0], two[0]) - min(one[2], two[2]))
+    dy = max(0, max(one[1], two[1]) - min(one[3], two[3]))
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def li_boxes(previous, node):
+    """The li1 that a step onto node draws: the node's own square and the run or riser from previous."""
+    _, x, level = node
+    low, high = LEVEL_SPANS[level]
+    boxes = [(x - 85, low, x + 85, high)]
+    if previous and previous[0] == "li":
+        _, px, plevel = previous
+        if plevel == level:
+            boxes.append((min(px, x) - 85, low, max(px, x) + 85, high))
+        else:
+            boxes.append((x - 85, min(LEVEL_SPANS[level][0], LEVEL_SPANS[plevel][0]), x + 85,
+                          max(LEVEL_SPANS[level][1], LEVEL_SPANS[plevel][1])))
+    return boxes
+
+
+# Maze routing
+
+LI_STEP, RISER_COST, MET1_STEP, VIA_COST = 1, 3, 2, 4
+CROWDING = 2            # for li1 beside another net's gate that has no pad yet
+RESERVED = 12           # for met1 on a column whose contact belongs to a net not routed yet
+
+
+def neighbours(grid, node):
+    """(cost, next node) from a routing node: ("li", x, row) with row 0..2 or "n"/"p", or ("m1", x, level)."""
+    kind, x, level = node
+    if kind == "li" and level in (0, 1, 2):
+        at = grid.index[x]
+        for other in (at - 1, at + 1):
+            if 0 <= other < len(grid.xs):
+                yield LI_STEP, ("li", grid.xs[other], level)
+        if x in grid.contact_index:
+            for other in (level - 1, level + 1):
+                if 0 <= other <= 2:
+                    yield RISER_COST, ("li", x, other)
+            if level == 0 and x in grid.strapped["n"]:
+                yield RISER_COST, ("li", x, "n")
+            if level == 2 and x in grid.strapped["p"]:
+                yield RISER_COST, ("li", x, "p")
+            yield VIA_COST, ("m1", x, VIA_OF_ROW[level])
+    elif kind == "li":
+        yield RISER_COST, ("li", x, 0 if level == "n" else 2)
+        yield VIA_COST, ("m1", x, 0 if level == "n" else len(LEVELS) - 1)
+    else:
+        at = grid.contact_index[x]
+        for other in (at - 1, at + 1):
+            if 0 <= other < len(grid.contacts):
+                yield MET1_STEP * abs(grid.contacts[other] - x) // t.GATE_PITCH + MET1_STEP, ("m1", grid.contacts[other], level)
+        for other in (level - 1, level + 1):
+            if 0 <= other < len(LEVELS):
+                yield MET1_STEP, ("m1", x, other)
+        rows = {value: key for key, value in VIA_OF_ROW.items()}
+        if level in rows:
+            yield VIA_COST, ("li", x, rows[level])
+        if level == 0 and x in grid.strapped["n"]:
+            yield VIA_COST, ("li", x, "n")
+        if level == len(LEVELS) - 1 and x in grid.strapped["p"]:
+            yield VIA_COST, ("li", x, "p")
+
+
+def allowed(grid, net, node, previous, strap_owner):
+    kind, x, level = node
+    if kind == "li":
+        if level in ("n", "p"):
+            return strap_owner.get((x, level)) == net
+        if grid.li.get((x, level)) not in (None, net):
+            return False
+        boxes = li_boxes(previous, node)
+        return grid.li_clear(net, boxes) and grid.starved(net, [(box, net) for box in boxes]) is None
+    box = (x - WIRE, LEVELS[level] - WIRE, x + WIRE, LEVELS[level] + WIRE)
+    if previous and previous[0] == "li":
+        box = (x - VIA_PAD[0], LEVELS[level] - VIA_PAD[1], x + VIA_PAD[0], LEVELS[level] + VIA_PAD[1])
+        if not grid.met1_free(net, (x - 85, LEVELS[level] - 85, x + 85, LEVELS[level] + 85), "mcon"):
+            return False
+    if previous and previous[0] == "m1":
+        box = _wire_box((previous[1], previous[2]), (x, level))
+    return grid.met1.get((x, level)) in (None, net) and grid.met1_free(net, box)
+
+
+def route_net(grid, net, terminals, strap_owner):
+    """Join the terminals of one net. A terminal is a set of nodes, any one of which will do."""
+    terminals = sorted(terminals[:-1], key=len) + terminals[-1:] if len(terminals) > 1 else terminals
+    tree = None
+    for goal in terminals[1:]:
+        sources = tree if tree is not None else {node for node in terminals[0] if allowed(grid, net, node, None, strap_owner)}
+        if tree is not None and tree & set(goal):
+            continue
+        if not sources:
+            raise RoutingError(f"net {net} has no free start", net)
+        counter = itertools.count()
+        queue = [(0, next(counter), node) for node in sorted(sources, key=str)]
+        heapq.heapify(queue)
+        cost, parent, reached = {node: 0 for node in sources}, {}, None
+        while queue:
+            spent, _, node = heapq.heappop(queue)
+            if spent > cost.get(node, float("inf")):
+                continue
+            if node in goal:
+                reached = node
+                break
+            for step, nxt in neighbours(grid, node):
+                if nxt[0] == "li" and nxt[2] in (0, 1, 2):
+                    step += CROWDING * grid.crowds(net, nxt[1], nxt[2])
+                if nxt[0] == "m1" and grid.waiting.get(nxt[1], net) != net:
+                    step += RESERVED
+                if cost.get(nxt, float("inf")) <= spent + step or not allowed(grid, net, nxt, node, strap_owner):
+                    continue
+                cost[nxt], parent[nxt] = spent + step, node
+                heapq.heappush(queue, (spent + step, next(counter), nxt))
+        if reached is None:
+            raise RoutingError(f"net {net} cannot be routed", net)
+        path = [reached]
+        while path[-1] not in sources:
+            path.append(parent[path[-1]])
+        path.reverse()
+        commit(grid, net, path)
+        tree = (tree or set()) | set(path)
+    if tree is None:
+        tree = {next(iter(sorted(terminals[0], key=str)))}
+        commit(grid, net, list(tree))
+    for terminal in terminals:
+        _, x, _ = next(iter(terminal))
+        if x in grid.gate_of and grid.gate_net(x) == net and x not in grid.pads:
+            for row in sorted(node[2] for node in terminal if node in tree):
+                kind = grid.pad_fits(x, row)
+                if kind:
+                    grid.pads[x] = (row, kind)
+                    grid.li_shapes.append((grid.pad_box(x, row, kind), net))
+                    break
+            else:
+                raise RoutingError(f"net {net} has no room for its pad at {x}", net)
+    for gate_x, gate_net in grid.placement.gates:
+        if gate_net != net and gate_x not in grid.pads and not any(grid.pad_fits(gate_x, row) for row in range(3)):
+            raise RoutingError(f"net {net} leaves the gate at {gate_x} ({gate_net}) no row for its pad", gate_net, gate_x)
+    return tree
+
+
+def commit(grid, net, path):
+    previous = None
+    for node in path:
+        kind, x, level = node
+        if kind == "li":
+            if level in (0, 1, 2):
+                grid.li[x, level] = net
+            grid.li_shapes += [(box, net) for box in li_boxes(previous, node)]
+        else:
+            grid.met1[x, level] = net
+        if previous and previous[0] != kind:
+            via = previous if previous[0] == "m1" else node
+            grid.vias[via[1], via[2]] = net
+        if previous and previous[0] == "m1" and kind == "m1":
+            grid.wires[(previous[1], previous[2]), (x, level)] = net
+        previous = node
+
+
+def route(placement, nets, order, pins=()):
+    """Route every net in the order given, with an access point for each pin; returns the grid or raises RoutingError."""
+    grid = Grid(placement)
+    strap_owner = {(column.x, column.side): column.net for column in placement.columns if column.contacted}
+    for net in order:
+        grid.waiting = {column.x: column.net for column in placement.columns
+                        if column.contacted and column.net in nets and column.net != net and column.net not in grid.routed}
+        for _ in range(len(placement.gates)):
+            before = _state(grid)
+            terminals = [{node for node in terminal if node[1] not in grid.pads or node[2] == grid.pads[node[1]][0]}
+                         for terminal in nets[net]]
+            if net in pins:
+                candidates = access_candidates(grid, net)
+                if not candidates:
+                    raise RoutingError(f"net {net} has no free access point", net)
+                terminals.append(set(candidates))
+            try:
+                tree = route_net(grid, net, terminals, strap_owner)
+                break
+            except RoutingError as error:
+                if error.gate is None:
+                    raise
+                _restore(grid, before)
+                if error.gate in grid.pads or not _keep_pad(grid, error.gate):
+                    raise
+        else:
+            raise RoutingError(f"net {net} starves one gate after another", net)
+        if net in pins:
+            grid.reserved[net] = next(candidates[node] for node in sorted(candidates, key=str) if node in tree)
+            x, y, kind = grid.reserved[net]
+            if kind == "stub":
+                row = 2 if y > ROWS[1] else 0
+                grid.li_shapes.append(((x - 85, min(y, ROWS[row]) - 85, x + 85, max(y, ROWS[row]) + 85), net))
+        grid.routed.add(net)
+    for x, net in placement.gates:
+        if x not in grid.pads:
+            raise RoutingError(f"the gate at {x} ({net}) has no pad", net)
+    return grid
+
+
+def _state(grid):
+    return copy.deepcopy((grid.li, grid.li_shapes, grid.pads, grid.vias, grid.met1, grid.wires, grid.reserved))
+
+
+def _restore(grid, state):
+    grid.li, grid.li_shapes, grid.pads, grid.vias, grid.met1, grid.wires, grid.reserved = copy.deepcopy(state)
+
+
+def _keep_pad(grid, x):
+    """Fix the pad of the gate at x on the first row where it fits now, so that the next try routes around it."""
+    for row in range(3):
+        kind = grid.pad_fits(x, row)
+        if kind:
+            grid.pads[x] = (row, kind)
+            grid.li_shapes.append((grid.pad_box(x, row, kind), grid.gate_net(x)))
+            grid.li[x, row] = grid.gate_net(x)
+            return True
+    return False
+
+
+def terminals_of(placement, net):
+    found = []
+    for column in placement.columns:
+        if column.net == net and column.contacted:
+            found.append({("li", column.x, column.side)})
+    for x, gate in placement.gates:
+        if gate == net:
+            found.append({("li", x, row) for row in range(3)})
+    return found
+
+
+ACCESS = ((1, TRACKS_Y[0], "li1"), (2, TRACKS_Y[1], "li1"), (2, 2035, "stub"), (0, 555, "stub"))
+
+
+def access_candidates(grid, net):
+    """{li1 node: (x, y, layer)} where the router could land on the net, if its li1 reached the node.
+
+    On rows 1 and 2 a crossing of a vertical track. Off row 2 (or row 0), a stub up (or down) a track column that has
+    no pfet (nfet) contact, to the met1 track at 2.035 um (0.555 um).
+    """
+    found = {}
+    tracks = set(t.vertical_tracks(grid.placement.width)) & set(grid.contacts)
+    for row, y, kind in ACCESS:
+        for x in sorted(tracks):
+            node = ("li", x, row)
+            if node in found or kind == "stub" and x in grid.strapped["p" if row == 2 else "n"]:
+                continue
+            pad = (x - VIA_PAD[0], y - VIA_PAD[1], x + VIA_PAD[0], y + VIA_PAD[1])
+            if not grid.met1_free(net, pad) or not grid.met1_free(net, (x - 85, y - 85, x + 85, y + 85), "mcon"):
+                continue
+            if grid.li.get((x, row)) not in (None, net) or not grid.li_clear(net, li_boxes(None, node)):
+                continue
+            if kind == "stub" and not grid.li_clear(net, [(x - 85, min(y, ROWS[row]) - 85, x + 85, max(y, ROWS[row]) + 85)]):
+                continue
+            found[node] = (x, y, kind)
+    return found
+
+
+def access(grid, net):
+    return grid.reserved.get(net)
+
+
+# Drawing
+
+def draw(canvas, grid, placement, nfets, pfets, n_width, p_width):
+    top = t.HEIGHT - t.NDIFF_BOTTOM
+    p_bottom_edge = top - p_width
+    xs = [x for x, _ in placement.gates]
+    devices = {}
+    for side, model, bottom, width in (("n", NFET, t.NDIFF_BOTTOM, n_width), ("p", PFET, p_bottom_edge, p_width)):
+        devices[side] = []
+        for gates, flags, _ in placement.strips[side]:
+            kwargs = {"poly_top": top + t.POLY_ENDCAP} if side == "n" else {}
+            devices[side].append(mos(canvas, model, [xs[g] for g in gates], bottom, width, contacted=flags, **kwargs))
+    n_top = devices["n"][0].licons[-1] + t.LICON + t.LI_LICON_END
+    p_low = devices["p"][0].licons[0] - t.LI_LICON_END
+
+    # rails
+    for column in placement.columns:
+        if column.contacted and column.net in RAILS:
+            if column.side == "n":
+                to_rail(canvas, column.x, 0, n_top, "VGND")
+            else:
+                to_rail(canvas, column.x, p_low, 0, "VPWR")
+
+    # poly pads and li1
+    for x, (row, kind) in grid.pads.items():
+        poly_contact(canvas, x, ROWS[row], li_left=x, li_right=x, enclosure=kind)
+    for box, _ in grid.li_shapes:
+        canvas.box("li1.drawing", *box)
+
+    # mcons, with the strap tops raised to hold them
+    for (x, level), _ in grid.vias.items():
+        y = LEVELS[level]
+        canvas.box("mcon.drawing", x - 85, y - 85, x + 85, y + 85)
+        canvas.box("met1.drawing", x - VIA_PAD[0], y - VIA_PAD[1], x + VIA_PAD[0], y + VIA_PAD[1])
+        if level == 0:
+            canvas.box("li1.drawing", x - 85, N_STRAP_TOP - 170, x + 85, N_STRAP_TOP)
+
+    # met1 wires
+    for (a, b), _ in grid.wires.items():
+        canvas.box("met1.drawing", *_wire_box(a, b))
+    return n_top
+
+
+def build(layout, name, nfets, pfets, inputs, first="Z", n_width=t.NFET_WIDTH, p_width=t.PFET_WIDTH, plans=60, tries=40):
+    """Draw the cell; returns (cell, width).
+
+    For each gate order, nets are routed in turn; a net that fails, or a pin left without an access point, moves to
+    the front and the routing starts again, up to tries times.
+    """
+    externals = set(inputs) | {"Y"}
+    nets = sorted({fet.gate for fet in nfets} | {node for fet in nfets + pfets for node in (fet.one, fet.other)} - RAILS)
+    failures = []
+    for plan in orders(nfets, pfets, first)[:plans]:
+        placement = place(plan, externals)
+        routed = {net: terminals_of(placement, net) for net in nets}
+        routed = {net: found for net, found in routed.items() if len(found) > 1 or net in externals}
+        spans = {net: max(_span(found)) - min(_span(found)) for net, found in routed.items()}
+        order = sorted(routed, key=lambda net: (net not in ("Z", "Y"), net in externals, -spans[net], net))
+        for _ in range(tries):
+            try:
+                grid = route(placement, routed, order, pins=[*inputs, "Y"])
+            except RoutingError as error:
+                failures.append(str(error))
+                if error.net not in order or order[0] == error.net:
+                    break
+                order = [error.net] + [net for net in order if net != error.net]
+                continue
+            points = {net: access(grid, net) for net in [*inputs, "Y"]}
+            canvas = Canvas(layout, name)
+            frame(canvas, placement.width)
+            draw(canvas, grid, placement, nfets, pfets, n_width, p_width)
+            for net, (x, y, layer) in points.items():
+                if layer == "met1":
+                    column = min(grid.contact_xs(), key=lambda other: abs(other - x))
+                    canvas.box("met1.drawing", min(x, column) - 115, y - 115, max(x, column) + 115, y + 115)
+                if layer == "stub":
+                    layer = "li1"
+                canvas.label(f"{layer}.label", net, x, y)
+            return canvas.cell, placement.width
+    raise RoutingError(f"{name}: no gate order could be wired ({len(failures)} tries; last: {failures[-1] if failures else 'none'})")
+
+
+def _span(terminals):
+    return [node[1] for terminal in terminals for node in terminal]
