@@ -52,7 +52,7 @@ build/lef/%.lef: build/gds/%.gds cells/%.cdl yolt/lef.py | $(VENV)/stamp
 # timing views, compared with the committed lib/ and verilog/ by signoff's rebuilt check
 lib: $(LIBS)
 
-$(LIBS) &: $(EXTRACTED) yolt/characterise.py yolt/liberty.py yolt/logic.py | $(VENV)/stamp
+$(LIBS) &: $(EXTRACTED) $(LEF) yolt/characterise.py yolt/liberty.py yolt/logic.py | $(VENV)/stamp
 	$(PYTHON) -m yolt.characterise --jobs $(JOBS) --lib build/lib $(CELLS)
 
 verilog: $(VERILOG)

@@ -86,7 +86,8 @@ Results
 -------
 
 The figures below are the tt and ss Liberty entries at the second slew and the second load of the grid, which are also
-the delays of the Verilog specify blocks. They come from ``make lib`` as run by ``make test``.
+the delays of the Verilog specify blocks. Y rising is the DATA edge of a TH cell and Y falling its NULL edge. They come
+from ``make lib`` as run by ``make test``.
 
 .. list-table::
    :header-rows: 1
@@ -111,31 +112,109 @@ the delays of the Verilog specify blocks. They come from ``make lib`` as run by 
      - 222 ns
      - 23.3 us
      - 24.9 us
+   * - ``yolt_th22n_1``, A to Y
+     - 258 ns
+     - 213 ns
+     - 28.9 us
+     - 24.0 us
+   * - ``yolt_th22n_1``, RST to Y
+     - 126 ns
+     - 64.7 ns
+     - 14.6 us
+     - 6.02 us
+   * - ``yolt_th23_1``, A to Y
+     - 301 ns
+     - 373 ns
+     - 31.6 us
+     - 43.0 us
+   * - ``yolt_th23_1``, C to Y
+     - 264 ns
+     - 328 ns
+     - 28.1 us
+     - 38.5 us
 
 .. list-table::
    :header-rows: 1
 
    * - cell
-     - pin capacitance, tt
-     - pin capacitance, ss
-     - mean leakage, tt
-     - mean leakage, ss
+     - area
+     - pin capacitance at tt
+     - mean leakage at tt
+     - mean leakage at ss
    * - ``yolt_inv_1``
+     - 3.20 um2
      - A 1.76 fF
-     - A 1.66 fF
      - 2.14 pW
-     - 0.34 fW
+     - 0.093 fW
    * - ``yolt_th22_1``
+     - 11.19 um2
      - A 3.24 fF, B 3.43 fF
-     - A 3.06 fF, B 3.22 fF
      - 5.13 pW
-     - 1.09 fW
+     - 0.22 fW
+   * - ``yolt_th22n_1``
+     - 12.79 um2
+     - A 3.24 fF, B 3.39 fF, RST 1.77 fF
+     - 4.28 pW
+     - 0.19 fW
+   * - ``yolt_th23_1``
+     - 19.18 um2
+     - A 5.62 fF, B 5.34 fF, C 3.27 fF
+     - 4.37 pW
+     - 0.21 fW
 
-TH22's DATA and NULL delays differ by under 5% at tt, with 1.11 um pfets against 0.42 um lvt nfets. In
-``signoff run signoff/central.toml`` every delay, slew, capacitance, energy and leakage item of ``arcs`` passes at both
-corners.
+Every cell uses 1.11 um pfets against 0.42 um lvt nfets, which is as wide as the row allows above the three poly contact
+rows. The NULL to DATA delay ratio at tt, from the table above, is 0.99 for TH22 on A, 0.83 for TH22N on A and 1.24 for
+TH23 on A, whose GOTO NULL stack is three pfets deep. In ``signoff run signoff/central.toml`` every delay, slew,
+capacitance, energy and leakage item of ``arcs`` passes at both corners.
+
+The least RST pulse of ``yolt_th22n_1`` at the first slew of the grid is 81.9 ns at tt and 7.94 us at ss, the wider of
+the held states A = 1, B = 0 and A = 0, B = 1. That is 1.3 times the assert delay (RST rising to Y falling, the fall
+column above) at both corners, so a pulse no longer than the published assert delay would leave the cell back in DATA,
+as review case 3 found on the schematic. The least pulse grows with the slew of RST, to 2.81 us at tt and 320 us at ss
+at the last slew, so Liberty gives it as a table over the slew.
 
 Hold time of the state node
 ---------------------------
 
-STEP_NS_TEXT
+A statetable cell holds its state on the node Z. With HOLD DATA cut, as in the planted fault, Z floats in a held
+state and leaks toward the wrong rail. Signoff's logic check holds each vector for ``step_ns``, so that time must be
+long enough for such a node to flip. ``python -m yolt.flip CELL --temp T`` takes the extracted netlist, removes the
+nfet gated by Y that joins Z to the HOLD DATA path, and runs it beside the intact cell at tt: both inputs of DATA rise,
+then every input but the fewest that still hold DATA falls, and we time Y from that fall to 0.25 V over a 2 ms window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - flip at 25 C
+     - flip at 125 C
+     - flip at -40 C
+     - ``step_ns``
+   * - ``yolt_th22_1``
+     - 126.8 us
+     - 0.313 us
+     - none in 2 ms
+     - 400 us
+   * - ``yolt_th22n_1``
+     - 126.3 us
+     -
+     -
+     - 400 us
+   * - ``yolt_th23_1``
+     - 174.4 us
+     -
+     -
+     - 600 us
+
+``step_ns`` is at least three times the 25 C flip, rounded up to the next 100 us. The intact cells held in every run.
+The extracted TH22 flips about twice as late as the plan's schematic figure of 66 us, so the plan's 300 us start would
+have been too short. At -40 C no cut cell flipped within the window, as design review R2 expects.
+
+Reset cells
+-----------
+
+For a cell with RST we also measure the shortest RST pulse that leaves it in its reset state. From each held state
+that a pulse must change for good, one ngspice session walks the slews of the grid at the lightest load and bisects
+the pulse width eight times for each. RST is the sum of a rising and a falling ramp, so that a pulse shorter than its
+edges keeps their shape. The widest over the held states is published as the ``min_pulse_width`` of RST in Liberty,
+indexed by its slew, and the entry at the second slew as ``$width`` in the Verilog model (review case 3).

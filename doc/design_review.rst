@@ -26,21 +26,23 @@ First review
      - signoff ``routed`` on both blocks, not built yet (``brief:block:yolt_central``). The tap cell itself passes drc
        and abutment in ``signoff run signoff/central.toml``.
    * - R2
-     - With HOLD DATA cut, TH22 in DATA with one input dropped floats its state node and flips only after 63 to 117 us
-       at tt 25 C, and never at -40 C, so neither the 1 us logic vectors nor a bench that only holds full DATA catch the
-       planted fault.
+     - With HOLD DATA cut, TH22 in DATA with one input dropped floats its state node and flips only after tens of
+       microseconds at tt 25 C, and never at -40 C, so neither the 1 us logic vectors nor a bench that only holds full
+       DATA catch the planted fault.
      - high
      - The fault cuts schematic and layout alike. The noise bench enters every hold state from both sides. Each
        statetable cell gets ``step_ns`` of three times its measured flip time. -40 C is recorded as unable to catch a
        floating node.
-     - the ``[[fault]]`` entries and ``noise_hold``, not built yet (``brief:fault:th22_hold_cut``,
-       ``brief:bench:noise_hold``, ``brief:view:step_ns``)
+     - ``python -m yolt.flip`` measured the flip on the extracted cells (``doc/characterisation.rst``), which set
+       ``step_ns`` in ``signoff/central.toml``. ``benches/noise_hold.sp`` enters every hold state of TH22 and TH23. The
+       ``[[fault]]`` entries ``th22_hold_cut_noise`` and ``th22_hold_cut_logic`` plant the cut.
    * - R3
      - TH22N with A = B = 1 lets Y rise after RST falls, so an RST arc written positive unate with side states from the
        threshold fails signoff's liberty check.
      - high
      - Senses and side states come from the statetable, and RST arcs are characterised on their own.
-     - signoff ``liberty`` and ``arcs`` on TH22N, not built yet (``brief:cell:yolt_th22n_1``)
+     - ``yolt/logic.py`` takes the arcs from the statetable. Signoff ``liberty`` and ``arcs`` pass on
+       ``yolt_th22n_1``, whose RST is negative unate with its release arc from A = B = 1.
    * - R4
      - Icarus ignores specify blocks without ``-gspecify``, so a UDP ring loops at time zero and hangs CI.
      - medium
@@ -68,17 +70,20 @@ First review
        reads the fastest tt slew 34% high.
      - medium
      - Rise and fall share one transient, and the largest step is 1/20 of the fastest edge at each grid point.
-     - the characteriser's stage time in CI and signoff ``arcs``, not built yet (``brief:view:characteriser``)
+     - ``yolt/characterise.py`` as described in ``doc/characterisation.rst``. CI prints the characterisation stage
+       time, and signoff ``arcs`` passes at both corners.
    * - R8
      - A noise hold scaled to the ss delay costs about an hour of CPU per CI run.
      - medium
      - A fixed 50 us per hold state at every corner and temperature, since a floating node flips in under 1 us at 125 C.
-     - the CI stage time and ``spec:noise_hold_*``, not built yet (``brief:bench:noise_hold``)
+     - ``benches/noise_hold.sp`` holds each state for 50 us after a fixed 200 us settle. The spec rows
+       ``noise_hold_th22*`` and ``noise_hold_th23*`` run it, and CI prints the sign-off stage time.
    * - R9
      - A decade-spaced index interpolates TH22's tt delay 12% low between points.
      - medium
      - A 6 by 6 geometric index with a ratio of 3 or less per corner, covering the macro's slews and loads.
-     - a mid-point comparison in the characteriser's tests, not built yet (``brief:view:characteriser``)
+     - ``test_inverter_delay_between_grid_points`` in ``tests/test_characterise.py``, where INV_1's delays between
+       grid points lie within 0.2% of the interpolated tt tables.
    * - R10
      - OpenROAD's ``tapcell -distance 14`` leaves taps 27.84 um apart and none at row ends.
      - low
@@ -132,8 +137,8 @@ Case 2: no pass limit on the comparison with the kit
    kit's ``maj3_1`` is 3.68 um by 2.72 um, 10.0 um2, from its LEF. TH23 therefore loses on area by a wide margin, since
    its hysteresis costs eight more transistors than a majority gate. The same count for TH12 gives 4 sites, 6.39 um2,
    against 6.26 um2 for ``or2_1``. ``yolt_inv_1`` as drawn is 3.20 um2 against 3.75 um2 for ``inv_1``. The case
-   holds. The comparison study and its rows are not built yet (``brief:study:kit_comparison``,
-   ``brief:compare:yolt_th23_1``).
+   holds, and the drawn ``yolt_th23_1`` came out at 12 sites, 19.2 um2. The comparison study and its rows are not built
+   yet (``brief:study:kit_comparison``, ``brief:compare:yolt_th23_1``, ``brief:compare:yolt_th12_1``).
 
 Case 3: the least RST pulse of TH22N
    ``benches/review/th22n_reset.sp`` builds TH22N as a schematic with the sizes of our TH22 and a 5 fF load. It sets
@@ -162,7 +167,7 @@ Case 3: the least RST pulse of TH22N
    the assert delay lets the output inverter pull Y back up. The least safe width lies between 1.5 and 2 assert delays
    at both corners. We add the rule that the shortest RST pulse that leaves each reset cell in its reset state, from
    its slowest held state at each corner, is measured and published as ``min_pulse_width`` in Liberty and as ``$width``
-   in Verilog. TH22N is not built yet (``brief:cell:yolt_th22n_1``).
+   in Verilog. ``doc/characterisation.rst`` gives the widths measured on the extracted TH22N.
 
 Resolution of the second review
 -------------------------------
@@ -177,4 +182,5 @@ Resolution of the second review
    * - 2
      - not built yet, listed as ``brief:study:kit_comparison`` and ``brief:compare:yolt_th23_1``, with the rule above
    * - 3
-     - not built yet, listed as ``brief:cell:yolt_th22n_1``, with the rule above
+     - fixed: ``yolt_th22n_1`` publishes the least RST pulse from its held states at each corner and slew as
+       ``min_pulse_width`` in Liberty and ``$width`` in Verilog, and signoff ``arcs`` checks it

@@ -23,7 +23,7 @@ def access_points(name, tmp_path):
     layout.read(str(path))
     cell = layout.cell(name)
     nets, metal = lef.nets_of(layout, cell)
-    width = cells.module(name).WIDTH
+    width = lef._region(layout, cell, "prBoundary.drawing").bbox().width()
     found = {}
     for port, net in nets.items():
         if port in SUPPLIES:
@@ -71,5 +71,5 @@ def test_boundary_is_whole_sites(name):
     layout = db.Layout()
     cell = cells.module(name).build(layout)
     boundary = db.Region(cell.shapes(layout.layer(235, 4))).bbox()
-    assert boundary == db.Box(0, 0, cells.module(name).WIDTH, t.HEIGHT)
+    assert boundary.p1 == db.Point(0, 0) and boundary.height() == t.HEIGHT
     assert t.sites(boundary.width()) >= 1

@@ -10,8 +10,8 @@ DECK = ROOT / "benches/noise_hold.sp"
 SIGMA = 18e-3
 FIGURE = re.compile(r"^(th22_\w+)\s*=\s*(\S+)", re.M)
 
-# The trial bench has a name of its own, so the locked noise_hold rows, which TH23 cannot meet before it is drawn,
-# leave the exit status to the run alone.
+# The trial bench has a name of its own, so that the locked noise_hold rows are not judged on these short runs and
+# the exit status is the run's alone.
 BENCH = "noise_hold_trial"
 
 # TH22 switches in well under a microsecond at tt 125 C, so a 20 us settle and 10 us holds keep each run short.

@@ -124,10 +124,10 @@ def plan_points(corner, plan, windows=None):
                 yield slew, load, (windows or {}).get(key, corner.window(slew, load)), sequence
 
 
-def ngspice(folder, minutes):
+def ngspice(folder, minutes, deck="deck.sp"):
     log = folder / "ngspice.log"
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
                                 timeout=60 * minutes, env=dict(os.environ, OMP_NUM_THREADS="1"))
     except subprocess.TimeoutExpired:
         raise CharacteriseError(f"ngspice ran past {minutes} minutes in {folder}") from None
@@ -252,7 +252,7 @@ def leakage(names, corner, root=ROOT, minutes=10):
     folder = root / "build/characterise" / corner.name / "leakage"
     folder.mkdir(parents=True, exist_ok=True)
     lines = [f"* yolt leakage at {corner.name}", f".lib {MODELS} {corner.process}",
-             f".option seed=1 {OPTIONS} abstol=1e-18 vntol=1e-7 itl1=1000", f".temp {corner.temp:g}"]
+             f".option seed=1 {OPTIONS} abstol=1e-17 vntol=1e-7 itl1=1000 reltol=1e-6", f".temp {corner.temp:g}"]
     lines += [f".include {(root / 'build/extracted' / f'{name}.spice').resolve()}" for name in names]
     prints, cases = [], []
     for name in names:
@@ -294,6 +294,91 @@ def leakage(names, corner, root=ROOT, minutes=10):
     return cases
 
 
+PULSE_STEPS = 8           # bisection steps of the RST pulse search: a thousandfold span to 2.7%
+
+
+def pulse_states(gate):
+    """Held states whose output a reset pulse must leave changed for good: the ones the least pulse is taken from."""
+    if not gate.reset:
+        return []
+    at = gate.inputs.index(gate.reset)
+    return [state for state in logic.states(gate) if state.output != gate.reset_level and not state.vector[at]
+            and gate.next(state.vector, gate.reset_level) == gate.reset_level]
+
+
+def reset_pulse(name, corner, root=ROOT, minutes=30):
+    """The shortest RST pulse, 50% to 50%, that leaves the cell in its reset state from each held state, at each slew.
+
+    One ngspice session per held state walks the slews of the grid at the lightest load and, for each, bisects the
+    width a fixed number of times between a thousandth of forty settling scales and that span. RST is the sum
+    of a rising and a falling ramp, so that a pulse shorter than its own edges keeps their shape.
+    """
+    gate = logic.GATES[name]
+    netlist = root / "build/extracted" / f"{name}.spice"
+    ports = netlist_ports(netlist, name)
+    load = corner.loads[0]
+    longest = max(corner.slews) / (UPPER - LOWER)
+    settle, scale = corner.window(max(corner.slews), load), corner.base + corner.per_farad * load
+    high_bound = 40 * scale + 2 * longest
+    at = gate.inputs.index(gate.reset)
+    cases = pulse_states(gate)
+    if not cases:
+        raise CharacteriseError(f"{name} has no held state that a reset pulse changes")
+    widths = {slew: [] for slew in corner.slews}
+    for k, state in enumerate(cases):
+        folder = root / "build/characterise" / corner.name / f"{name}.pulse{k}"
+        folder.mkdir(parents=True, exist_ok=True)
+
+        # DATA, then the held vector, then the pulse, then a long look for the output coming back
+        data, held, pulse = settle, 2 * settle, 3 * settle
+        stop = pulse + high_bound + 20 * scale + longest
+        lines = [f"* yolt least RST pulse of {name} at {corner.name} from {state.vector}", f".lib {MODELS} {corner.process}",
+                 f".include {netlist.resolve()}", f".option seed=1 {OPTIONS}", f".temp {corner.temp:g}",
+                 f".param vdd={corner.vdd:g} width={settle:.6g} ramp={longest:.6g}"]
+        lines += [f"v{port.lower()} {node(port)} 0 {corner.vdd * SUPPLIES[port]:g}" for port in ports if port in SUPPLIES]
+        for n, pin in enumerate(gate.inputs):
+            if n == at:
+                lines.append(f"v{pin.lower()}_up {node(pin)} {node(pin)}_down pwl(0 0 {{{pulse:.6g}-ramp/2}} 0 {{{pulse:.6g}+ramp/2}} {{vdd}})")
+                lines.append(f"v{pin.lower()}_down {node(pin)}_down 0 pwl(0 0 {{{pulse:.6g}+width-ramp/2}} 0 "
+                             f"{{{pulse:.6g}+width+ramp/2}} {{-vdd}})")
+            else:
+                points = ["0 0", f"{data - longest / 2:.6g} 0", f"{data + longest / 2:.6g} {{vdd}}",
+                          f"{held - longest / 2:.6g} {{vdd}}", f"{held + longest / 2:.6g} {{vdd*{state.vector[n]}}}"]
+                lines.append(f"v{pin.lower()} {node(pin)} 0 pwl({' '.join(points)})")
+        lines += [f"cload y 0 {load:g}", f"xdut {' '.join(node(port) for port in ports)} {name}"]
+
+        # The bounds live in the const plot, since each transient opens a plot of its own.
+        control = [".control", "set num_threads=1", "option noinit"]
+        for n, slew in enumerate(corner.slews):
+            ramp = slew / (UPPER - LOWER)
+            step = min(ramp, corner.base) / 20
+            control += ["setplot const", f"let low = {high_bound / 1000:.6g}", f"let high = {high_bound:.6g}",
+                        f"alterparam ramp={ramp:.6g}", f"repeat {PULSE_STEPS}", "setplot const", "let middle = sqrt(low * high)",
+                        "alterparam width = $&middle", "reset", f"tran {step:.6g} {stop:.6g} 0 {step * 4:.6g}",
+                        f"meas tran before find v(y) at={pulse - longest:.6g}", f"meas tran after find v(y) at={stop:.6g}",
+                        "set held = $&before", "set result = $&after", "setplot const",
+                        f"if $result lt {corner.vdd / 2:g}", "let high = middle", "else", "let low = middle", "end", "end",
+                        f"let low{n} = low", f"let high{n} = high", f"print low{n} high{n}", "echo before = $held"]
+        control += ["quit", ".endc", ".end"]
+        (folder / "deck.sp").write_text("\n".join(lines + control) + "\n")
+        log = ngspice(folder, minutes).read_text()
+        for n, slew in enumerate(corner.slews):
+            low, high = (re.findall(rf"^{word}{n}\s*=\s*(\S+)", log, re.M) for word in ("low", "high"))
+            if not low or not high:
+                raise CharacteriseError(f"the pulse search of {name} printed no bounds; see {folder}/ngspice.log")
+            low, high = float(low[-1]), float(high[-1])
+            if high >= high_bound * 0.999 or high / low > 1.05:
+                raise CharacteriseError(f"the pulse search of {name} did not close in on a width ({low:g} to {high:g} s)")
+            widths[slew].append({"vector": list(state.vector), "low": low, "high": high})
+        befores = [float(value) for value in re.findall(r"^before = (\S+)", log, re.M)]
+        if len(befores) != len(corner.slews) or any(abs(value - corner.vdd * state.output) > 0.1 * corner.vdd for value in befores):
+            raise CharacteriseError(f"{name} was not holding {state.output} when RST rose; see {folder}/ngspice.log")
+    record = {"cell": name, "corner": corner.name, "slews": list(corner.slews),
+              "widths": [max(case["high"] for case in widths[slew]) for slew in corner.slews], "cases": widths}
+    (root / "build/characterise" / corner.name / f"{name}.pulse.json").write_text(json.dumps(record, indent=1, default=str))
+    return record
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m yolt.characterise")
     parser.add_argument("cells", nargs="+")
@@ -312,13 +397,17 @@ def main(argv=None):
         with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
             jobs = {pool.submit(characterise, name, corner): (name, corner.name) for name, corner in work}
             jobs |= {pool.submit(leakage, timed, CORNERS[corner]): ("leakage", corner) for corner in args.corners}
+            jobs |= {pool.submit(reset_pulse, name, CORNERS[corner]): (f"{name}.pulse", corner)
+                     for corner in args.corners for name in timed if logic.GATES[name].reset}
             results = {}
             for job in concurrent.futures.as_completed(jobs):
                 results[jobs[job]] = job.result()
                 print(f"characterise: {' '.join(jobs[job])} done after {time.time() - started:.0f} s", flush=True)
         for corner in args.corners:
             points = {name: results[(name, corner)] for name in timed}
-            liberty.write(args.lib / liberty.file_name(CORNERS[corner]), CORNERS[corner], args.cells, points, results[("leakage", corner)])
+            pulses = {name: results[(f"{name}.pulse", corner)] for name in timed if logic.GATES[name].reset}
+            liberty.write(args.lib / liberty.file_name(CORNERS[corner]), CORNERS[corner], args.cells, points,
+                          results[("leakage", corner)], pulses)
     except (CharacteriseError, OSError, ValueError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

@@ -75,6 +75,8 @@ GATES = {
     "yolt_inv_1": Gate("yolt_inv_1", ("A",), combinational=lambda vector: 1 - vector[0], expression="!A"),
     "yolt_th22_1": Gate("yolt_th22_1", ("A", "B"), threshold=2),
     "yolt_th22n_1": Gate("yolt_th22n_1", ("A", "B", "RST"), threshold=2, reset="RST", reset_level=0),
+    "yolt_th23_1": Gate("yolt_th23_1", ("A", "B", "C"), threshold=2),
+    "yolt_th34w2_1": Gate("yolt_th34w2_1", ("A", "B", "C", "D"), threshold=3, weights=(2, 1, 1, 1)),
 }
 
 

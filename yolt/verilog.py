@@ -52,6 +52,16 @@ def delays(lib_text, cell, pin):
     raise VerilogError(f"{cell} has no arc from {pin} to Y in the Liberty file")
 
 
+def pulse_width(lib_text, cell, pin):
+    """ns of the min_pulse_width arc on the pin, or None."""
+    body = block(lib_text, rf"cell \({re.escape(cell)}\)\s*\{{")
+    inner = block(body, rf"pin \({re.escape(pin)}\)\s*\{{")
+    if "min_pulse_width" not in inner:
+        return None
+    values = re.findall(r'"([^"]*)"', block(inner, r"rise_constraint \(\w+\)\s*\{"))
+    return float(values[0].split(",")[SLEW_INDEX])
+
+
 def udp_rows(gate):
     """Rows of a level-sensitive UDP, with x where the state table cannot tell."""
     rows = []
@@ -87,6 +97,11 @@ def module_text(cell, lib_text, source):
     for pin in gate.inputs:
         found = delays(lib_text, cell, pin)
         lines.append(f"    ({pin} => Y) = ({found['rise']:.4f}, {found['fall']:.4f});")
+    if gate.reset:
+        width = pulse_width(lib_text, cell, gate.reset)
+        if width is None:
+            raise VerilogError(f"{cell} has no min_pulse_width on {gate.reset} in the Liberty file")
+        lines.append(f"    $width(posedge {gate.reset}, {width:.4f});")
     lines += ["  endspecify", "endmodule", ""]
     return "\n".join(lines)
 

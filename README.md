@@ -6,10 +6,10 @@ YOLT is a row library of NULL Convention Logic threshold gates with hysteresis (
 
 | command | what it does |
 |---|---|
-| `make` | draws every cell into `build/gds/`, extracts it with `signoff extract` into `build/extracted/`, and writes the LEF views into `build/lef/` |
+| `make` | draws every cell into `build/gds/`, extracts it with `signoff extract` into `build/extracted/`, writes the LEF views into `build/lef/`, characterises the cells into `build/lib/` and writes their Verilog models into `build/verilog/` |
 | `make test` | runs the build stages, pytest and `signoff run signoff/central.toml`, prints each stage's wall time and then the open items in `signoff/pending` |
 
-`make views` copies the rebuilt LEF files into `lef/`, which is what we commit after a layout change. The first run of either command makes a Python venv in `build/venv` over the kit's Python and installs the packages pinned in `requirements.txt`.
+`make views` copies the rebuilt LEF, Liberty and Verilog files into `lef/`, `lib/` and `verilog/`, which is what we commit after a change. `doc/characterisation.rst` describes the timing views. The first run of either command makes a Python venv in `build/venv` over the kit's Python and installs the packages pinned in `requirements.txt`.
 
 ## Cells
 
@@ -17,9 +17,11 @@ YOLT is a row library of NULL Convention Logic threshold gates with hysteresis (
 |---|---|---|
 | `yolt_inv_1` | Y = !A | 2 |
 | `yolt_th22_1` | TH22 on A and B, with hysteresis | 7 |
+| `yolt_th22n_1` | TH22 whose RST forces NULL | 8 |
+| `yolt_th23_1` | TH23 on A, B and C, with hysteresis | 12 |
 | `yolt_tap_1` | ties VPB to VPWR and VNB to VGND, and fills gaps in the central block | 1 |
 
-The cells still to come are listed under `brief:` in `signoff/pending`. `doc/template.rst` gives the template and `doc/design_review.rst` the findings of the design review and how each is covered.
+`yolt_inv_1`, `yolt_th22_1`, `yolt_th22n_1` and `yolt_tap_1` have hand-placed layout modules. `yolt_th23_1` is drawn by `yolt/stack.py` from its transistor networks, which finds a gate order for both strips and wires the nets on li1 and met1. The cells still to come are listed under `brief:` in `signoff/pending`. `doc/template.rst` gives the template and `doc/design_review.rst` the findings of the design review and how each is covered.
 
 ## Tools
 
