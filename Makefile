@@ -5,8 +5,8 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-CELLS := yolt_inv_1 yolt_tap_1 yolt_th22_1 yolt_th22n_1 yolt_th23_1
-LOGIC := yolt_inv_1 yolt_th22_1 yolt_th22n_1 yolt_th23_1
+CELLS := yolt_inv_1 yolt_tap_1 yolt_th22_1 yolt_th22n_1 yolt_th23_1 yolt_th34w2_1
+LOGIC := yolt_inv_1 yolt_th22_1 yolt_th22n_1 yolt_th23_1 yolt_th34w2_1
 JOBS ?= $(shell nproc)
 LAYOUT := yolt/pcells.py yolt/row.py yolt/template.py yolt/gds.py yolt/cells/__init__.py
 GDS := $(CELLS:%=build/gds/%.gds)

@@ -10,8 +10,8 @@ Sessions
 --------
 
 Each cell and corner is one ngspice session. It loads the models once and walks the grid with ``alterparam`` and
-``reset``, so that a grid point costs one transient per input sequence. A further session per corner takes the DC
-operating point of every settled state of every cell for leakage. Sessions run in parallel, at most one per core
+``reset``, so that a grid point costs one transient per input sequence. A further session per cell and corner takes the DC
+operating point of every settled state for leakage. Sessions run in parallel, at most one per core
 (``--jobs``, by default ``nproc``), each with one ngspice thread in its own folder under ``build/characterise/``.
 
 A grid point whose output has not settled to within 0.2% of the supply before the next input edge is run again with
@@ -79,7 +79,8 @@ the table holds the slowest at each grid point.
 The inverter has only two settled states, so it has two leakage states. TH22 has six, of which four are held.
 
 At ss -40 C our cells leak well under 1 fA, so every run uses ``gmin=1e-18`` rather than the plan's 1e-15, which
-carries 0.5 fA across each junction. The leakage session repeats each operating point at 1e-19, 1e-15 and 1e-16. TH22's
+carries 0.5 fA across each junction. Each cell has its own leakage session, since Newton's method lost states at
+gmin 1e-18 when some fifty instances shared one circuit, and it repeats each operating point at 1e-19, 1e-15 and 1e-16. TH22's
 ss leakage moves by under 1% from 1e-18 to 1e-19 and by 63 to 81% from 1e-15 to 1e-16 (design review R5).
 
 Results
@@ -132,6 +133,16 @@ from ``make lib`` as run by ``make test``.
      - 328 ns
      - 28.1 us
      - 38.5 us
+   * - ``yolt_th34w2_1``, A to Y
+     - 318 ns
+     - 511 ns
+     - 32.4 us
+     - 52.4 us
+   * - ``yolt_th34w2_1``, D to Y
+     - 367 ns
+     - 439 ns
+     - 40.1 us
+     - 46.7 us
 
 .. list-table::
    :header-rows: 1
@@ -161,10 +172,17 @@ from ``make lib`` as run by ``make test``.
      - A 5.62 fF, B 5.34 fF, C 3.27 fF
      - 4.37 pW
      - 0.21 fW
+   * - ``yolt_th34w2_1``
+     - 23.98 um2
+     - A 4.10 fF, B 4.86 fF, C 4.65 fF, D 4.50 fF
+     - 4.10 pW
+     - 0.30 fW
 
-Every cell uses 1.11 um pfets against 0.42 um lvt nfets, which is as wide as the row allows above the three poly contact
-rows. The NULL to DATA delay ratio at tt, from the table above, is 0.99 for TH22 on A, 0.83 for TH22N on A and 1.24 for
-TH23 on A, whose GOTO NULL stack is three pfets deep. In ``signoff run signoff/central.toml`` every delay, slew,
+The cells use 1.11 um pfets against 0.42 um lvt nfets, as wide as the row allows above the three poly contact rows.
+``yolt_th34w2_1`` needs a fourth row for its 26 fets, so its pfets are 0.74 um. The NULL to DATA delay ratio at tt, from
+the table above, is 0.99 for TH22 on A, 0.83 for TH22N on A, 1.24 for TH23 on A, whose GOTO NULL stack is three pfets
+deep, and 1.61 for TH34w2 on A, whose stack is four deep of the narrower pfets. Wider pfets would need a taller row or
+pfets split into fingers, which the width of the cell does not allow for TH34w2. In ``signoff run signoff/central.toml`` every delay, slew,
 capacitance, energy and leakage item of ``arcs`` passes at both corners.
 
 The least RST pulse of ``yolt_th22n_1`` at the first slew of the grid is 81.9 ns at tt and 7.94 us at ss, the wider of
@@ -205,6 +223,11 @@ then every input but the fewest that still hold DATA falls, and we time Y from t
      -
      -
      - 600 us
+   * - ``yolt_th34w2_1``
+     - 221.4 us
+     -
+     -
+     - 700 us
 
 ``step_ns`` is at least three times the 25 C flip, rounded up to the next 100 us. The intact cells held in every run.
 The extracted TH22 flips about twice as late as the plan's schematic figure of 66 us, so the plan's 300 us start would

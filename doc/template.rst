@@ -55,8 +55,8 @@ Rows 1 and 2 lie on met1 tracks, so that input pins placed there have their acce
      - 0.235 um to 0.655 um
      - poly.8 end cap and poly.2 to the flipped row's poly
    * - pfet strip
-     - 1.985 um to 3.095 um
-     - licon.9 and psdm.5a from the poly contact row 2, poly.8 and poly.2 at the top
+     - 1.985 um to 3.095 um, or 2.355 um to 3.095 um with a fourth row
+     - licon.9 and psdm.5a from the top poly contact row, poly.8 and poly.2 at the top
    * - lvt finger
      - 0.42 um or more
      - the least nfet_01v8_lvt width that has an ngspice model bin
@@ -70,7 +70,7 @@ Rows 1 and 2 lie on met1 tracks, so that input pins placed there have their acce
      - 0.215 um from the end gate
      - licon.11
    * - poly contact rows
-     - 0.93, 1.295 and 1.665 um
+     - 0.93, 1.295 and 1.665 um, and 2.035 um over a 0.74 um pfet strip
      - licon.14 from the nfet strip, licon.9 with psdm.5a from the pfet strip, li.3 between rows
    * - N-well edge
      - 1.29 um, 0.19 um past the side edges and the top
@@ -82,7 +82,7 @@ Rows 1 and 2 lie on met1 tracks, so that input pins placed there have their acce
      - below 0.835 um, across the cell
      - lvtn.4b around the lvt gates, lvtn.2 across a tap cell
    * - npc
-     - 0.745 um to 1.85 um, across the cell
+     - 0.745 um to 0.185 um above the top poly contact row, across the cell
      - licon.6 around the poly contacts, licon.4 from the diffusion contacts
    * - cell marker
      - areaid.standardc (81/4) over the cell
@@ -119,6 +119,15 @@ The figures below come from ``signoff run signoff/central.toml`` as run by ``mak
      - pass (original does not compare cells with no device)
    * - ``yolt_th22_1``
      - 11.189 um2
+     - pass
+   * - ``yolt_th22n_1``
+     - 12.787 um2
+     - pass
+   * - ``yolt_th23_1``
+     - 19.181 um2
+     - pass
+   * - ``yolt_th34w2_1``
+     - 23.976 um2
      - pass
 
 The kit's ``sky130_fd_sc_hd__inv_1`` is 3.754 um2, from its LEF size of 1.38 um by 2.72 um.

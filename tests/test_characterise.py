@@ -177,7 +177,7 @@ def test_inverter_switching_energy():
 # gmin cross-check, design review R5
 
 def th22_leakage():
-    cases = json.loads((ROOT / "build/characterise/ss/leakage/leakage.json").read_text())
+    cases = json.loads((ROOT / "build/characterise/ss/yolt_th22_1.leakage/leakage.json").read_text())
     mine = [case for case in cases if case["cell"] == "yolt_th22_1"]
     assert len(mine) == len(logic.states(logic.GATES["yolt_th22_1"]))
     return mine

@@ -248,8 +248,11 @@ def characterise(name, corner, root=ROOT, minutes=30):
 
 
 def leakage(names, corner, root=ROOT, minutes=10):
-    """DC power of every settled state of each cell, at GMIN and at each cross-check gmin, from one session per corner."""
-    folder = root / "build/characterise" / corner.name / "leakage"
+    """DC power of every settled state of the cells, at GMIN and at each cross-check gmin, from one session.
+
+    At gmin 1e-18 Newton's method lost states when some fifty cells shared one circuit, so each cell has a session.
+    """
+    folder = root / "build/characterise" / corner.name / ("leakage" if len(names) > 1 else f"{names[0]}.leakage")
     folder.mkdir(parents=True, exist_ok=True)
     lines = [f"* yolt leakage at {corner.name}", f".lib {MODELS} {corner.process}",
              f".option seed=1 {OPTIONS} abstol=1e-17 vntol=1e-7 itl1=1000 reltol=1e-6", f".temp {corner.temp:g}"]
@@ -396,7 +399,8 @@ def main(argv=None):
         work = [(name, CORNERS[corner]) for corner in args.corners for name in timed]
         with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
             jobs = {pool.submit(characterise, name, corner): (name, corner.name) for name, corner in work}
-            jobs |= {pool.submit(leakage, timed, CORNERS[corner]): ("leakage", corner) for corner in args.corners}
+            jobs |= {pool.submit(leakage, [name], CORNERS[corner]): (f"{name}.leakage", corner)
+                     for corner in args.corners for name in timed}
             jobs |= {pool.submit(reset_pulse, name, CORNERS[corner]): (f"{name}.pulse", corner)
                      for corner in args.corners for name in timed if logic.GATES[name].reset}
             results = {}
@@ -406,8 +410,8 @@ def main(argv=None):
         for corner in args.corners:
             points = {name: results[(name, corner)] for name in timed}
             pulses = {name: results[(f"{name}.pulse", corner)] for name in timed if logic.GATES[name].reset}
-            liberty.write(args.lib / liberty.file_name(CORNERS[corner]), CORNERS[corner], args.cells, points,
-                          results[("leakage", corner)], pulses)
+            leaks = [case for name in timed for case in results[(f"{name}.leakage", corner)]]
+            liberty.write(args.lib / liberty.file_name(CORNERS[corner]), CORNERS[corner], args.cells, points, leaks, pulses)
     except (CharacteriseError, OSError, ValueError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

@@ -9,7 +9,7 @@ def rail_contacts(canvas: Canvas, width: int, y: int):
         canvas.centred("mcon.drawing", x, y, t.MCON, t.MCON)
 
 
-def frame(canvas: Canvas, width: int, logic: bool = True):
+def frame(canvas: Canvas, width: int, logic: bool = True, npc_top: int = t.NPC_TOP):
     """Rails, N-well, implants, lvtn and npc bands, the cell marker and boundary for a cell of this width.
 
     A tap cell (logic False) draws its own implants, islands around its taps.
@@ -33,7 +33,7 @@ def frame(canvas: Canvas, width: int, logic: bool = True):
         canvas.box("nsdm.drawing", 0, -t.IMPLANT_OVERHANG, width, t.IMPLANT_SPLIT)
         canvas.box("psdm.drawing", 0, t.IMPLANT_SPLIT, width, height + t.IMPLANT_OVERHANG)
         canvas.box("lvtn.drawing", 0, -t.IMPLANT_OVERHANG, width, t.LVTN_TOP)
-        canvas.box("npc.drawing", 0, t.NPC_BOTTOM, width, t.NPC_TOP)
+        canvas.box("npc.drawing", 0, t.NPC_BOTTOM, width, npc_top)
 
     # markers
     canvas.box("areaid.standardc", 0, 0, width, height)

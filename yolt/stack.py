@@ -11,20 +11,17 @@ import itertools
 from dataclasses import dataclass, field
 
 from . import template as t
-from .pcells import NFET, PFET, Canvas, LayoutError, mos, poly_contact
+from .pcells import NFET, PFET, Canvas, LayoutError, licon_rows, mos, poly_contact
 from .row import frame, to_rail
 
 RAILS = {"VGND", "VPWR"}
 BREAK_PITCH = 2 * t.GATE_PITCH          # two end contacts and difftap.3 between them
-ROWS = t.POLY_ROWS                      # li1 rows between the strips
 LEVELS = (530, 930, 1295, 1665, 2035, 2405, t.HEIGHT - 530)   # met1 levels on the contact columns
-VIA_OF_ROW = {0: 1, 1: 2, 2: 3}         # met1 level above each li1 row
-N_STRAP_TOP, P_STRAP_BOTTOM = 615, 2035
+N_STRAP_TOP = 615
 LI_SPACE, MET1_SPACE, MCON_SPACE = 170, 140, 190
 PAD_REACH, RISER_REACH = 165, 85        # li1 half widths at a poly pad and on a contact column
 VIA_PAD = (145, 115)                    # met1 around an mcon: m1.5 across, m1.4 along
 WIRE = 70                               # half of m1.1
-TRACKS_Y = (1295, 1665)                 # met1 tracks that rows 1 and 2 lie on
 
 
 class RoutingError(LayoutError):
@@ -156,13 +153,47 @@ def place(plan, externals):
 
 # Routing grid
 
-LEVEL_SPANS = {"n": (440, N_STRAP_TOP), "p": (P_STRAP_BOTTOM, P_STRAP_BOTTOM + 170)}
-LEVEL_SPANS |= {row: (y - 85, y + 85) for row, y in enumerate(ROWS)}
+@dataclass(frozen=True)
+class Band:
+    """The li1 rows between the strips, and where the pfet straps begin, for one pfet width."""
+    p_width: int
+
+    @property
+    def rows(self):
+        # A narrower pfet strip leaves room for a fourth row on the met1 track at 2.035 um (licon.9 + psdm.5a).
+        return t.POLY_ROWS + ((t.HIGH_POLY_ROW,) if self.p_width <= t.NARROW_PFET_WIDTH else ())
+
+    @property
+    def top(self):
+        return len(self.rows) - 1
+
+    @property
+    def p_strap_bottom(self):
+        bottom = t.HEIGHT - t.NDIFF_BOTTOM - self.p_width
+        return licon_rows(bottom, bottom + self.p_width)[0] - t.LI_LICON_END
+
+    def via_of_row(self, row):
+        return LEVELS.index(self.rows[row]) if self.rows[row] in LEVELS else row + 1
+
+    def span(self, level):
+        if level == "n":
+            return 440, N_STRAP_TOP
+        if level == "p":
+            return self.p_strap_bottom, self.p_strap_bottom + 170
+        return self.rows[level] - 85, self.rows[level] + 85
+
+    def access(self):
+        """(row, y, kind): where a pin can take the router's mcon, on a row on a met1 track or on a stub off it."""
+        found = [(row, y, "li1") for row, y in enumerate(self.rows) if y in t.met1_tracks()]
+        above = min(track for track in t.met1_tracks() if track > self.rows[-1] + 300)
+        return found + [(self.top, above, "stub"), (0, 555, "stub")]
+
 
 
 @dataclass
 class Grid:
     placement: Placement
+    band: Band = Band(t.PFET_WIDTH)
     li: dict = field(default_factory=dict)        # (x, row) -> net, for rows 0 to 2
     li_shapes: list = field(default_factory=list) # (box, net) of li1 drawn so far
     pads: dict = field(default_factory=dict)      # gate x -> (row, "horizontal" or "vertical")
@@ -196,7 +227,7 @@ class Grid:
         return not any(owner != net and _distance(box, other) < LI_SPACE for box in boxes for other, owner in self.li_shapes)
 
     def pad_box(self, x, row, kind):
-        y = ROWS[row]
+        y = self.band.rows[row]
         return (x - PAD_REACH, y - 85, x + PAD_REACH, y + 85) if kind == "horizontal" else (x - 85, y - PAD_REACH, x + 85, y + PAD_REACH)
 
     def pad_fits(self, x, row, extra=()):
@@ -217,7 +248,7 @@ class Grid:
                 continue
             if not any(_distance(box, (x - 400, 0, x + 400, t.HEIGHT)) == 0 for box, _ in extra):
                 continue
-            if not any(self.pad_fits(x, row, extra) for row in range(3)):
+            if not any(self.pad_fits(x, row, extra) for row in range(len(self.band.rows))):
                 return x
         return None
 
@@ -261,18 +292,18 @@ def _distance(one, two):
     return (dx * dx + dy * dy) ** 0.5
 
 
-def li_boxes(previous, node):
+def li_boxes(band, previous, node):
     """The li1 that a step onto node draws: the node's own square and the run or riser from previous."""
     _, x, level = node
-    low, high = LEVEL_SPANS[level]
+    low, high = band.span(level)
     boxes = [(x - 85, low, x + 85, high)]
     if previous and previous[0] == "li":
         _, px, plevel = previous
         if plevel == level:
             boxes.append((min(px, x) - 85, low, max(px, x) + 85, high))
         else:
-            boxes.append((x - 85, min(LEVEL_SPANS[level][0], LEVEL_SPANS[plevel][0]), x + 85,
-                          max(LEVEL_SPANS[level][1], LEVEL_SPANS[plevel][1])))
+            boxes.append((x - 85, min(band.span(level)[0], band.span(plevel)[0]), x + 85,
+                          max(band.span(level)[1], band.span(plevel)[1])))
     return boxes
 
 
@@ -286,22 +317,23 @@ RESERVED = 12           # for met1 on a column whose contact belongs to a net no
 def neighbours(grid, node):
     """(cost, next node) from a routing node: ("li", x, row) with row 0..2 or "n"/"p", or ("m1", x, level)."""
     kind, x, level = node
-    if kind == "li" and level in (0, 1, 2):
+    band = grid.band
+    if kind == "li" and level in range(len(band.rows)):
         at = grid.index[x]
         for other in (at - 1, at + 1):
             if 0 <= other < len(grid.xs):
                 yield LI_STEP, ("li", grid.xs[other], level)
         if x in grid.contact_index:
             for other in (level - 1, level + 1):
-                if 0 <= other <= 2:
+                if 0 <= other <= band.top:
                     yield RISER_COST, ("li", x, other)
             if level == 0 and x in grid.strapped["n"]:
                 yield RISER_COST, ("li", x, "n")
-            if level == 2 and x in grid.strapped["p"]:
+            if level == band.top and x in grid.strapped["p"]:
                 yield RISER_COST, ("li", x, "p")
-            yield VIA_COST, ("m1", x, VIA_OF_ROW[level])
+            yield VIA_COST, ("m1", x, band.via_of_row(level))
     elif kind == "li":
-        yield RISER_COST, ("li", x, 0 if level == "n" else 2)
+        yield RISER_COST, ("li", x, 0 if level == "n" else band.top)
         yield VIA_COST, ("m1", x, 0 if level == "n" else len(LEVELS) - 1)
     else:
         at = grid.contact_index[x]
@@ -311,7 +343,7 @@ def neighbours(grid, node):
         for other in (level - 1, level + 1):
             if 0 <= other < len(LEVELS):
                 yield MET1_STEP, ("m1", x, other)
-        rows = {value: key for key, value in VIA_OF_ROW.items()}
+        rows = {band.via_of_row(row): row for row in range(len(band.rows))}
         if level in rows:
             yield VIA_COST, ("li", x, rows[level])
         if level == 0 and x in grid.strapped["n"]:
@@ -327,7 +359,7 @@ def allowed(grid, net, node, previous, strap_owner):
             return strap_owner.get((x, level)) == net
         if grid.li.get((x, level)) not in (None, net):
             return False
-        boxes = li_boxes(previous, node)
+        boxes = li_boxes(grid.band, previous, node)
         return grid.li_clear(net, boxes) and grid.starved(net, [(box, net) for box in boxes]) is None
     box = (x - WIRE, LEVELS[level] - WIRE, x + WIRE, LEVELS[level] + WIRE)
     if previous and previous[0] == "li":
@@ -361,7 +393,7 @@ def route_net(grid, net, terminals, strap_owner):
                 reached = node
                 break
             for step, nxt in neighbours(grid, node):
-                if nxt[0] == "li" and nxt[2] in (0, 1, 2):
+                if nxt[0] == "li" and nxt[2] not in ("n", "p"):
                     step += CROWDING * grid.crowds(net, nxt[1], nxt[2])
                 if nxt[0] == "m1" and grid.waiting.get(nxt[1], net) != net:
                     step += RESERVED
@@ -392,7 +424,7 @@ def route_net(grid, net, terminals, strap_owner):
             else:
                 raise RoutingError(f"net {net} has no room for its pad at {x}", net)
     for gate_x, gate_net in grid.placement.gates:
-        if gate_net != net and gate_x not in grid.pads and not any(grid.pad_fits(gate_x, row) for row in range(3)):
+        if gate_net != net and gate_x not in grid.pads and not any(grid.pad_fits(gate_x, row) for row in range(len(grid.band.rows))):
             raise RoutingError(f"net {net} leaves the gate at {gate_x} ({gate_net}) no row for its pad", gate_net, gate_x)
     return tree
 
@@ -402,9 +434,9 @@ def commit(grid, net, path):
     for node in path:
         kind, x, level = node
         if kind == "li":
-            if level in (0, 1, 2):
+            if level not in ("n", "p"):
                 grid.li[x, level] = net
-            grid.li_shapes += [(box, net) for box in li_boxes(previous, node)]
+            grid.li_shapes += [(box, net) for box in li_boxes(grid.band, previous, node)]
         else:
             grid.met1[x, level] = net
         if previous and previous[0] != kind:
@@ -415,9 +447,9 @@ def commit(grid, net, path):
         previous = node
 
 
-def route(placement, nets, order, pins=()):
+def route(placement, nets, order, pins=(), band=Band(t.PFET_WIDTH)):
     """Route every net in the order given, with an access point for each pin; returns the grid or raises RoutingError."""
-    grid = Grid(placement)
+    grid = Grid(placement, band)
     strap_owner = {(column.x, column.side): column.net for column in placement.columns if column.contacted}
     for net in order:
         grid.waiting = {column.x: column.net for column in placement.columns
@@ -446,8 +478,9 @@ def route(placement, nets, order, pins=()):
             grid.reserved[net] = next(candidates[node] for node in sorted(candidates, key=str) if node in tree)
             x, y, kind = grid.reserved[net]
             if kind == "stub":
-                row = 2 if y > ROWS[1] else 0
-                grid.li_shapes.append(((x - 85, min(y, ROWS[row]) - 85, x + 85, max(y, ROWS[row]) + 85), net))
+                row = grid.band.top if y > grid.band.rows[1] else 0
+                row_y = grid.band.rows[row]
+                grid.li_shapes.append(((x - 85, min(y, row_y) - 85, x + 85, max(y, row_y) + 85), net))
         grid.routed.add(net)
     for x, net in placement.gates:
         if x not in grid.pads:
@@ -465,7 +498,7 @@ def _restore(grid, state):
 
 def _keep_pad(grid, x):
     """Fix the pad of the gate at x on the first row where it fits now, so that the next try routes around it."""
-    for row in range(3):
+    for row in range(len(grid.band.rows)):
         kind = grid.pad_fits(x, row)
         if kind:
             grid.pads[x] = (row, kind)
@@ -475,18 +508,15 @@ def _keep_pad(grid, x):
     return False
 
 
-def terminals_of(placement, net):
+def terminals_of(placement, net, band=Band(t.PFET_WIDTH)):
     found = []
     for column in placement.columns:
         if column.net == net and column.contacted:
             found.append({("li", column.x, column.side)})
     for x, gate in placement.gates:
         if gate == net:
-            found.append({("li", x, row) for row in range(3)})
+            found.append({("li", x, row) for row in range(len(band.rows))})
     return found
-
-
-ACCESS = ((1, TRACKS_Y[0], "li1"), (2, TRACKS_Y[1], "li1"), (2, 2035, "stub"), (0, 555, "stub"))
 
 
 def access_candidates(grid, net):
@@ -497,17 +527,18 @@ def access_candidates(grid, net):
     """
     found = {}
     tracks = set(t.vertical_tracks(grid.placement.width)) & set(grid.contacts)
-    for row, y, kind in ACCESS:
+    for row, y, kind in grid.band.access():
         for x in sorted(tracks):
             node = ("li", x, row)
-            if node in found or kind == "stub" and x in grid.strapped["p" if row == 2 else "n"]:
+            if node in found or kind == "stub" and x in grid.strapped["p" if row == grid.band.top else "n"]:
                 continue
             pad = (x - VIA_PAD[0], y - VIA_PAD[1], x + VIA_PAD[0], y + VIA_PAD[1])
             if not grid.met1_free(net, pad) or not grid.met1_free(net, (x - 85, y - 85, x + 85, y + 85), "mcon"):
                 continue
-            if grid.li.get((x, row)) not in (None, net) or not grid.li_clear(net, li_boxes(None, node)):
+            if grid.li.get((x, row)) not in (None, net) or not grid.li_clear(net, li_boxes(grid.band, None, node)):
                 continue
-            if kind == "stub" and not grid.li_clear(net, [(x - 85, min(y, ROWS[row]) - 85, x + 85, max(y, ROWS[row]) + 85)]):
+            row_y = grid.band.rows[row]
+            if kind == "stub" and not grid.li_clear(net, [(x - 85, min(y, row_y) - 85, x + 85, max(y, row_y) + 85)]):
                 continue
             found[node] = (x, y, kind)
     return found
@@ -542,7 +573,7 @@ def draw(canvas, grid, placement, nfets, pfets, n_width, p_width):
 
     # poly pads and li1
     for x, (row, kind) in grid.pads.items():
-        poly_contact(canvas, x, ROWS[row], li_left=x, li_right=x, enclosure=kind)
+        poly_contact(canvas, x, grid.band.rows[row], li_left=x, li_right=x, enclosure=kind)
     for box, _ in grid.li_shapes:
         canvas.box("li1.drawing", *box)
 
@@ -568,16 +599,16 @@ def build(layout, name, nfets, pfets, inputs, first="Z", n_width=t.NFET_WIDTH, p
     """
     externals = set(inputs) | {"Y"}
     nets = sorted({fet.gate for fet in nfets} | {node for fet in nfets + pfets for node in (fet.one, fet.other)} - RAILS)
-    failures = []
+    band, failures = Band(p_width), []
     for plan in orders(nfets, pfets, first)[:plans]:
         placement = place(plan, externals)
-        routed = {net: terminals_of(placement, net) for net in nets}
+        routed = {net: terminals_of(placement, net, band) for net in nets}
         routed = {net: found for net, found in routed.items() if len(found) > 1 or net in externals}
         spans = {net: max(_span(found)) - min(_span(found)) for net, found in routed.items()}
         order = sorted(routed, key=lambda net: (net not in ("Z", "Y"), net in externals, -spans[net], net))
         for _ in range(tries):
             try:
-                grid = route(placement, routed, order, pins=[*inputs, "Y"])
+                grid = route(placement, routed, order, pins=[*inputs, "Y"], band=band)
             except RoutingError as error:
                 failures.append(str(error))
                 if error.net not in order or order[0] == error.net:
@@ -586,7 +617,7 @@ def build(layout, name, nfets, pfets, inputs, first="Z", n_width=t.NFET_WIDTH, p
                 continue
             points = {net: access(grid, net) for net in [*inputs, "Y"]}
             canvas = Canvas(layout, name)
-            frame(canvas, placement.width)
+            frame(canvas, placement.width, npc_top=max(band.rows) + t.NPC_TOP - t.POLY_ROWS[-1])
             draw(canvas, grid, placement, nfets, pfets, n_width, p_width)
             for net, (x, y, layer) in points.items():
                 if layer == "met1":

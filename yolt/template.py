@@ -43,6 +43,8 @@ MET1_WIDTH = 140           # m1.1
 
 # Poly contact rows in the band between the devices. Rows 1 and 2 lie on met1 tracks, so a pin there has its access point.
 POLY_ROWS = (930, 1295, 1665)   # row 0: licon.14, 0.19 um from the lvt diffusion
+HIGH_POLY_ROW = 2035            # a fourth row, on a met1 track, for cells with narrower pfets
+NARROW_PFET_WIDTH = 740         # licon.9 + psdm.5a from the fourth row
 
 # Wells, implants and markers
 NWELL_BOTTOM = 1290        # difftap.8: 0.18 um around the pfet; difftap.9: 0.34 um from the nfet

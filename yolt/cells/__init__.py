@@ -2,7 +2,7 @@
 
 import importlib
 
-NAMES = ["yolt_inv_1", "yolt_tap_1", "yolt_th22_1", "yolt_th22n_1", "yolt_th23_1"]
+NAMES = ["yolt_inv_1", "yolt_tap_1", "yolt_th22_1", "yolt_th22n_1", "yolt_th23_1", "yolt_th34w2_1"]
 
 
 def module(name):

@@ -1,0 +1,71 @@
+import klayout.db as db
+import pytest
+
+from yolt import stack
+from yolt import template as t
+from yolt.cells import yolt_th22_1, yolt_th23_1
+from yolt.pcells import LayoutError
+from yolt.stack import Fet
+
+INVERTER_N = [Fet("A", "Y", "VGND")]
+INVERTER_P = [Fet("A", "Y", "VPWR")]
+TH22_N = [Fet("B", "n1", "VGND"), Fet("A", "Z", "n1"), Fet("Y", "Z", "n2"), Fet("A", "n2", "VGND"), Fet("B", "n2", "VGND"),
+          Fet("Z", "Y", "VGND")]
+TH22_P = [Fet("B", "p1", "VPWR"), Fet("A", "Z", "p1"), Fet("Y", "Z", "p2"), Fet("A", "p2", "VPWR"), Fet("B", "p2", "VPWR"),
+          Fet("Z", "Y", "VPWR")]
+
+
+def test_th22_needs_no_break():
+    plan = stack.orders(TH22_N, TH22_P, "Z")[0]
+    assert plan.breaks == 0
+    assert plan.gates[0] == "Z"
+    assert sorted(plan.gates) == sorted(fet.gate for fet in TH22_N)
+
+
+def test_strips_with_other_gates_are_refused():
+    with pytest.raises(LayoutError, match="same gates"):
+        stack.orders(TH22_N, TH22_P[:-1] + [Fet("A", "Y", "VPWR")], "Z")
+
+
+def test_placement_fills_whole_sites():
+    placement = stack.place(stack.orders(TH22_N, TH22_P, "Z")[0], {"A", "B", "Y"})
+    assert [x for x, _ in placement.gates] == [480 * (n + 1) for n in range(6)]
+    assert placement.width == 7 * t.SITE_WIDTH
+
+
+def test_break_takes_two_sites():
+    plan = stack.Plan(["A", "B"], [("Y", "VGND"), ("Y", "VGND")], [("Y", "n"), ("n", "VPWR")])
+    placement = stack.place(plan, {"A", "B", "Y"})
+    assert [x for x, _ in placement.gates] == [480, 480 + 960]
+    assert sorted(column.x for column in placement.columns if column.side == "n") == [265, 695, 1225, 1655]
+
+
+def test_band_rows():
+    assert stack.Band(t.PFET_WIDTH).rows == t.POLY_ROWS
+    assert stack.Band(t.NARROW_PFET_WIDTH).rows == t.POLY_ROWS + (t.HIGH_POLY_ROW,)
+    for row, y, kind in stack.Band(t.NARROW_PFET_WIDTH).access():
+        assert y in t.met1_tracks() or y == 555
+
+
+# Access points lie on contact columns that are vertical tracks, and a one-gate cell has none, so this fails. It stays
+# as a listed miss under miss:stack_one_gate_access in signoff/pending.
+@pytest.mark.xfail(strict=True, reason="listed miss miss:stack_one_gate_access in signoff/pending")
+def test_inverter_network_is_drawn_with_its_pins():
+    layout = db.Layout()
+    cell, width = stack.build(layout, "probe_inverter", INVERTER_N, INVERTER_P, ["A"], first="A")
+    texts = {shape.text_string for index in layout.layer_indexes() for shape in cell.shapes(index).each() if shape.is_text()}
+    assert width == 2 * t.SITE_WIDTH
+    assert {"A", "Y", "VPWR", "VGND"} <= texts
+
+
+def test_no_gate_order_is_an_error():
+    with pytest.raises(stack.RoutingError, match="no gate order"):
+        stack.build(db.Layout(), "probe_none", TH22_N, TH22_P, ["A", "B"], plans=0)
+
+
+def test_generated_th23_keeps_its_width():
+    layout = db.Layout()
+    cell = yolt_th23_1.build(layout)
+    boundary = db.Region(cell.shapes(layout.layer(235, 4))).bbox()
+    assert boundary.width() == 12 * t.SITE_WIDTH
+    assert yolt_th22_1.WIDTH == 7 * t.SITE_WIDTH

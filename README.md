@@ -19,9 +19,10 @@ YOLT is a row library of NULL Convention Logic threshold gates with hysteresis (
 | `yolt_th22_1` | TH22 on A and B, with hysteresis | 7 |
 | `yolt_th22n_1` | TH22 whose RST forces NULL | 8 |
 | `yolt_th23_1` | TH23 on A, B and C, with hysteresis | 12 |
+| `yolt_th34w2_1` | TH34w2 on A (weighted 2), B, C and D, with hysteresis | 15 |
 | `yolt_tap_1` | ties VPB to VPWR and VNB to VGND, and fills gaps in the central block | 1 |
 
-`yolt_inv_1`, `yolt_th22_1`, `yolt_th22n_1` and `yolt_tap_1` have hand-placed layout modules. `yolt_th23_1` is drawn by `yolt/stack.py` from its transistor networks, which finds a gate order for both strips and wires the nets on li1 and met1. The cells still to come are listed under `brief:` in `signoff/pending`. `doc/template.rst` gives the template and `doc/design_review.rst` the findings of the design review and how each is covered.
+`yolt_inv_1`, `yolt_th22_1`, `yolt_th22n_1` and `yolt_tap_1` have hand-placed layout modules. `yolt_th23_1` and `yolt_th34w2_1` are drawn by `yolt/stack.py` from their transistor networks: it finds a gate order that both strips can follow and wires the nets on li1 and met1. `yolt_th34w2_1` uses 0.74 um pfets, which leaves room for a fourth li1 row between the strips. The cells still to come are listed under `brief:` in `signoff/pending`. `doc/template.rst` gives the template and `doc/design_review.rst` the findings of the design review and how each is covered.
 
 ## Tools
 
