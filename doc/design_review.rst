@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed once before any design work, and a second reading of the plan and the specification raised three
+A design review of the plan came before any design work, and a second reading of the plan and the specification raised three
 more cases. This page is our own record of both: each finding in our words, how the plan or the design answers it, and
 the test or run that covers it. Where that test does not exist yet, the row says so, and ``signoff/pending`` holds a
 ``brief:`` row for the part that will carry it.
@@ -35,7 +35,8 @@ First review
        floating node.
      - ``python -m yolt.flip`` measured the flip on the extracted cells (``doc/characterisation.rst``), which set
        ``step_ns`` in ``signoff/central.toml``. ``benches/noise_hold.sp`` enters every hold state of TH22 and TH23. The
-       ``[[fault]]`` entries ``th22_hold_cut_noise`` and ``th22_hold_cut_logic`` plant the cut.
+       ``[[fault]]`` entries ``th22_hold_cut_noise`` and ``th22_hold_cut_logic`` plant the cut, at its ground end, and
+       signoff's ``faults`` check finds both caught.
    * - R3
      - TH22N with A = B = 1 lets Y rise after RST falls, so an RST arc written positive unate with side states from the
        threshold fails signoff's liberty check.

@@ -218,11 +218,11 @@ def characterise(name, corner, root=ROOT, minutes=30):
     supplies = sum(1 for port in ports if SUPPLIES.get(port) == 1)
     windows, results = {}, {}
     for attempt in range(PASSES):
-        todo = [(slew, load, window, sequence) for slew, load, window, sequence in plan_points(corner, plan, windows)
+        remaining = [(slew, load, window, sequence) for slew, load, window, sequence in plan_points(corner, plan, windows)
                 if (slew, load, plan.index(sequence)) not in results]
-        if not todo:
+        if not remaining:
             break
-        runs = deck(gate, corner, netlist.resolve(), ports, plan, folder, todo)
+        runs = deck(gate, corner, netlist.resolve(), ports, plan, folder, remaining)
         ngspice(folder, minutes)
         for run in runs:
             file = folder / f"run{run['index']}.txt"
