@@ -6,7 +6,6 @@ python -m yolt.characterise [--jobs N] [--corners tt ss] CELL ...
 import argparse
 import concurrent.futures
 import json
-import math
 import os
 import re
 import subprocess
@@ -124,10 +123,10 @@ def plan_points(corner, plan, windows=None):
                 yield slew, load, (windows or {}).get(key, corner.window(slew, load)), sequence
 
 
-def ngspice(folder, minutes, deck="deck.sp"):
+def ngspice(folder, minutes):
     log = folder / "ngspice.log"
     try:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                                 timeout=60 * minutes, env=dict(os.environ, OMP_NUM_THREADS="1"))
     except subprocess.TimeoutExpired:
         raise CharacteriseError(f"ngspice ran past {minutes} minutes in {folder}") from None

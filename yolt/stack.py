@@ -1,9 +1,4 @@
-"""Threshold cells drawn from their transistor networks: gate order, strips, and wiring on li1 and met1.
-
-A cell module lists its nfets and pfets as (gate, one side, other side). We look for one gate order that both strips
-can follow with the fewest diffusion breaks, draw one poly column per gate through both strips, and wire the nets on a
-small grid: three li1 rows between the strips, li1 risers and met1 tracks on the contact columns, and mcons between them.
-"""
+"""Threshold cells drawn from their transistor networks, with one poly column per gate through both strips."""
 
 import copy
 import heapq
@@ -19,7 +14,7 @@ BREAK_PITCH = 2 * t.GATE_PITCH          # two end contacts and difftap.3 between
 LEVELS = (530, 930, 1295, 1665, 2035, 2405, t.HEIGHT - 530)   # met1 levels on the contact columns
 N_STRAP_TOP = 615
 LI_SPACE, MET1_SPACE, MCON_SPACE = 170, 140, 190
-PAD_REACH, RISER_REACH = 165, 85        # li1 half widths at a poly pad and on a contact column
+PAD_REACH = 165                         # li1 half width at a poly pad
 VIA_PAD = (145, 115)                    # met1 around an mcon: m1.5 across, m1.4 along
 WIRE = 70                               # half of m1.1
 
@@ -215,9 +210,6 @@ class Grid:
 
     def contact_xs(self):
         return self.contacts
-
-    def gate_xs(self):
-        return self.gate_of.keys()
 
     def gate_net(self, x):
         return self.gate_of.get(x)
