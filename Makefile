@@ -15,8 +15,20 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := build/lib/yolt_tt_0p50v_25c.lib build/lib/yolt_ss_0p50v_n40c.lib
 VERILOG := $(LOGIC:%=build/verilog/%.v)
 
-# Each stage prints its wall time.
-stage = @start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
+# Stage budgets in seconds on 2 cores, from doc/ci.rst
+BUDGET_layout := 120
+BUDGET_extraction := 60
+BUDGET_abstracts := 30
+BUDGET_characterisation := 600
+BUDGET_verilog := 10
+BUDGET_pytest := 180
+BUDGET_signoff_central := 480
+
+# Each stage prints its wall time beside its budget.
+stage = @start=$$(date +%s); $(1); status=$$?; spent=$$(( $$(date +%s) - start )); \
+	echo "stage $(2): $$spent s, budget $(BUDGET_$(subst $(space),_,$(2))) s"; \
+	[ $$spent -le $(BUDGET_$(subst $(space),_,$(2))) ] || echo "stage $(2): over budget"; exit $$status
+space := $(subst ,, )
 
 .PHONY: all gds extract lef lib verilog views test pytest signoff pending clean
 .DELETE_ON_ERROR:
@@ -76,8 +88,9 @@ test:
 	$(call stage,$(MAKE) --no-print-directory signoff,signoff central)
 	@$(MAKE) --no-print-directory pending
 
-pytest: | $(VENV)/stamp
-	$(PYTHON) -m pytest -q tests
+# Workers take whole files, so that the signoff runs of one file never share a folder.
+pytest: $(GDS) | $(VENV)/stamp
+	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadfile tests
 
 signoff:
 	$(SIGNOFF) run signoff/central.toml

@@ -1,10 +1,11 @@
 Design review findings
 ======================
 
-A design review of the plan came before any design work, and a second reading of the plan and the specification raised three
-more cases. This page is our own record of both: each finding in our words, how the plan or the design answers it, and
-the test or run that covers it. Where that test does not exist yet, the row says so, and ``signoff/pending`` holds a
-``brief:`` row for the part that will carry it.
+The plan was reviewed twice: once before any design work (R1 to R10) and once after the first six cells had been
+measured (R11 to R15). Our own reading of the plan and the specification raised three more cases. This page is our
+record of all three: each finding in our words, how the plan or the design answers it, and the test or run that covers
+it. Where that test does not exist yet, the row says so, and ``signoff/pending`` holds a ``brief:`` row for the part
+that will carry it.
 
 First review
 ------------
@@ -77,8 +78,10 @@ First review
      - A noise hold scaled to the ss delay costs about an hour of CPU per CI run.
      - medium
      - A fixed 50 us per hold state at every corner and temperature, since a floating node flips in under 1 us at 125 C.
-     - ``benches/noise_hold.sp`` holds each state for 50 us after a fixed 200 us settle. The spec rows
-       ``noise_hold_th22*`` and ``noise_hold_th23*`` run it, and CI prints the sign-off stage time.
+     - ``benches/noise_hold.sp`` gives every hold state of TH22 and TH23 its own copy of the cell. Each copy settles
+       through three noise-free steps of 200 us and is then held for 50 us with noise on every input. The spec rows
+       ``noise_hold_th22*`` and ``noise_hold_th23*`` run it, and CI prints the sign-off stage time against its budget
+       in ``doc/ci.rst``.
    * - R9
      - A decade-spaced index interpolates TH22's tt delay 12% low between points.
      - medium
@@ -94,6 +97,55 @@ First review
 
 Second review
 -------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R11
+     - The adder moves its completion 16 times in an 8-vector run, so a divider sized for the ring never lets it reach
+       its pin, and undivided sum rails climb only about 50 mV into 5 pF in an ss DATA phase.
+     - medium
+     - Only the free-running ring rails are divided. The tester paces the adder, its completion leaves undivided
+       through its own driver, and its handshake closes on the loaded pins.
+     - the adder bench with the stated load and the Icarus adder testbench, not built yet (``brief:bench:adder``,
+       ``brief:icarus:adder``, ``brief:macro:output_load``)
+   * - R12
+     - The plan took INV_4's 50% delay into 5 pF as its edge. The simulated 10% to 90% edge is about twice that, so a
+       divider sized from the plan's figure leaves 6.4 edges per half period rather than 10.
+     - low
+     - Each divider is sized from its own driver's simulated edge, and divided pins use INV_4.
+     - the divider's hand calculation test and the ring bench with the stated load, not built yet
+       (``brief:macro:output_load``, ``brief:bench:ring``)
+   * - R13
+     - Budgets of 35 and 25 minutes fill the whole 60, while the same CI varied about twofold between runs, so a commit
+       would land or miss by chance.
+     - medium
+     - 25 minutes for the central cells and 20 for the rest, each for the slower of two ``taskset -c 0,1`` runs. CI
+       prints each stage against its budget, and an overrun is a ``miss:`` row.
+     - ``doc/ci.rst``, which gives the two runs, and the budget lines that ``make test`` prints
+   * - R14
+     - The 1% gmin rule on per-cell leakage fails on correct cells with no leakage path. A TIE's few aA at ss -40 C move
+       by a third between gmin 1e-18 and 1e-19, and FILL and TAP have no devices at all.
+     - low
+     - The 1% rule applies above a 1 aA floor, and TIE, FILL and TAP are held below the floor at both gmin values.
+     - the per-cell leakage cross-check and its tests, not built yet (``brief:study:leakage_floor``). TH22's cross-check
+       at 1e-18 against 1e-19 runs today in ``test_th22_ss_leakage_independent_of_gmin``.
+   * - R15
+     - Reported as a fault: the extracted cells leak 30 to 50 times less than a schematic TH22 at ss -40 C.
+     - none
+     - Not a fault. A device written without junction geometry leaks about 250 times more from drain to body than the
+       same device with the geometry that extraction gives. Leakage is read only from extracted netlists.
+     - ``yolt/characterise.py`` takes every leakage state from ``build/extracted``, and signoff ``arcs`` simulates
+       three leakage states of each cell again on the same netlists and finds them within its factor of 1.35.
+
+Our own reading
+---------------
 
 These cases came from reading the plan and the specification. For each we ran the shortest simulation that would show
 it, on schematic netlists of the kit's devices at 0.5 V with ``gmin=1e-15``, the plan's value at the time.
@@ -170,8 +222,8 @@ Case 3: the least RST pulse of TH22N
    its slowest held state at each corner, is measured and published as ``min_pulse_width`` in Liberty and as ``$width``
    in Verilog. ``doc/characterisation.rst`` gives the widths measured on the extracted TH22N.
 
-Resolution of the second review
--------------------------------
+Resolution of our own cases
+---------------------------
 
 .. list-table::
    :header-rows: 1

@@ -3,10 +3,11 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from yolt import cells, gds, lef
+from yolt import cells, lef
 from yolt import template as t
 
 ROOT = Path(__file__).resolve().parent.parent
+GDS = ROOT / "build/gds"
 SUPPLIES = {"VPWR", "VGND", "VPB", "VNB"}
 ACCESS_PAD = (230, 230)   # met1 around the router's mcon, m1.4 and m1.5 on each side
 
@@ -16,12 +17,17 @@ def devices(name):
     return [line.split() for line in text.splitlines() if line[:1] in "MX"]
 
 
-def access_points(name, tmp_path):
-    path = tmp_path / f"{name}.gds"
-    gds.write(name, path)
+# The layout stage has drawn every cell, and the stack generator's gate-order search is too slow to repeat here.
+def built(name):
+    path = GDS / f"{name}.gds"
+    assert path.is_file(), f"there is no {path}; run make gds"
     layout = db.Layout()
     layout.read(str(path))
-    cell = layout.cell(name)
+    return layout, layout.cell(name)
+
+
+def access_points(name):
+    layout, cell = built(name)
     nets, metal = lef.nets_of(layout, cell)
     width = lef._region(layout, cell, "prBoundary.drawing").bbox().width()
     found = {}
@@ -52,24 +58,23 @@ def test_devices_keep_the_plan(name):
 
 
 @pytest.mark.parametrize("name", [name for name in cells.NAMES if name != "yolt_tap_1"])
-def test_each_signal_pin_has_an_access_point(name, tmp_path):
+def test_each_signal_pin_has_an_access_point(name):
     ports = lef.ports_of(ROOT / "cells" / f"{name}.cdl", name)
-    found = access_points(name, tmp_path)
+    found = access_points(name)
     for port in set(ports) - SUPPLIES:
         assert found.get(port), f"{name} pin {port} covers no free track crossing"
 
 
-def test_blocked_crossing_is_not_an_access_point(tmp_path):
+def test_blocked_crossing_is_not_an_access_point():
     # the Z strap of TH22 runs on met1 over x = 1.68 um, so A may not land there
-    found = access_points("yolt_th22_1", tmp_path)
+    found = access_points("yolt_th22_1")
     assert t.Track(2160, 1295) in found["A"]
     assert t.Track(1680, 1295) not in found["A"]
 
 
 @pytest.mark.parametrize("name", cells.NAMES)
 def test_boundary_is_whole_sites(name):
-    layout = db.Layout()
-    cell = cells.module(name).build(layout)
+    layout, cell = built(name)
     boundary = db.Region(cell.shapes(layout.layer(235, 4))).bbox()
     assert boundary.p1 == db.Point(0, 0) and boundary.height() == t.HEIGHT
     assert t.sites(boundary.width()) >= 1
