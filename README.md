@@ -7,9 +7,9 @@ YOLT is a row library of NULL Convention Logic threshold gates with hysteresis (
 | command | what it does |
 |---|---|
 | `make` | draws every cell into `build/gds/`, extracts it with `signoff extract` into `build/extracted/`, writes the LEF views into `build/lef/`, characterises the cells into `build/lib/` and writes their Verilog models into `build/verilog/` |
-| `make test` | runs the build stages, pytest and `signoff run signoff/central.toml`, prints each stage's wall time and then the open items in `signoff/pending` |
+| `make test` | runs the build stages, pytest and `signoff run signoff/central.toml`, prints each stage's wall time beside its budget and then the open items in `signoff/pending` |
 
-`make views` copies the rebuilt LEF, Liberty and Verilog files into `lef/`, `lib/` and `verilog/`, which is what we commit after a change. `doc/characterisation.rst` describes the timing views. The first run of either command makes a Python venv in `build/venv` over the kit's Python and installs the packages pinned in `requirements.txt`.
+`make views` copies the rebuilt LEF, Liberty and Verilog files into `lef/`, `lib/` and `verilog/`, which is what we commit after a change. `doc/characterisation.rst` describes the timing views, `doc/benches.rst` our benches and `doc/ci.rst` the time that CI may take. The first run of either command makes a Python venv in `build/venv` over the kit's Python and installs the packages pinned in `requirements.txt`.
 
 ## Cells
 
