@@ -9,14 +9,43 @@ copies both into ``lib/`` and ``verilog/``, which signoff's ``rebuilt`` check co
 Sessions
 --------
 
-Each cell and corner is one ngspice session. It loads the models once and walks the grid with ``alterparam`` and
-``reset``, so that a grid point costs one transient per input sequence. A further session per cell and corner takes the DC
-operating point of every settled state for leakage. Sessions run in parallel, at most one per core
-(``--jobs``, by default ``nproc``), each with one ngspice thread in its own folder under ``build/characterise/``.
+A session is one ngspice run. It loads the models once and walks its grid points with ``alterparam`` and ``reset``, so
+that a grid point costs one transient per input sequence. Each cell and corner is split into sessions of whole slews of
+the grid, as many slews as keep a session at or below 72 transients.
 
-A grid point whose output has not settled to within 0.2% of the supply before the next input edge is run again with
-a window three times as long, and then nine times. A point that still fails stops the characterisation with an error,
-and no Liberty file is written.
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - transients per slew
+     - sessions per corner
+   * - ``yolt_inv_1``
+     - 6
+     - 1, of all six slews
+   * - ``yolt_th22_1``
+     - 12
+     - 1, of all six slews
+   * - ``yolt_th22n_1``
+     - 30
+     - 3, of two slews each
+   * - ``yolt_th23_1``
+     - 36
+     - 3, of two slews each
+   * - ``yolt_th34w2_1``
+     - 72
+     - 6, of one slew each
+
+A further session per cell and corner takes the DC operating point of every settled state for leakage, and for a
+reset cell one job per corner searches the least RST pulse, one session per held state. Sessions run in parallel, at
+most one per core (``--jobs``, by default ``nproc``), each with one ngspice thread in its own folder, such as
+``build/characterise/tt/yolt_th23_1/slews0-1/``. The pulse searches start first, then the grid sessions with the most
+time steps by their windows and largest steps, and the leakage sessions last, so that no long session is left to run
+alone at the end. Once every session of a cell and corner is done, their points are joined into
+``build/characterise/CORNER/CELL/points.json``, which the Liberty writer and the tests read.
+
+A grid point whose output has not settled to within 0.2% of the supply before the next input edge is run again in its
+session with a window three times as long, and then nine times. A point that still fails stops the characterisation
+with an error, the sessions that have not started are dropped, and no Liberty file is written.
 
 Corners and grid
 ----------------
@@ -52,9 +81,8 @@ the TH cells come out positive unate, and the inverter's input negative unate.
 For each input the characteriser builds one transient that starts from a state whose output does not depend on what
 was stored, toggles the input once each way where that leaves the output alone, then walks to the side state of the
 rising arc, makes the measured edge, walks to the side state of the falling arc and makes the second measured edge. So
-the rise and the fall of an arc share a transient. The largest time step is a twentieth of the fastest edge at the grid
-point, which is the input ramp or, at a light load, the expected output edge. Where an input has several side states,
-the table holds the slowest at each grid point.
+the rise and the fall of an arc share a transient. Where an input has several side states, the table holds the slowest
+at each grid point.
 
 .. list-table:: Measurements
    :header-rows: 1
@@ -82,6 +110,97 @@ At ss -40 C our cells leak well under 1 fA, so every run uses ``gmin=1e-18`` rat
 carries 0.5 fA across each junction. Each cell has its own leakage session, since Newton's method lost states at
 gmin 1e-18 when some fifty instances shared one circuit, and it repeats each operating point at 1e-19, 1e-15 and 1e-16. TH22's
 ss leakage moves by under 1% from 1e-18 to 1e-19 and by 63 to 81% from 1e-15 to 1e-16 (design review R5).
+
+Time step
+---------
+
+The largest time step of a transient is a twentieth of the edge that it must resolve at its grid point. That edge is
+the input ramp, the slew over 0.6, taken no shorter than an eighth of the fastest output edge of the library at that
+load and no longer than the expected output edge, twice the settling scale of the window. The fastest output edge is
+that of ``yolt_inv_1`` at the first slew, whose 20% to 80% slew in the characterisation at commit debe3b6 was
+12 ns + 8.7 ns/fF at tt and 1.2 us + 0.85 us/fF at ss. A ramp shorter than the floor does not set the step, since its
+corners are breakpoints on which ngspice lands and shortens its steps whatever the limit.
+
+The floor applies at six of the 36 grid points of each corner, the first slew at the three heaviest loads, the second
+at the two heaviest and the third at the heaviest. Their long windows at a twentieth of a short ramp held two thirds of
+the least number of time steps of the whole grid, which the floor halves. Elsewhere the step is the one that commit
+debe3b6 used.
+
+We tried coarser rules on ``yolt_inv_1`` and ``yolt_th22_1`` at both corners, each through the characteriser with only
+the step rule replaced, against the points of commit debe3b6. The first three rows of the table below ran with one
+session per slew, and the last is the ``make lib`` run of the next section. The plan's rule, the step from the expected
+output edge alone, moved the ss figures most. At -40 C the currents are so small that ngspice's truncation error
+control rests on its current tolerance, so the step limit alone sets the accuracy. In a TH22 transient at ss, a
+``trtol`` of 7 or 0.01 in place of 0.15 left every figure as it was, while ``abstol=1e-15`` changed them.
+
+.. list-table:: Largest deviation from the points of commit debe3b6, over both cells and corners
+   :header-rows: 1
+
+   * - largest step, a twentieth of
+     - delay
+     - slew
+     - energy
+     - TH22 energy
+   * - twice the settling scale
+     - 1.40%
+     - 1.37%
+     - 46%
+     - 11.1%
+   * - the ramp, held between the fastest output edge and twice the settling scale
+     - 0.83%
+     - 0.14%
+     - 21%
+     - 5.4%
+   * - the same with a floor of a quarter of the fastest output edge
+     - 0.73%
+     - 0.007%
+     - 4.0%
+     - 1.5%
+   * - the same with a floor of an eighth, as used
+     - 0.27%
+     - 0.004%
+     - 3.6%
+     - 0.72%
+
+The worst energy in every row is that of the inverter's falling output, which lies between -5.4e-17 J and 2.7e-18 J,
+so that a small error in the supply charge is a large share of it. ``tests/cases/characterise_baseline.csv`` stores the
+delay, slew and energy of every arc of ``yolt_inv_1`` and ``yolt_th22_1`` at every grid point of both corners from
+commit debe3b6. ``python -m yolt.baseline`` wrote it, and ``test_points_against_baseline`` in
+``tests/test_characterise.py`` compares the points of each run with it, to 1% on delay and slew and 5% on energy.
+
+Run time
+--------
+
+.. list-table:: ``make lib`` on an eight-core machine shared with other jobs
+   :header-rows: 1
+
+   * - characteriser
+     - command
+     - wall time
+     - CPU time
+     - longest session
+   * - commit debe3b6, one session per cell and corner
+     - ``/usr/bin/time make lib JOBS=4``
+     - 652 s
+     - 1786 s
+     - 495 s, ``yolt_th34w2_1`` at ss
+   * - this step rule and session plan
+     - ``/usr/bin/time make lib JOBS=4``
+     - 381 s
+     - 1463 s
+     - 145 s, ``yolt_th34w2_1`` at tt, first slew
+   * - this step rule and session plan
+     - ``/usr/bin/time taskset -c 0,1 make lib JOBS=2``
+     - 747 s
+     - 1475 s
+     - 166 s, ``yolt_th34w2_1`` at tt, first slew
+
+CPU time is the user and system time that ``/usr/bin/time`` reports. The characteriser prints the CPU time of each
+session as it ends, and their sum and the longest at the close. The longest session of commit debe3b6 is given as its
+wall time in that run, from the order in which its sessions started and ended, since it printed no CPU time. On two
+cores the stage now takes half its CPU time, so no session bounds it. Most of what remains goes to the first two slews
+of ``yolt_th34w2_1`` at tt, where 30 and 27 of the 72 transients do not settle in the first window and run again with
+one three times as long.
 
 Results
 -------

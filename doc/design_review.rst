@@ -70,9 +70,11 @@ First review
      - Separate rise and fall transients for every arc overrun the characterisation budget, and one fixed step per corner
        reads the fastest tt slew 34% high.
      - medium
-     - Rise and fall share one transient, and the largest step is 1/20 of the fastest edge at each grid point.
+     - Rise and fall share one transient, and the largest step is 1/20 of the edge that each grid point must
+       resolve, with a ramp shorter than an eighth of the fastest output edge no longer setting it.
      - ``yolt/characterise.py`` as described in ``doc/characterisation.rst``. CI prints the characterisation stage
-       time, and signoff ``arcs`` passes at both corners.
+       time, ``test_points_against_baseline`` bounds the change against the points before it, and signoff ``arcs``
+       passes at both corners.
    * - R8
      - A noise hold scaled to the ss delay costs about an hour of CPU per CI run.
      - medium

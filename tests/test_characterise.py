@@ -6,12 +6,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from yolt import characterise, liberty, logic
+from yolt import baseline, characterise, liberty, logic
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build/extracted"
 TT = characterise.CORNERS["tt"]
 TT_LIBERTY = ROOT / "lib" / liberty.file_name(TT)
+BASELINE = ROOT / "tests/cases/characterise_baseline.csv"
 KIT_FETS = characterise.MODELS.parent / "continuous/models_fet.spice"
 EPSILON_0 = 8.854e-12
 
@@ -130,7 +131,7 @@ def test_ngspice_failure(tmp_path):
     with pytest.raises(characterise.CharacteriseError, match="ngspice failed"):
         characterise.characterise("yolt_inv_1", TT, root=root)
     folder = root / "build/characterise/tt/yolt_inv_1"
-    assert (folder / "ngspice.log").is_file()
+    assert (folder / "slews0-5/ngspice.log").is_file()
     assert not (folder / "points.json").exists()
     assert not liberty_files(root)
 
@@ -199,3 +200,245 @@ def test_th22_ss_leakage_independent_of_gmin():
 def test_th22_ss_leakage_at_the_plans_gmin():
     cases = th22_leakage()
     assert abs(mean(cases, "1e-16") / mean(cases, "1e-15") - 1) < 0.01, (mean(cases, "1e-15"), mean(cases, "1e-16"))
+
+
+# largest time step
+
+def test_step_follows_the_fastest_output_edge_under_a_short_ramp():
+    load = TT.loads[3]
+    floor = characterise.SHORTEST_RAMP * TT.fastest_edge(load) * (characterise.UPPER - characterise.LOWER)
+    assert TT.largest_step(0.99 * floor, load) == TT.largest_step(0.5 * floor, load)
+    assert TT.largest_step(1.01 * floor, load) > TT.largest_step(floor, load)
+    assert TT.largest_step(TT.slews[0], load) == pytest.approx(TT.fastest_edge(load) / 8 / 20)
+
+
+def test_step_follows_the_ramp_up_to_the_settling_scale():
+    load = TT.loads[0]
+    cap = 2 * TT.scale(load) * (characterise.UPPER - characterise.LOWER)
+    assert TT.largest_step(0.99 * cap, load) < TT.largest_step(cap, load)
+    assert TT.largest_step(1.01 * cap, load) == TT.largest_step(cap, load)
+    assert TT.largest_step(TT.slews[-1], load) == pytest.approx(2 * TT.scale(load) / 20)
+
+
+def test_step_unchanged_where_the_ramp_set_it_before():
+    # Where the ramp lies between the floor and the settling edge, the rule is the one the baseline was made with.
+    for corner in characterise.CORNERS.values():
+        for slew in corner.slews:
+            for load in corner.loads:
+                ramp = slew / (characterise.UPPER - characterise.LOWER)
+                if characterise.SHORTEST_RAMP * corner.fastest_edge(load) <= ramp:
+                    assert corner.largest_step(slew, load) == pytest.approx(min(ramp, 2 * corner.scale(load)) / 20)
+
+
+# sessions
+
+def test_session_slews_by_count():
+    limit = characterise.SESSION_TRANSIENTS
+    loads = len(TT.loads)
+    assert characterise.session_slews(TT, [None] * (limit // loads)) == [(0,), (1,), (2,), (3,), (4,), (5,)]
+    assert characterise.session_slews(TT, [None] * (limit // loads + 1)) == [(0,), (1,), (2,), (3,), (4,), (5,)]
+    assert characterise.session_slews(TT, [None] * (limit // loads // 2)) == [(0, 1), (2, 3), (4, 5)]
+    assert characterise.session_slews(TT, [None] * (limit // loads // 2 + 1)) == [(0,), (1,), (2,), (3,), (4,), (5,)]
+    assert characterise.session_slews(TT, [None]) == [(0, 1, 2, 3, 4, 5)]
+
+
+def test_session_plan_of_the_cells():
+    sessions = {name: characterise.session_slews(TT, logic.sequences(gate)) for name, gate in logic.GATES.items()}
+    assert len(sessions["yolt_inv_1"]) == 1 and len(sessions["yolt_th22_1"]) == 1
+    assert len(sessions["yolt_th34w2_1"]) == len(TT.slews)
+    for name, parts in sessions.items():
+        assert sorted(number for part in parts for number in part) == list(range(len(TT.slews))), name
+
+
+def points_of(slews, loads, sequences):
+    return [{"slew": slew, "load": load, "sequence": n, "arcs": [], "quiet": [], "charges": []}
+            for slew in slews for load in loads for n in range(sequences)]
+
+
+def test_merge_writes_the_whole_cell(tmp_path):
+    parts = [points_of(TT.slews[3:], TT.loads, 2), points_of(TT.slews[:3], TT.loads, 2)]
+    record = characterise.merge("yolt_th22_1", TT, parts, root=tmp_path)
+    written = json.loads((tmp_path / "build/characterise/tt/yolt_th22_1/points.json").read_text())
+    assert written == record
+    assert [(point["slew"], point["load"], point["sequence"]) for point in record["points"]] == \
+        [(slew, load, n) for slew in TT.slews for load in TT.loads for n in range(2)]
+
+
+def test_merge_missing_session(tmp_path):
+    with pytest.raises(characterise.CharacteriseError, match="hold 60 of 72 transients"):
+        characterise.merge("yolt_th22_1", TT, [points_of(TT.slews[1:], TT.loads, 2)], root=tmp_path)
+    assert not (tmp_path / "build/characterise/tt/yolt_th22_1/points.json").exists()
+
+
+def test_merge_twice_measured(tmp_path):
+    parts = [points_of(TT.slews, TT.loads, 2), points_of(TT.slews[:1], TT.loads[:1], 1)]
+    with pytest.raises(characterise.CharacteriseError, match="two sessions measured"):
+        characterise.merge("yolt_th22_1", TT, parts, root=tmp_path)
+
+
+def test_longest_session_unequal_in_either_order():
+    assert characterise.longest_session({"a": 3.0, "b": 5.0}) == "b"
+    assert characterise.longest_session({"b": 5.0, "a": 3.0}) == "b"
+
+
+def test_longest_session_tie_keeps_first():
+    assert characterise.longest_session({"a": 4.0, "b": 4.0}) == "a"
+    assert characterise.longest_session({"b": 4.0, "a": 4.0}) == "b"
+
+
+def test_longest_session_none():
+    with pytest.raises(ValueError):
+        characterise.longest_session({})
+
+
+def test_settling_retry_in_a_session(tmp_path, capsys):
+    # A settling scale of 2 ns is far too short for the inverter, so the first window fails and the session retries.
+    short = replace(TT, name="tt_short", slews=(TT.slews[0],), loads=(TT.loads[0],), base=2e-9, per_farad=0.0)
+    points = characterise.session("yolt_inv_1", short, (0,), root=root_with(tmp_path, "yolt_inv_1"))
+    assert len(points) == 1 and len(points[0]["arcs"]) == 2
+    out = capsys.readouterr().out
+    assert "slew0 pass 1: 0 of 1 transients" in out
+    assert "slew0 pass 2: 1 of 1 transients" in out or "slew0 pass 3: 1 of 1 transients" in out
+
+
+def test_settling_never_reached_in_a_session(tmp_path):
+    # Nine windows of the first slew still end long before the heaviest load has settled.
+    never = replace(TT, name="tt_never", slews=(TT.slews[0],), loads=(TT.loads[-1],), base=0.1e-9, per_farad=0.0)
+    with pytest.raises(characterise.CharacteriseError, match="1 transients never settled"):
+        characterise.session("yolt_inv_1", never, (0,), root=root_with(tmp_path, "yolt_inv_1"))
+    assert not (tmp_path / "root/build/characterise/tt_never/yolt_inv_1/points.json").exists()
+
+
+# against the baseline of the characteriser before the step change
+
+ARCS = [(name, corner, pin, edge, "".join(str(bit) for bit in arc.start.vector), figure)
+        for name in baseline.CELLS for corner in characterise.CORNERS
+        for (pin, edge), found in sorted(logic.arcs(logic.GATES[name]).items()) for arc in found
+        for figure in baseline.FIGURES]
+
+
+def arc_id(case):
+    name, corner, pin, edge, side, figure = case
+    return f"{name}-{corner}-{pin}-{'rise' if edge else 'fall'}-{side}-{figure}"
+
+
+@pytest.mark.parametrize("case", ARCS, ids=arc_id)
+def test_points_against_baseline(case):
+    name, corner, pin, edge, side, figure = case
+    stored = baseline.read(BASELINE)
+    measured = baseline.measured(ROOT / "build/characterise", (name,), (corner,))
+    result = baseline.compare(stored, measured, (name,), (corner,))
+    worst, where = result[name, corner, pin, edge, side, figure]
+    assert not baseline.over(figure, worst), f"{figure} off by {100 * worst:.3g}% at slew {where[5]}, load {where[6]}"
+
+
+# the baseline check itself
+
+def stored_case(**change):
+    values = {"delay": 2e-7, "slew": 1e-7, "energy": 1e-15} | change
+    return {("tt", "yolt_inv_1", "A", 1, "1", 0, 0): values}
+
+
+def test_bound_just_past_each_limit():
+    for figure, limit in baseline.LIMITS.items():
+        assert not baseline.over(figure, limit * 0.999)
+        assert baseline.over(figure, limit * 1.001)
+    assert baseline.over("delay", float("nan"))
+
+
+def test_deviation_in_both_directions():
+    stored = stored_case()
+    for factor in (1.011, 0.989):
+        new = stored_case(delay=2e-7 * factor)
+        (value, _), = [found for key, found in baseline.compare(stored, new, ("yolt_inv_1",), ("tt",)).items() if key[-1] == "delay"]
+        assert baseline.over("delay", value)
+
+
+def test_zero_stored_figure_is_over():
+    stored, new = stored_case(energy=0.0), stored_case(energy=1e-30)
+    value, _ = baseline.compare(stored, new, ("yolt_inv_1",), ("tt",))["yolt_inv_1", "tt", "A", 1, "1", "energy"]
+    assert baseline.over("energy", value)
+
+
+def test_worst_unequal_in_either_order():
+    cases = [(0.002, "a"), (0.004, "b")]
+    assert baseline.worst(cases)[1] == "b"
+    assert baseline.worst(reversed(cases))[1] == "b"
+
+
+def test_worst_tie_keeps_first():
+    assert baseline.worst([(0.003, "a"), (0.003, "b")])[1] == "a"
+    assert baseline.worst([(0.003, "b"), (0.003, "a")])[1] == "b"
+
+
+def test_worst_of_nothing():
+    with pytest.raises(baseline.BaselineError):
+        baseline.worst([])
+
+
+def test_stored_arc_not_measured():
+    stored = stored_case() | {("tt", "yolt_inv_1", "A", 0, "0", 0, 0): stored_case()[("tt", "yolt_inv_1", "A", 1, "1", 0, 0)]}
+    with pytest.raises(baseline.BaselineError, match="1 stored arcs were not measured"):
+        baseline.compare(stored, stored_case(), ("yolt_inv_1",), ("tt",))
+    with pytest.raises(baseline.BaselineError, match="1 measured ones are not stored"):
+        baseline.compare(stored_case(), stored, ("yolt_inv_1",), ("tt",))
+
+
+def test_nothing_stored_for_a_corner():
+    with pytest.raises(baseline.BaselineError, match="nothing is stored for yolt_inv_1 at ss"):
+        baseline.compare(stored_case(), stored_case(), ("yolt_inv_1",), ("tt", "ss"))
+
+
+def test_baseline_round_trip(tmp_path):
+    path = tmp_path / "baseline.csv"
+    path.write_text(baseline.text(stored_case(), "nokit"))
+    assert path.read_text().startswith("# Generated by yolt/baseline.py from the points of the characteriser at commit nokit")
+    (key, values), = baseline.read(path).items()
+    assert key == ("tt", "yolt_inv_1", "A", 1, "1", 0, 0)
+    assert values == pytest.approx(stored_case()[key], rel=1e-7)
+
+
+def test_stored_baseline_is_whole():
+    stored = baseline.read(BASELINE)
+    assert BASELINE.stat().st_size < 100_000
+    for name in baseline.CELLS:
+        arcs = sum(len(found) for found in logic.arcs(logic.GATES[name]).values())
+        for corner in characterise.CORNERS.values():
+            mine = [key for key in stored if key[:2] == (corner.name, name)]
+            assert len(mine) == arcs * len(corner.slews) * len(corner.loads), (name, corner.name)
+
+
+def test_missing_baseline(tmp_path):
+    with pytest.raises(baseline.BaselineError, match="there is no baseline"):
+        baseline.read(tmp_path / "baseline.csv")
+
+
+@pytest.mark.parametrize("change", [
+    lambda lines: lines[:2] + [lines[2].replace("e-", "x-", 1)] + lines[3:],
+    lambda lines: lines[:2] + [lines[2] + ",1"] + lines[3:],
+    lambda lines: lines[:2] + [lines[2].replace("ss,", "nokit,", 1)] + lines[3:],
+    lambda lines: lines[:2] + [lines[2].replace(",1e-06,", ",1.5e-06,", 1)] + lines[3:],
+    lambda lines: lines[:3] + [lines[2]] + lines[3:],
+    lambda lines: lines[1:],
+    lambda lines: lines[:2],
+], ids=["number", "fields", "corner", "off-grid", "twice", "no-generator-line", "empty"])
+def test_garbled_baseline(tmp_path, change):
+    lines = BASELINE.read_text().splitlines()
+    path = tmp_path / "baseline.csv"
+    path.write_text("\n".join(change(lines)) + "\n")
+    with pytest.raises(baseline.BaselineError):
+        baseline.read(path)
+
+
+def test_missing_points(tmp_path):
+    with pytest.raises(baseline.BaselineError, match="there is no .*points.json"):
+        baseline.measured(tmp_path, ("yolt_inv_1",), ("tt",))
+
+
+@pytest.mark.parametrize("text", ["{", '{"points": [{"slew": 1e-8}]}', '{"points": []}'], ids=["json", "fields", "empty"])
+def test_garbled_points(tmp_path, text):
+    folder = tmp_path / "tt/yolt_inv_1"
+    folder.mkdir(parents=True)
+    (folder / "points.json").write_text(text)
+    with pytest.raises(baseline.BaselineError):
+        baseline.measured(tmp_path, ("yolt_inv_1",), ("tt",))

@@ -1,4 +1,4 @@
-"""Characterisation of the extracted cells in ngspice 45, one session per cell and corner.
+"""Characterisation of the extracted cells in ngspice 45, each cell and corner in sessions of whole input slews.
 
 python -m yolt.characterise [--jobs N] [--corners tt ss] CELL ...
 """
@@ -8,6 +8,7 @@ import concurrent.futures
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -28,6 +29,9 @@ SUPPLIES = {"VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0}
 LOWER, MIDDLE, UPPER = 0.2, 0.5, 0.8     # slew and delay thresholds of the library
 SETTLED = 0.002                          # share of the swing left when the next edge comes, so that the standing current is leakage
 PASSES = 3                               # windows tried at a grid point: the estimate, then three and nine times it
+STEPS_PER_EDGE = 20                      # largest time step against the edge it must resolve
+SHORTEST_RAMP = 1 / 8                    # share of the fastest output edge below which a ramp no longer sets the step
+SESSION_TRANSIENTS = 72                  # transients in one ngspice session at most, in whole slews of the grid
 
 
 class CharacteriseError(RuntimeError):
@@ -44,15 +48,32 @@ class Corner:
     loads: tuple          # output loads in F
     base: float           # settling time scale: base + per_farad * load, from the first schematic runs
     per_farad: float
+    edge_base: float      # output slew of yolt_inv_1 at the first input slew, edge_base + edge_per_farad * load,
+                          # in the characterisation at commit debe3b6
+    edge_per_farad: float
+
+    def scale(self, load):
+        return self.base + self.per_farad * load
 
     def window(self, slew, load):
-        return slew / (UPPER - LOWER) + 6 * (self.base + self.per_farad * load)
+        return slew / (UPPER - LOWER) + 6 * self.scale(load)
+
+    def fastest_edge(self, load):
+        return (self.edge_base + self.edge_per_farad * load) / (UPPER - LOWER)
+
+    def largest_step(self, slew, load):
+        # A ramp much shorter than the output edge that follows it no longer sets the step: its corners are
+        # breakpoints, so ngspice lands on them and shortens its steps there whatever the limit.
+        ramp = max(slew / (UPPER - LOWER), SHORTEST_RAMP * self.fastest_edge(load))
+        return min(ramp, 2 * self.scale(load)) / STEPS_PER_EDGE
 
 
 LOADS = tuple(round(1e-15 * 2.5 ** k, 18) for k in range(6))
 CORNERS = {
-    "tt": Corner("tt", "tt", 0.5, 25.0, tuple(10e-9 * 3 ** k for k in range(6)), LOADS, 60e-9, 8e-9 / 1e-15),
-    "ss": Corner("ss", "ss", 0.5, -40.0, tuple(1e-6 * 3 ** k for k in range(6)), LOADS, 12e-6, 1.2e-6 / 1e-15),
+    "tt": Corner("tt", "tt", 0.5, 25.0, tuple(10e-9 * 3 ** k for k in range(6)), LOADS, 60e-9, 8e-9 / 1e-15,
+                 12e-9, 8.7e-9 / 1e-15),
+    "ss": Corner("ss", "ss", 0.5, -40.0, tuple(1e-6 * 3 ** k for k in range(6)), LOADS, 12e-6, 1.2e-6 / 1e-15,
+                 1.2e-6, 0.85e-6 / 1e-15),
 }
 
 
@@ -105,18 +126,16 @@ def deck(gate, corner, netlist, ports, plan, folder, points):
         values = {f"{pin.lower()}{k}": vector[n] for k, vector in enumerate(vectors) for n, pin in enumerate(gate.inputs)}
         control += [f"alterparam {key}={value:g}" for key, value in values.items()]
         control += [f"alterparam ramp={ramp:.6g}", f"alterparam window={window:.6g}", f"alterparam load={load:.6g}", "reset"]
-        # Largest step: a twentieth of the fastest edge, which is the input ramp or, at a light load, the output's.
-        fastest = min(ramp, 2 * (corner.base + corner.per_farad * load))
-        stop = len(sequence.vectors) * window
-        control += [f"tran {fastest / 20:.6g} {stop:.6g} 0 {fastest / 20:.6g}", f"wrdata run{index}.txt {probes}", "destroy all"]
+        step, stop = corner.largest_step(slew, load), len(sequence.vectors) * window
+        control += [f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", f"wrdata run{index}.txt {probes}", "destroy all"]
         runs.append({"index": index, "slew": slew, "load": load, "window": window, "sequence": plan.index(sequence)})
     control += ["quit", ".endc", ".end"]
     (folder / "deck.sp").write_text("\n".join(lines + control) + "\n")
     return runs
 
 
-def plan_points(corner, plan, windows=None):
-    for slew in corner.slews:
+def plan_points(corner, plan, windows=None, slews=None):
+    for slew in slews or corner.slews:
         for load in corner.loads:
             for sequence in plan:
                 key = (slew, load, plan.index(sequence))
@@ -204,21 +223,39 @@ def measure(gate, corner, run, sequence, data, supplies):
     return found
 
 
-def characterise(name, corner, root=ROOT, minutes=30):
-    """Run one cell at one corner; returns the measured points and writes them to build/characterise."""
+def session_slews(corner, plan):
+    """The slews of each session of a cell at one corner, by their numbers in the grid."""
+    size = max(1, SESSION_TRANSIENTS // (len(plan) * len(corner.loads)))
+    numbers = tuple(range(len(corner.slews)))
+    return [numbers[first:first + size] for first in range(0, len(numbers), size)]
+
+
+def session_steps(corner, plan, part):
+    """The least number of time steps that a session takes, from its windows and largest steps."""
+    return sum(len(sequence.vectors) * corner.window(corner.slews[number], load) / corner.largest_step(corner.slews[number], load)
+               for number in part for load in corner.loads for sequence in plan)
+
+
+def session_name(part):
+    return f"slew{part[0]}" if len(part) == 1 else f"slews{part[0]}-{part[-1]}"
+
+
+def session(name, corner, part, root=ROOT, minutes=30):
+    """The grid points of one cell and corner at the slews numbered in part, from one ngspice session."""
     gate = logic.GATES.get(name)
     if gate is None:
         raise CharacteriseError(f"no logic description of {name}")
     netlist = root / "build/extracted" / f"{name}.spice"
     ports = netlist_ports(netlist, name)
     plan = logic.sequences(gate)
-    folder = root / "build/characterise" / corner.name / name
+    slews = [corner.slews[number] for number in part]
+    folder = root / "build/characterise" / corner.name / name / session_name(part)
     folder.mkdir(parents=True, exist_ok=True)
     supplies = sum(1 for port in ports if SUPPLIES.get(port) == 1)
     windows, results = {}, {}
     for attempt in range(PASSES):
-        remaining = [(slew, load, window, sequence) for slew, load, window, sequence in plan_points(corner, plan, windows)
-                if (slew, load, plan.index(sequence)) not in results]
+        remaining = [(slew, load, window, sequence) for slew, load, window, sequence in plan_points(corner, plan, windows, slews)
+                     if (slew, load, plan.index(sequence)) not in results]
         if not remaining:
             break
         runs = deck(gate, corner, netlist.resolve(), ports, plan, folder, remaining)
@@ -235,15 +272,41 @@ def characterise(name, corner, root=ROOT, minutes=30):
             else:
                 results[key] = found
             file.unlink()
-        print(f"characterise: {name} {corner.name} pass {attempt + 1}: {len(results)} of {len(plan) * 36} transients", flush=True)
-    missing = [key for key in ((s, l, n) for s in corner.slews for l in corner.loads for n in range(len(plan))) if key not in results]
+        print(f"characterise: {name} {corner.name} {session_name(part)} pass {attempt + 1}: "
+              f"{len(results)} of {len(slews) * len(corner.loads) * len(plan)} transients", flush=True)
+    keys = [(slew, load, n) for slew in slews for load in corner.loads for n in range(len(plan))]
+    missing = [key for key in keys if key not in results]
     if missing:
         raise CharacteriseError(f"{name} {corner.name}: {len(missing)} transients never settled, first at slew {missing[0][0]:g} s, load {missing[0][1]:g} F")
-    points = [{"slew": slew, "load": load, "sequence": n, **results[(slew, load, n)]}
-              for slew in corner.slews for load in corner.loads for n in range(len(plan))]
-    record = {"cell": name, "corner": corner.name, "points": points}
+    return [{"slew": slew, "load": load, "sequence": n, **results[(slew, load, n)]} for slew, load, n in keys]
+
+
+def merge(name, corner, parts, root=ROOT):
+    """Join the points of a cell's sessions at one corner into build/characterise/CORNER/CELL/points.json."""
+    plan = logic.sequences(logic.GATES[name])
+    found = {}
+    for point in (point for part in parts for point in part):
+        key = (point["slew"], point["load"], point["sequence"])
+        if key in found:
+            raise CharacteriseError(f"{name} {corner.name}: two sessions measured slew {key[0]:g} s, load {key[1]:g} F, sequence {key[2]}")
+        found[key] = point
+    keys = [(slew, load, n) for slew in corner.slews for load in corner.loads for n in range(len(plan))]
+    if set(found) != set(keys):
+        raise CharacteriseError(f"{name} {corner.name}: the sessions hold {len(found)} of {len(keys)} transients")
+    record = {"cell": name, "corner": corner.name, "points": [found[key] for key in keys]}
+    folder = root / "build/characterise" / corner.name / name
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / "points.json").write_text(json.dumps(record, indent=1))
     return record
+
+
+def characterise(name, corner, root=ROOT, minutes=30):
+    """Run one cell at one corner, a session at a time; returns the measured points and writes them to build/characterise."""
+    gate = logic.GATES.get(name)
+    if gate is None:
+        raise CharacteriseError(f"no logic description of {name}")
+    parts = [session(name, corner, part, root, minutes) for part in session_slews(corner, logic.sequences(gate))]
+    return merge(name, corner, parts, root)
 
 
 def leakage(names, corner, root=ROOT, minutes=10):
@@ -381,6 +444,28 @@ def reset_pulse(name, corner, root=ROOT, minutes=30):
     return record
 
 
+def cpu_seconds():
+    return sum(usage.ru_utime + usage.ru_stime for usage in map(resource.getrusage, (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)))
+
+
+def longest_session(seconds):
+    """The label with the most CPU seconds. Ties keep the first."""
+    found = None
+    for label, value in seconds.items():
+        if found is None or value > seconds[found]:
+            found = label
+    if found is None:
+        raise ValueError("no session ran")
+    return found
+
+
+def timed_run(function, *arguments):
+    """A session's result and the CPU that its worker and ngspice spent on it."""
+    before = cpu_seconds()
+    result = function(*arguments)
+    return result, cpu_seconds() - before
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m yolt.characterise")
     parser.add_argument("cells", nargs="+")
@@ -395,26 +480,43 @@ def main(argv=None):
         if unknown:
             raise CharacteriseError(f"unknown corner or cell: {' '.join(unknown)}")
         timed = [name for name in args.cells if name in logic.GATES]
-        work = [(name, CORNERS[corner]) for corner in args.corners for name in timed]
+        plans = {name: logic.sequences(logic.GATES[name]) for name in timed}
+        parts = {(name, corner): session_slews(CORNERS[corner], plans[name]) for corner in args.corners for name in timed}
+        for name, corner in parts:
+            (ROOT / "build/characterise" / corner / name / "points.json").unlink(missing_ok=True)
+
+        # Long sessions start first, so that none of them is left to run alone at the end.
+        work = [((name, corner, "pulse"), reset_pulse, (name, CORNERS[corner]))
+                for corner in args.corners for name in timed if logic.GATES[name].reset]
+        grid = sorted(((name, corner, part) for (name, corner), found in parts.items() for part in found),
+                      key=lambda case: -session_steps(CORNERS[case[1]], plans[case[0]], case[2]))
+        work += [((name, corner, session_name(part)), session, (name, CORNERS[corner], part)) for name, corner, part in grid]
+        work += [((name, corner, "leakage"), leakage, ([name], CORNERS[corner])) for corner in args.corners for name in timed]
         with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            jobs = {pool.submit(characterise, name, corner): (name, corner.name) for name, corner in work}
-            jobs |= {pool.submit(leakage, [name], CORNERS[corner]): (f"{name}.leakage", corner)
-                     for corner in args.corners for name in timed}
-            jobs |= {pool.submit(reset_pulse, name, CORNERS[corner]): (f"{name}.pulse", corner)
-                     for corner in args.corners for name in timed if logic.GATES[name].reset}
-            results = {}
+            jobs = {pool.submit(timed_run, function, *arguments): label for label, function, arguments in work}
+            results, seconds = {}, {}
             for job in concurrent.futures.as_completed(jobs):
-                results[jobs[job]] = job.result()
-                print(f"characterise: {' '.join(jobs[job])} done after {time.time() - started:.0f} s", flush=True)
+                if job.exception() is not None:
+                    # Drop the sessions that have not started, so that the stage stops soon after a failure.
+                    for waiting in jobs:
+                        waiting.cancel()
+                results[jobs[job]], seconds[jobs[job]] = job.result()
+                print(f"characterise: {' '.join(jobs[job])} done after {time.time() - started:.0f} s, "
+                      f"{seconds[jobs[job]]:.0f} s of CPU", flush=True)
         for corner in args.corners:
-            points = {name: results[(name, corner)] for name in timed}
-            pulses = {name: results[(f"{name}.pulse", corner)] for name in timed if logic.GATES[name].reset}
-            leaks = [case for name in timed for case in results[(f"{name}.leakage", corner)]]
+            points = {name: merge(name, CORNERS[corner], [results[name, corner, session_name(part)] for part in parts[name, corner]])
+                      for name in timed}
+            pulses = {name: results[name, corner, "pulse"] for name in timed if logic.GATES[name].reset}
+            leaks = [case for name in timed for case in results[name, corner, "leakage"]]
             liberty.write(args.lib / liberty.file_name(CORNERS[corner]), CORNERS[corner], args.cells, points, leaks, pulses)
     except (CharacteriseError, OSError, ValueError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
-    print(f"characterise: {len(work)} sessions in {time.time() - started:.0f} s")
+    summary = f"characterise: {len(work)} sessions in {time.time() - started:.0f} s, {sum(seconds.values()):.0f} s of CPU"
+    if seconds:
+        longest = longest_session(seconds)
+        summary += f", the longest {' '.join(longest)} with {seconds[longest]:.0f} s"
+    print(summary)
     return 0
 
 
