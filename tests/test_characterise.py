@@ -1,5 +1,6 @@
 import json
 import re
+import shutil
 from dataclasses import replace
 from pathlib import Path
 
@@ -104,7 +105,14 @@ def test_missing_netlist_from_command(tmp_path, capsys, monkeypatch):
     monkeypatch.setitem(logic.GATES, "nokit_inv_1", replace(inverter, name="nokit_inv_1"))
     lib = tmp_path / "lib"
     lib.mkdir()
-    assert characterise.main(["--corners", "tt", "--jobs", "1", "--lib", str(lib), "nokit_inv_1"]) != 0
+    stale = ROOT / "build/characterise/tt/nokit_inv_1"
+    stale.mkdir(parents=True, exist_ok=True)
+    try:
+        (stale / "points.json").write_text("{}")
+        assert characterise.main(["--corners", "tt", "--jobs", "1", "--lib", str(lib), "nokit_inv_1"]) != 0
+        assert not (stale / "points.json").exists()
+    finally:
+        shutil.rmtree(stale)
     assert "no extracted netlist" in capsys.readouterr().err
     assert not any(lib.iterdir())
 

@@ -482,10 +482,12 @@ def main(argv=None):
         timed = [name for name in args.cells if name in logic.GATES]
         plans = {name: logic.sequences(logic.GATES[name]) for name in timed}
         parts = {(name, corner): session_slews(CORNERS[corner], plans[name]) for corner in args.corners for name in timed}
+
+        # no points from an earlier run
         for name, corner in parts:
             (ROOT / "build/characterise" / corner / name / "points.json").unlink(missing_ok=True)
 
-        # Long sessions start first, so that none of them is left to run alone at the end.
+        # long sessions first
         work = [((name, corner, "pulse"), reset_pulse, (name, CORNERS[corner]))
                 for corner in args.corners for name in timed if logic.GATES[name].reset]
         grid = sorted(((name, corner, part) for (name, corner), found in parts.items() for part in found),
@@ -497,7 +499,7 @@ def main(argv=None):
             results, seconds = {}, {}
             for job in concurrent.futures.as_completed(jobs):
                 if job.exception() is not None:
-                    # Drop the sessions that have not started, so that the stage stops soon after a failure.
+                    # stop soon after a failure
                     for waiting in jobs:
                         waiting.cancel()
                 results[jobs[job]], seconds[jobs[job]] = job.result()
