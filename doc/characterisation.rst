@@ -38,9 +38,9 @@ the grid, as many slews as keep a session at or below 72 transients.
 A further session per cell and corner takes the DC operating point of every settled state for leakage, and for a
 reset cell one job per corner searches the least RST pulse, one session per held state. Sessions run in parallel, at
 most one per core (``--jobs``, by default ``nproc``), each with one ngspice thread in its own folder, such as
-``build/characterise/tt/yolt_th23_1/slews0-1/``. The pulse searches start first, then the grid sessions with the most
-time steps by their windows and largest steps, and the leakage sessions last, so that no long session is left to run
-alone at the end. Once every session of a cell and corner is done, their points are joined into
+``build/characterise/tt/yolt_th23_1/slews0-1/``. The pulse searches start first, then the grid sessions, those with the
+most time steps first as counted from their windows and largest steps, and the leakage sessions last, so that no long
+session is left to run alone at the end. Once every session of a cell and corner is done, their points are joined into
 ``build/characterise/CORNER/CELL/points.json``, which the Liberty writer and the tests read.
 
 A grid point whose output has not settled to within 0.2% of the supply before the next input edge is run again in its
@@ -117,8 +117,8 @@ Time step
 The largest time step of a transient is a twentieth of the edge that it must resolve at its grid point. That edge is
 the input ramp, the slew over 0.6, taken no shorter than an eighth of the fastest output edge of the library at that
 load and no longer than the expected output edge, twice the settling scale of the window. The fastest output edge is
-that of ``yolt_inv_1`` at the first slew, whose 20% to 80% slew in the characterisation at commit debe3b6 was
-12 ns + 8.7 ns/fF at tt and 1.2 us + 0.85 us/fF at ss. A ramp shorter than the floor does not set the step, since its
+the output slew of ``yolt_inv_1`` at the first input slew, over 0.6 as well. In the characterisation at commit debe3b6
+that slew was 12 ns + 8.7 ns/fF at tt and 1.2 us + 0.85 us/fF at ss. A ramp shorter than the floor does not set the step, since its
 corners are breakpoints on which ngspice lands and shortens its steps whatever the limit.
 
 The floor applies at six of the 36 grid points of each corner, the first slew at the three heaviest loads, the second
