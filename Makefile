@@ -16,13 +16,13 @@ LIBS := build/lib/yolt_tt_0p50v_25c.lib build/lib/yolt_ss_0p50v_n40c.lib
 VERILOG := $(LOGIC:%=build/verilog/%.v)
 
 # Stage budgets in seconds on 2 cores, from doc/ci.rst
-BUDGET_layout := 120
-BUDGET_extraction := 60
-BUDGET_abstracts := 30
-BUDGET_characterisation := 600
-BUDGET_verilog := 10
-BUDGET_pytest := 180
-BUDGET_signoff_central := 480
+BUDGET_layout := 80
+BUDGET_extraction := 10
+BUDGET_abstracts := 10
+BUDGET_characterisation := 830
+BUDGET_verilog := 5
+BUDGET_pytest := 80
+BUDGET_signoff_central := 465
 
 # Each stage prints its wall time beside its budget.
 stage = @start=$$(date +%s); $(1); status=$$?; spent=$$(( $$(date +%s) - start )); \

@@ -54,8 +54,8 @@ that fails leaves its figure unprinted, and signoff then fails the row.
 Results
 -------
 
-The figures come from ``signoff run signoff/central.toml`` under ``taskset -c 6,7``, on the commit that brought this
-bench. No window flipped at any point.
+The figures come from ``signoff run signoff/central.toml`` in run A of ``doc/ci.rst``. No window flipped at any
+point.
 
 .. list-table::
    :header-rows: 1
@@ -89,8 +89,10 @@ bench. No window flipped at any point.
      - 7.77 mV
      - 17.68 to 18.26 mV
 
-One run took 40 to 47 s of CPU in ``signoff sim signoff/central.toml noise_hold`` at tt 125 C and ss -40 C. With
-the HOLD DATA cut of TH22 planted, signoff's ``faults`` check found 2 flips at tt 25 C.
+One run took 40 to 47 s of CPU in ``signoff sim signoff/central.toml noise_hold`` at tt 125 C and ss -40 C. The
+``faults`` check catches the planted HOLD DATA cut of TH22 on this bench in runs A and B. A verbose run,
+``signoff run signoff/central.toml -v`` on an earlier draft of the bench with the same figures, showed it caught
+with 2 flips at tt 25 C.
 
 Tests
 -----
