@@ -73,8 +73,8 @@ The stage budgets live in the ``Makefile`` and in ``.ci/run``, and add up to the
      -
 
 Runs A and B are one pair of runs of ``bash .ci/run`` on clean clones of commit 18fc04d, each with an empty ``HOME``
-and ``CI=true``. The commits after it that brought these budgets changed only the budget figures, documents and
-``signoff/pending``. They ran at the same time on an 8-core machine, run A under ``taskset -c 4,5``
+and ``CI=true``. The commits after it changed the budget figures, documents and ``signoff/pending``, and
+let the characteriser's printout and the baseline comparison pick their greatest value with ``logic.slowest``. They ran at the same time on an 8-core machine, run A under ``taskset -c 4,5``
 and run B under ``taskset -c 0,1``, so each had two cores of its own and shared the memory system with the other.
 Inside signoff the checks run in parallel, so their times add up to more than the stage.
 

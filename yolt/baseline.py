@@ -10,6 +10,7 @@ import math
 import sys
 from pathlib import Path
 
+from . import logic
 from .characterise import CORNERS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -108,14 +109,10 @@ def deviation(stored, new):
 
 def worst(cases):
     """The (deviation, key) pair with the greatest deviation. Ties keep the first."""
-    cases = list(cases)
-    if not cases:
-        raise BaselineError("nothing to compare")
-    best = cases[0]
-    for case in cases[1:]:
-        if case[0] > best[0]:
-            best = case
-    return best
+    try:
+        return logic.slowest(cases)
+    except ValueError:
+        raise BaselineError("nothing to compare") from None
 
 
 def compare(stored, new, cells=CELLS, corners=tuple(CORNERS)):

@@ -450,13 +450,7 @@ def cpu_seconds():
 
 def longest_session(seconds):
     """The label with the most CPU seconds. Ties keep the first."""
-    found = None
-    for label, value in seconds.items():
-        if found is None or value > seconds[found]:
-            found = label
-    if found is None:
-        raise ValueError("no session ran")
-    return found
+    return logic.slowest((value, label) for label, value in seconds.items())[1]
 
 
 def timed_run(function, *arguments):

@@ -107,10 +107,10 @@ def arcs(gate):
 
 
 def slowest(cases):
-    """The case with the greatest delay, from (delay, case) pairs. Ties keep the first."""
+    """The case with the greatest value, from (value, case) pairs, such as the slowest side state. Ties keep the first."""
     cases = list(cases)
     if not cases:
-        raise ValueError("no side state to choose from")
+        raise ValueError("nothing to choose from")
     best = cases[0]
     for case in cases[1:]:
         if case[0] > best[0]:
