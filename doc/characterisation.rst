@@ -189,6 +189,11 @@ Run time
      - 381 s
      - 1463 s
      - 145 s, ``yolt_th34w2_1`` at tt, first slew
+   * - commit debe3b6, one session per cell and corner
+     - ``/usr/bin/time taskset -c 0,1 python -m yolt.characterise --jobs 2`` with the cells of ``make lib``
+     - 1126 s
+     - 1992 s
+     - 537 s, ``yolt_th34w2_1`` at ss
    * - this step rule and session plan
      - ``/usr/bin/time taskset -c 0,1 make lib JOBS=2``
      - 747 s
@@ -197,7 +202,10 @@ Run time
 
 CPU time is the user and system time that ``/usr/bin/time`` reports. The characteriser prints the CPU time of each
 session as it ends, and their sum and the longest at the close. The longest session of commit debe3b6 is given as its
-wall time in that run, from the order in which its sessions started and ended, since it printed no CPU time. On two
+wall time in that run, from the order in which its sessions started and ended, since it printed no CPU time. We ran
+commit debe3b6 on two cores from a copy of its ``yolt`` package in ``build/``, with the command that ``make lib`` runs.
+There ``yolt_th34w2_1`` at ss started last among the grid sessions and ran alone for its last 258 s. The same
+characteriser took 1786 s and 1992 s of CPU in the two runs, which shows how much the shared machine varies. On two
 cores the stage now takes half its CPU time, so no session bounds it. Most of what remains goes to the first two slews
 of ``yolt_th34w2_1`` at tt, where 30 and 27 of the 72 transients do not settle in the first window and run again with
 one three times as long.
