@@ -16,13 +16,13 @@ LIBS := build/lib/yolt_tt_0p50v_25c.lib build/lib/yolt_ss_0p50v_n40c.lib
 VERILOG := $(LOGIC:%=build/verilog/%.v)
 
 # Stage budgets in seconds on 2 cores, from doc/ci.rst
-BUDGET_layout := 80
+BUDGET_layout := 70
 BUDGET_extraction := 10
 BUDGET_abstracts := 10
-BUDGET_characterisation := 830
+BUDGET_characterisation := 820
 BUDGET_verilog := 5
-BUDGET_pytest := 80
-BUDGET_signoff_central := 465
+BUDGET_pytest := 75
+BUDGET_signoff_central := 495
 
 # Each stage prints its wall time beside its budget.
 stage = @start=$$(date +%s); $(1); status=$$?; spent=$$(( $$(date +%s) - start )); \

@@ -23,67 +23,75 @@ The stage budgets live in the ``Makefile`` and in ``.ci/run``, and add up to the
 
    * - stage
      - budget
-     - run A
-     - run B
+     - runs A to F, least to greatest
      - main cost
    * - setup
-     - 20 s
-     - 9 s
-     - 8 s
+     - 15 s
+     - 8 to 10 s
      - the venv and its pinned packages
    * - layout
-     - 80 s
-     - 58 s
-     - 41 s
+     - 70 s
+     - 41 to 58 s
      - the gate-order search of ``yolt_th34w2_1``
    * - extraction
      - 10 s
-     - 4 s
-     - 3 s
+     - 3 to 4 s
      - ``signoff extract`` of six cells
    * - abstracts
      - 10 s
-     - 2 s
-     - 2 s
+     - 2 to 3 s
      - LEF of six cells
    * - characterisation
-     - 830 s
-     - 777 s
-     - 785 s
-     - 40 ngspice sessions, 1531 s of CPU in run A
+     - 820 s
+     - 708 to 785 s
+     - 40 ngspice sessions, 1400 to 1547 s of CPU
    * - verilog
      - 5 s
-     - 1 s
-     - 0 s
+     - 0 to 1 s
      -
    * - pytest
-     - 80 s
-     - 64 s
-     - 61 s
+     - 75 s
+     - 58 to 64 s
      - the noise bench runs of ``tests/test_noise_hold.py`` and two settling runs of the characteriser
    * - signoff central
-     - 465 s
-     - 435 s
-     - 419 s
-     - ``faults`` 264 to 266 s, ``arcs`` and ``spec`` about 150 s each, ``logic`` 111 to 158 s
+     - 495 s
+     - 419 to 479 s
+     - ``faults`` 264 to 314 s, ``arcs`` and ``spec`` 136 to 168 s each, ``logic`` 92 to 158 s
    * - total
      - 1500 s
-     - 1350 s
-     - 1319 s
+     - 1297 to 1350 s
      -
 
-Runs A and B are one pair of runs of ``bash .ci/run`` on clean clones of commit 18fc04d, each with an empty ``HOME``
-and ``CI=true``. The commits after it changed the budget figures, documents and ``signoff/pending``, and
-let the characteriser's printout and the baseline comparison pick their greatest value with ``logic.slowest``. They ran at the same time on an 8-core machine, run A under ``taskset -c 4,5``
-and run B under ``taskset -c 0,1``, so each had two cores of its own and shared the memory system with the other.
-Inside signoff the checks run in parallel, so their times add up to more than the stage.
+Runs A to F are three pairs of runs of ``bash .ci/run`` on clean clones of main, each with an empty ``HOME`` and
+``CI=true``. The two runs of a pair ran at the same time on an 8-core machine, one under ``taskset -c 0,1`` and the
+other under ``taskset -c 4,5``, so each had two cores of its own and shared the memory system with the other.
+
+.. list-table::
+   :header-rows: 1
+
+   * - runs
+     - commit
+     - total
+   * - A, B
+     - 18fc04d, the merge of the present step rule and session plan
+     - 1350 s, 1319 s
+   * - C, D
+     - bc82a14, which also shares the greatest-value pick of ``logic.slowest``
+     - 1298 s, 1298 s
+   * - E, F
+     - 1e7e437, which adds run time notes to ``doc/characterisation.rst``
+     - 1297 s, 1321 s
+
+The commits between them left every simulation as it was. Signoff central ran past its first budget of 465 s in runs E
+and F, while characterisation stayed well inside its own, so the budgets above moved 30 s from characterisation to
+signoff. Inside signoff the checks run in parallel, so their times add up to more than the stage.
 
 Where the time goes
 -------------------
 
 Characterisation is most of the stage. ``doc/characterisation.rst`` gives its step rule and session plan. Its
 sessions are split so that none bounds the stage on two cores: the longest, ``yolt_th34w2_1`` at tt and the first slew,
-took 161 s of the 1531 s of CPU in run A. Loading the models costs about 6 s per session.
+took 147 to 161 s of CPU in each run. Loading the models costs about 6 s per session.
 
 The noise hold bench carries noise only in its hold windows (``doc/benches.rst``). One run takes 40 to 47 s of CPU, so
 the six points of the ``spec`` check and the six that the planted HOLD DATA cut runs one after another fit inside the
@@ -109,8 +117,8 @@ These figures are a plan, not a measurement. They scale from the stages above.
      - the stack generator's search for TH33 as for TH23, the rest hand-placed
    * - characterisation of INV_4, BUF_2, TH12, TH22D and TH33
      - 6 min
-     - TH33 as TH23 (262 s of CPU in run A), TH22D as TH22N with its pulse search (335 s), and the three
-       combinational cells at most as TH22 each (87 s), on two cores
+     - TH33 as TH23 (262 s of CPU in run A), TH22D as TH22N with its pulse search (335 s in run A), and the
+       three combinational cells at most as TH22 each (87 s in run A), on two cores
    * - central block and full macro flow in OpenROAD, streamed by KLayout
      - 3 min
      - a block of a few hundred cells, well under the 1 to 3 minutes that a small block takes in ORFS on eight cores
