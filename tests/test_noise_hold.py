@@ -166,3 +166,16 @@ def test_missing_noise_probe_prints_no_noise_figures(tmp_path):
     assert "rms_c_th23_010_high" in result.stdout and "failed" in result.stdout
     assert "noise_least_mv" not in figures and "noise_greatest_mv" not in figures
     assert "th23_flips" in figures
+
+
+# the judged lists against the copies in the deck
+
+def test_every_copy_and_input_is_judged():
+    text = DECK.read_text()
+    copies = re.findall(r"^x(th2[23])_(\w+) .* yolt_\1_1$", text, re.M)
+    loops = re.findall(r"^foreach held (.*)\n\s+meas tran (th2[23])_", text, re.M)
+    judged = [(cell, held) for words, cell in loops for held in words.split()]
+    assert len(copies) == 10
+    assert sorted(judged) == sorted(copies)
+    listed = re.search(r"^foreach input (.*)$", text, re.M)[1].split()
+    assert sorted(listed) == sorted(inputs(text))
