@@ -4,6 +4,8 @@ PYTHON_BASE ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 
 CELLS := yolt_inv_1 yolt_tap_1 yolt_th22_1 yolt_th22n_1 yolt_th23_1 yolt_th34w2_1
 LOGIC := yolt_inv_1 yolt_th22_1 yolt_th22n_1 yolt_th23_1 yolt_th34w2_1
@@ -14,6 +16,8 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/yolt_site.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := build/lib/yolt_tt_0p50v_25c.lib build/lib/yolt_ss_0p50v_n40c.lib
 VERILOG := $(LOGIC:%=build/verilog/%.v)
+TECH_LEF := $(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef
+FLOW := flow/block.tcl flow/timing.tcl
 
 # Stage budgets in seconds on 2 cores, from doc/ci.rst
 BUDGET_layout := 70
@@ -21,6 +25,7 @@ BUDGET_extraction := 10
 BUDGET_abstracts := 10
 BUDGET_characterisation := 820
 BUDGET_verilog := 5
+BUDGET_block := 30
 BUDGET_pytest := 75
 BUDGET_signoff_central := 495
 
@@ -30,10 +35,10 @@ stage = @start=$$(date +%s); $(1); status=$$?; spent=$$(( $$(date +%s) - start )
 	[ $$spent -le $(BUDGET_$(subst $(space),_,$(2))) ] || echo "stage $(2): over budget"; exit $$status
 space := $(subst ,, )
 
-.PHONY: all gds extract lef lib verilog views test pytest signoff pending clean
+.PHONY: all gds extract lef lib verilog macro block views test pytest signoff pending clean
 .DELETE_ON_ERROR:
 
-all: gds extract lef lib verilog
+all: gds extract lef lib verilog macro block
 
 $(VENV)/stamp: requirements.txt
 	$(PYTHON_BASE) -m venv --system-site-packages $(VENV)
@@ -72,11 +77,33 @@ verilog: $(VERILOG)
 $(VERILOG) &: build/lib/yolt_tt_0p50v_25c.lib yolt/verilog.py yolt/logic.py | $(VENV)/stamp
 	$(PYTHON) -m yolt.verilog $< build/verilog $(LOGIC)
 
+# central block: netlist, place and route, timing and stream
+macro: build/macro/yolt_central.v
+
+build/macro/%.v: yolt/macro.py yolt/logic.py | $(VENV)/stamp
+	$(PYTHON) -m yolt.macro $(*:yolt_%=%) $@
+
+block: build/central/yolt_central.gds
+
+build/central/yolt_central.odb &: flow/central.tcl $(FLOW) build/macro/yolt_central.v $(LEF) $(LIBS) yolt/taps.py
+	mkdir -p build/central
+	OUT=build/central MACRO_DIR=build/macro LEF_DIR=build/lef LIB_DIR=build/lib JOBS=$(JOBS) \
+		TAP_DISTANCE=$$($(PYTHON) -c 'from yolt import template; print(template.TAP_DISTANCE / 1000)') \
+		openroad -no_init -exit flow/central.tcl > build/central/flow.log 2>&1 \
+		|| { tail -30 build/central/flow.log; exit 1; }
+	grep -E '^(flow |taps:)' build/central/flow.log
+	cat build/central/timing.rpt
+	$(PYTHON) -m yolt.taps build/central/placed.def --lef-dir build/lef
+
+build/central/yolt_central.gds: build/central/yolt_central.odb flow/stream.py flow/layers.map $(GDS)
+	$(PYTHON) flow/stream.py build/central/yolt_central.def build/gds $@ $(TECH_LEF) $(LEF)
+
 # copy the rebuilt views into the committed ones
-views: lef lib verilog
+views: lef lib verilog macro
 	cp $(LEF) lef/
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
+	cp build/macro/yolt_central.v macro/
 
 test:
 	$(call stage,$(MAKE) --no-print-directory gds,layout)
@@ -84,6 +111,7 @@ test:
 	$(call stage,$(MAKE) --no-print-directory lef,abstracts)
 	$(call stage,$(MAKE) --no-print-directory lib,characterisation)
 	$(call stage,$(MAKE) --no-print-directory verilog,verilog)
+	$(call stage,$(MAKE) --no-print-directory block,block)
 	$(call stage,$(MAKE) --no-print-directory pytest,pytest)
 	$(call stage,$(MAKE) --no-print-directory signoff,signoff central)
 	@$(MAKE) --no-print-directory pending

@@ -24,8 +24,9 @@ First review
        so the central block fails routed DRC.
      - high
      - ``yolt_tap_1`` is one site wide and fills every gap in the central block. FILL cells do the same in the full macro.
-     - signoff ``routed`` on both blocks, not built yet (``brief:block:yolt_central``). The tap cell itself passes drc
-       and abutment in ``signoff run signoff/central.toml``.
+     - signoff ``routed`` in ``signoff run signoff/central.toml``, where the central block, with every empty site
+       filled by ``yolt_tap_1``, passes Magic's and KLayout's DRC. The full macro is not built yet
+       (``brief:block:yolt_macro``).
    * - R2
      - With HOLD DATA cut, TH22 in DATA with one input dropped floats its state node and flips only after tens of
        microseconds at tt 25 C, and never at -40 C, so neither the 1 us logic vectors nor a bench that only holds full
@@ -49,7 +50,8 @@ First review
      - Icarus ignores specify blocks without ``-gspecify``, so a UDP ring loops at time zero and hangs CI.
      - medium
      - ``-gspecify`` on every Icarus build, and each run ends on a handshake count with a simulated-time watchdog.
-     - the Icarus testbenches, not built yet (``brief:icarus:adder``, ``brief:icarus:ring``)
+     - the Icarus adder testbench in ``tests/icarus/``, built with ``-gspecify``. The ring testbench is not built yet
+       (``brief:icarus:ring``).
    * - R5
      - ngspice's default gmin puts 0.5 pA across every off device, 48 times the real ss leakage of TH22 at -40 C.
      - medium
@@ -94,8 +96,9 @@ First review
      - OpenROAD's ``tapcell -distance 14`` leaves taps 27.84 um apart and none at row ends.
      - low
      - Tap distance and row-end taps are set from the 15 um limit.
-     - signoff ``drc`` on both blocks and a flow test of the largest tap distance, not built yet
-       (``brief:block:yolt_central``, ``brief:block:flow_tap_test``)
+     - ``python -m yolt.taps`` on the central block's placed DEF in every flow run, with its tests in
+       ``tests/test_taps.py``, and signoff ``routed`` DRC on the central block. The full macro is not built yet
+       (``brief:block:yolt_macro``).
 
 Second review
 -------------
@@ -115,8 +118,9 @@ Second review
      - medium
      - Only the free-running ring rails are divided. The tester paces the adder, its completion leaves undivided
        through its own driver, and its handshake closes on the loaded pins.
-     - the adder bench with the stated load and the Icarus adder testbench, not built yet (``brief:bench:adder``,
-       ``brief:icarus:adder``, ``brief:macro:output_load``)
+     - the adder bench with the stated load, not built yet (``brief:bench:adder``, ``brief:macro:output_load``). The
+       Icarus adder testbench in ``tests/icarus/`` runs the central block's adder, whose handshake closes on its
+       output register rather than on loaded pins.
    * - R12
      - The plan took INV_4's 50% delay into 5 pF as its edge. The simulated 10% to 90% edge is about twice that, so a
        divider sized from the plan's figure leaves 6.4 edges per half period rather than 10.

@@ -1,0 +1,147 @@
+# Place and route of one YOLT block. The block's own file sets block, netlist, rows, row_sites, margin_sites,
+# margin_rows, strap_pitch and strap_offset, then sources this one.
+
+set out $::env(OUT)
+set lef_dir $::env(LEF_DIR)
+set lib_dir $::env(LIB_DIR)
+set platform $::env(FLOW_HOME)/platforms/sky130hd
+set tap_distance $::env(TAP_DISTANCE)
+
+set site_width 0.48
+set row_height 3.33
+set met1_pitch 0.37
+
+file mkdir $out
+set_thread_count $::env(JOBS)
+
+set clock_start [clock milliseconds]
+set clock_stage $clock_start
+proc stage_done {name} {
+    global clock_stage
+    set now [clock milliseconds]
+    puts [format "flow stage %s: %.1f s" $name [expr {($now - $clock_stage) / 1000.0}]]
+    set clock_stage $now
+}
+
+proc um {value} {
+    return [format %.3f $value]
+}
+
+# Views
+read_lef $platform/lef/sky130_fd_sc_hd.tlef
+read_lef $lef_dir/yolt_site.lef
+foreach lef [lsort [glob $lef_dir/yolt_*.lef]] {
+    if {[file tail $lef] ne "yolt_site.lef"} {
+        read_lef $lef
+    }
+}
+define_corners tt ss
+read_liberty -corner tt $lib_dir/yolt_tt_0p50v_25c.lib
+read_liberty -corner ss $lib_dir/yolt_ss_0p50v_n40c.lib
+read_verilog $netlist
+link_design $block
+stage_done read
+
+# Floorplan
+set core_left [expr {$margin_sites * $site_width}]
+set core_bottom [expr {$margin_rows * $row_height}]
+set core_right [expr {$core_left + $row_sites * $site_width}]
+set core_top [expr {$core_bottom + $rows * $row_height}]
+set die_right [expr {$core_right + $core_left}]
+set die_top [expr {$core_top + $core_bottom}]
+initialize_floorplan -site yolt_site \
+    -die_area [list 0 0 [um $die_right] [um $die_top]] \
+    -core_area [list [um $core_left] [um $core_bottom] [um $core_right] [um $core_top]]
+
+# Tracks
+# Vertical tracks sit in the middle of each site and met1 tracks 0.185 um above each row edge, where the cells'
+# pins have their access points. The upper layers keep the kit's pitches.
+foreach layer {li1 met1 met2} {
+    make_tracks $layer -x_offset 0.24 -x_pitch 0.48 -y_offset 0.185 -y_pitch 0.37
+}
+make_tracks met3 -x_offset 0.34 -x_pitch 0.68 -y_offset 0.34 -y_pitch 0.68
+make_tracks met4 -x_offset 0.46 -x_pitch 0.92 -y_offset 0.46 -y_pitch 0.92
+make_tracks met5 -x_offset 1.70 -x_pitch 3.40 -y_offset 1.70 -y_pitch 3.40
+stage_done floorplan
+
+# Taps
+# A tap at each row end and then at most one span apart, so that no point of a cell between two taps lies farther
+# than half a span from a tap's centre. OpenROAD's tapcell staggers its taps over two rows and leaves the row ends
+# open (design review R10), so we place them ourselves.
+proc place_taps {limit} {
+    set block [ord::get_db_block]
+    set master [[ord::get_db] findMaster yolt_tap_1]
+    set dbu [[ord::get_db_tech] getDbUnitsPerMicron]
+    set width [$master getWidth]
+    set span [expr {int(floor(2.0 * $limit * $dbu / $width))}]
+    set count 0
+    foreach row [$block getRows] {
+        set last [expr {[$row getSiteCount] - 1}]
+        set gaps [expr {max(1, int(ceil(double($last) / $span)))}]
+        lassign [$row getOrigin] x y
+        set placed {}
+        for {set k 0} {$k <= $gaps} {incr k} {
+            set site [expr {int(round(double($k) * $last / $gaps))}]
+            if {$site in $placed} {
+                continue
+            }
+            lappend placed $site
+            set tap [odb::dbInst_create $block $master tap_$count]
+            $tap setOrient [$row getOrient]
+            $tap setLocation [expr {$x + $site * $width}] $y
+            $tap setPlacementStatus FIRM
+            incr count
+        }
+    }
+    puts "taps: $count, at most $span sites apart"
+}
+place_taps $tap_distance
+stage_done taps
+
+# Power grid
+add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
+add_global_connection -net VPWR -pin_pattern {^VPB$}
+add_global_connection -net VGND -pin_pattern {^VGND$} -ground
+add_global_connection -net VGND -pin_pattern {^VNB$}
+global_connect
+set_voltage_domain -power VPWR -ground VGND
+define_pdn_grid -name core -pins met4
+add_pdn_stripe -grid core -layer met1 -width 0.48 -followpins
+add_pdn_stripe -grid core -layer met4 -width 1.60 -pitch $strap_pitch -offset $strap_offset
+add_pdn_connect -grid core -layers {met1 met4}
+pdngen
+stage_done power
+
+# Placement
+global_placement -skip_io -density 0.6
+place_pins -hor_layers met3 -ver_layers met2
+detailed_placement
+check_placement
+write_def $out/placed.def
+filler_placement yolt_tap_1
+check_placement
+stage_done placement
+
+# Routing
+set_routing_layers -signal met1-met3
+global_route
+detailed_route -output_drc $out/route_drc.rpt -droute_end_iter 64 -or_seed 1
+write_db $out/$block.odb
+write_def $out/$block.def
+write_verilog $out/$block.v
+stage_done routing
+
+# Parasitics
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $platform/rcx_patterns.rules
+write_spef $out/$block.spef
+read_spef -corner tt $out/$block.spef
+read_spef -corner ss $out/$block.spef
+stage_done parasitics
+
+# Timing
+source [file join [file dirname [info script]] timing.tcl]
+timing_report $out/timing.rpt
+stage_done timing
+
+puts [format "flow total: %.1f s" [expr {([clock milliseconds] - $clock_start) / 1000.0}]]

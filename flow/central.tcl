@@ -1,0 +1,16 @@
+# yolt_central: the adder core between its two registers, on five rows of 60 sites
+
+set block yolt_central
+set netlist $::env(MACRO_DIR)/yolt_central.v
+set rows 5
+set row_sites 60
+
+# Margins of whole sites and whole rows keep the rows on our track grid.
+set margin_sites 10
+set margin_rows 2
+
+# Two pairs of met4 straps across the core
+set strap_pitch 14.40
+set strap_offset 3.60
+
+source [file join [file dirname [info script]] block.tcl]
