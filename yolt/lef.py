@@ -150,6 +150,28 @@ def ports_of(cdl: Path, name: str):
     raise LefError(f"{cdl} has no .subckt {name}")
 
 
+def size(path: Path, name: str):
+    """(width, height) in um from the SIZE of MACRO or SITE name."""
+    if not path.is_file():
+        raise LefError(f"there is no LEF file {path}")
+    inside = False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] in ("MACRO", "SITE") and words[1] == name:
+            inside = True
+        elif words == ["END", name]:
+            inside = False
+        elif inside and words[:1] == ["SIZE"]:
+            try:
+                width, height = float(words[1]), float(words[3])
+            except (IndexError, ValueError):
+                width = height = 0
+            if words[2:3] != ["BY"] or words[4:] != [";"] or not (width > 0 and height > 0):
+                raise LefError(f"{path} has a SIZE that cannot be read: {line.strip()}")
+            return width, height
+    raise LefError(f"{path} gives no SIZE for {name}")
+
+
 def main(argv):
     try:
         if argv[:1] == ["site"] and len(argv) == 2:
