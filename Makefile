@@ -26,6 +26,7 @@ BUDGET_abstracts := 10
 BUDGET_characterisation := 820
 BUDGET_verilog := 5
 BUDGET_block := 30
+BUDGET_icarus := 5
 BUDGET_pytest := 75
 BUDGET_signoff_central := 495
 
@@ -35,7 +36,7 @@ stage = @start=$$(date +%s); $(1); status=$$?; spent=$$(( $$(date +%s) - start )
 	[ $$spent -le $(BUDGET_$(subst $(space),_,$(2))) ] || echo "stage $(2): over budget"; exit $$status
 space := $(subst ,, )
 
-.PHONY: all gds extract lef lib verilog macro block views test pytest signoff pending clean
+.PHONY: all gds extract lef lib verilog macro block icarus views test pytest signoff pending clean
 .DELETE_ON_ERROR:
 
 all: gds extract lef lib verilog macro block
@@ -94,9 +95,18 @@ build/central/yolt_central.odb &: flow/central.tcl $(FLOW) build/macro/yolt_cent
 	grep -E '^(flow |taps:)' build/central/flow.log
 	cat build/central/timing.rpt
 	$(PYTHON) -m yolt.taps build/central/placed.def --lef-dir build/lef
+	$(PYTHON) -m yolt.taps build/central/yolt_central.def --lef-dir build/lef
 
 build/central/yolt_central.gds: build/central/yolt_central.odb flow/stream.py flow/layers.map $(GDS)
 	$(PYTHON) flow/stream.py build/central/yolt_central.def build/gds $@ $(TECH_LEF) $(LEF)
+
+# Icarus testbench of the central block's adder on the committed cell models
+# The result line decides, since vvp also ends with status 0 when the bench runs out of events without one.
+icarus:
+	@mkdir -p build/icarus
+	iverilog -gspecify -o build/icarus/adder.vvp -c tests/icarus/adder.f
+	vvp -n build/icarus/adder.vvp > build/icarus/adder.log; status=$$?; cat build/icarus/adder.log; exit $$status
+	grep -qx 'adder bench: 8 handshakes, PASS' build/icarus/adder.log
 
 # copy the rebuilt views into the committed ones
 views: lef lib verilog macro
@@ -112,6 +122,7 @@ test:
 	$(call stage,$(MAKE) --no-print-directory lib,characterisation)
 	$(call stage,$(MAKE) --no-print-directory verilog,verilog)
 	$(call stage,$(MAKE) --no-print-directory block,block)
+	$(call stage,$(MAKE) --no-print-directory icarus,icarus)
 	$(call stage,$(MAKE) --no-print-directory pytest,pytest)
 	$(call stage,$(MAKE) --no-print-directory signoff,signoff central)
 	@$(MAKE) --no-print-directory pending

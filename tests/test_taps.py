@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -74,12 +75,20 @@ def test_hand_calculation(capsys, case):
     assert largest(case).distance == pytest.approx(14.40, abs=1e-9)
 
 
-def test_openroad_tapcell_leaves_row_ends(capsys):
-    # ROW_1 starts at 5.28 um and its one tap sits at 33.12 um, centre 33.36 um. u1 starts at 6.24 um,
-    # 33.36 - 6.24 = 27.12 um from that centre, the finding of design review R10.
-    code, text = check(capsys, "taps_openroad.def")
+def test_openroad_tapcell_leaves_row_ends(tmp_path, capsys):
+    placed = tmp_path / "tapcell.def"
+    environment = dict(os.environ, LEF_DIR=str(LEF), NETLIST=str(ROOT / "macro/yolt_central.v"), OUT=str(placed))
+    environment.setdefault("FLOW_HOME", "/opt/orfs/flow")
+    run = subprocess.run(["openroad", "-no_init", "-exit", str(CASES / "taps_tapcell.tcl")], cwd=tmp_path,
+                         env=environment, capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+
+    code = taps.main([str(placed), "--lef-dir", str(LEF)])
+    out, err = capsys.readouterr()
     assert code != 0
-    assert "27.12 um: cell u1 in row ROW_1" in text
+    # tapcell puts ROW_1's one tap at 32.64 um, centre 32.88 um, and leaves the row end at 4.80 um open. sum1 packs
+    # against that end, 32.88 - 4.80 = 28.08 um from the tap.
+    assert "28.08 um: cell sum1 in row ROW_1" in out + err
 
 
 def test_farthest_point_in_both_orders():

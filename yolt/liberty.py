@@ -1,12 +1,11 @@
 """Liberty files from the characterised points: one whole library per corner."""
 
-import re
 from collections import defaultdict
 from pathlib import Path
 
 import numpy as np
 
-from . import logic
+from . import lef, logic
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -87,11 +86,8 @@ def capacitance(corner, record, pin):
 
 def area(name, root=ROOT):
     """um2 from the SIZE of the cell's LEF, written from its layout."""
-    path = root / "build/lef" / f"{name}.lef"
-    found = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", path.read_text() if path.is_file() else "", re.M)
-    if not found:
-        raise ValueError(f"{path} gives no SIZE; run make lef")
-    return float(found[1]) * float(found[2])
+    width, height = lef.size(root / "build/lef" / f"{name}.lef", name)
+    return width * height
 
 
 def cell_text(corner, name, record, leaks, pulse=None):

@@ -1,0 +1,212 @@
+Test blocks
+===========
+
+The test macro of the specification is built in two steps. The central block ``yolt_central`` comes first and uses
+only the six central cells. It is a routing vehicle for the library: it must place, route, stream and pass signoff's
+``routed`` check before any other cell is drawn. The full macro ``yolt_macro`` with its ring, chain and adder stage
+follows with the remaining cells.
+
+Central block
+-------------
+
+``yolt_central`` is the dual-rail full adder of the neuron-MOS paper (Fig. 17) between an input register of TH22N gates
+and an output register of TH22 gates. Each rail of the carry is a TH23 of the three operand rails of the same sense, and
+each rail of the sum is a TH34w2 whose weighted input takes the other rail's carry. ``yolt/macro.py`` writes the
+structural Verilog into ``macro/yolt_central.v``.
+
+.. list-table:: Instances
+   :header-rows: 1
+
+   * - instances
+     - cell
+     - inputs
+   * - ``request``
+     - ``yolt_inv_1``
+     - ``ack``, giving the request ``ki``
+   * - ``take_a0`` to ``take_cin1``, six
+     - ``yolt_th22n_1``
+     - an input rail, ``ki`` and ``rst``
+   * - ``carry0``, ``carry1``
+     - ``yolt_th23_1``
+     - the three held rails of one sense
+   * - ``sum0``, ``sum1``
+     - ``yolt_th34w2_1``
+     - the other rail's carry on A, then the three held rails of one sense
+   * - ``give_s0`` to ``give_cout1``, four
+     - ``yolt_th22_1``
+     - a sum or carry rail and ``ki``
+
+.. list-table:: Pins
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - ``a0``, ``a1``, ``b0``, ``b1``, ``cin0``, ``cin1``
+     - input
+     - the rails of the operands a, b and cin. Rail 1 high is a 1, rail 0 high is a 0, and both low is NULL
+   * - ``ack``
+     - input
+     - the tester's request. It is high once the tester has taken a DATA word, which asks for NULL, and low to ask for
+       DATA. ``request`` inverts it into ``ki`` for both registers
+   * - ``rst``
+     - input
+     - active high, forces the input register to NULL
+   * - ``s0``, ``s1``, ``cout0``, ``cout1``
+     - output
+     - the rails of the sum and the carry out
+   * - ``VPWR``, ``VGND``
+     - supply
+     - 0.5 V and ground, on the met4 straps
+
+Operation
+~~~~~~~~~
+
+The tester presents a DATA word with ``ack`` low. Both registers pass it, and once every output pair has one rail high
+the tester reads the sum and raises ``ack``. It then sets every input low. With ``ki`` low the input register falls to
+NULL, the adder follows, and the output register falls to NULL. Once all four outputs are low the tester lowers
+``ack`` for the next word.
+
+The output register has no reset, as the plan gives it, so ``rst`` alone leaves it in whatever state it powered up in.
+The tester resets the block by raising ``ack`` while ``rst`` is high. The input register and the adder are then NULL,
+every output TH22 sees both inputs low, and the outputs fall to NULL. The tester then lowers ``ack`` and releases
+``rst``.
+
+Floorplan
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - core
+     - 5 rows of 60 sites, 28.80 um by 16.65 um, flipped in turn so that neighbouring rows share a rail
+   * - die
+     - 38.40 um by 29.97 um, 1150.8 um2
+   * - cells
+     - 15 logic cells, 211.0 um2, which is 44.0% of the core
+   * - taps
+     - ``yolt_tap_1`` at both ends of every row, and in every site that placement leaves empty
+   * - supply
+     - the cells' met1 rails, and two pairs of 1.6 um met4 straps 14.4 um apart, which are the block's supply pins
+   * - signal pins
+     - met2 on the top and bottom edges, met3 on the sides
+   * - routing
+     - met1 to met3
+
+The margins around the core are whole sites and whole rows, so the rows sit on our own track grid. Vertical tracks on
+li1, met1 and met2 run through the middle of each site, and met1 tracks lie 0.185 um above each row edge at 0.37 um
+pitch, where the cells' pins have their access points. met3 to met5 keep the kit's tracks.
+
+The flow places the taps itself rather than with OpenROAD's ``tapcell``, which staggers its taps over pairs of rows
+and leaves the row ends open (design review R10). Each row gets a tap at both ends and further taps at most 62 sites
+apart, so that no point of a cell lies more than 15 um from the centre of a tap in its own row. The rows of this block
+are 60 sites long and need only their two end taps. After detailed placement every empty site is filled with
+``yolt_tap_1``, because a gap of one or two sites would split the N-well below the kit's well spacing (design review
+R1).
+
+Flow
+----
+
+``make block`` runs ``flow/central.tcl``, which sets the block's sizes and runs the shared ``flow/block.tcl`` in
+OpenROAD. It reads the kit's technology LEF from the ORFS sky130hd platform, our site and cell LEF files and the tt and
+ss Liberty files. It then makes the floorplan and tracks, places the taps, builds the supply grid, places the cells,
+fills the gaps, routes and writes ``build/central/yolt_central.odb`` and its DEF. OpenROAD's ``extract_parasitics``
+with the platform's RC rules gives the parasitics that OpenSTA then reads at both corners. The flow prints the time of
+each stage. ``flow/stream.py`` reads the DEF into KLayout with the layer map ``flow/layers.map``, fills each cell from
+our own GDS in ``build/gds/`` and writes ``build/central/yolt_central.gds``.
+
+``python -m yolt.taps`` reads the DEF after placement and again after routing, and reports the largest distance from a
+cell to a tap in its own row. It fails above 15 um. A cell's distance is that of the point of its extent farthest from
+the nearest tap centre in its row, which is one of its edges or, where the cell spans it, the midpoint between two
+taps. Taken from cell edges to tap centres, the figure overstates the distance from diffusion to tap diffusion of the
+kit's LU.2 and LU.3.
+
+Results
+-------
+
+The figures below come from ``make all JOBS=8`` on an 8-core machine, on the commit that added the flow.
+
+.. list-table:: Flow
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - detailed routing
+     - 0 violations, 293 um of wire, 105 vias
+   * - largest tap distance after placement
+     - 14.16 um, half of the 59 sites between a row's end taps
+   * - largest tap distance after filling
+     - 6.00 um
+   * - instances, taps included
+     - 183
+   * - flow time
+     - 3.7 s, of which 3.6 s is detailed routing
+
+OpenSTA times the routed block with its extracted parasitics. Each input is driven as by ``yolt_inv_1`` and each output
+carries 3.4 fF, about one TH22 input. The table gives the slowest path from each input pin, as ``flow/timing.tcl``
+writes it into ``build/central/timing.rpt``. Both corners read the same parasitics.
+
+.. list-table:: Slowest path from each input
+   :header-rows: 1
+
+   * - input
+     - tt (ns)
+     - ss (ns)
+     - through, at tt
+   * - ``a0``
+     - 1656.2
+     - 184033.9
+     - ``take_a0``, ``carry0``, ``sum1``, ``give_s1``
+   * - ``a1``
+     - 1619.5
+     - 177934.5
+     - ``take_a1``, ``carry1``, ``sum0``, ``give_s0``
+   * - ``b0``
+     - 1611.8
+     - 177494.4
+     - ``take_b0``, ``carry0``, ``sum1``, ``give_s1``
+   * - ``b1``
+     - 1619.2
+     - 178406.9
+     - ``take_b1``, ``carry1``, ``sum0``, ``give_s0``
+   * - ``cin0``
+     - 1524.4
+     - 165037.2
+     - ``take_cin0``, ``carry0``, ``sum1``, ``give_s1``
+   * - ``cin1``
+     - 1525.5
+     - 165126.0
+     - ``take_cin1``, ``carry1``, ``sum0``, ``give_s0``
+   * - ``ack``
+     - 2182.2
+     - 244343.8
+     - ``request``, ``take_a0``, ``carry0``, ``sum1``, ``give_s1``
+   * - ``rst``
+     - 1621.6
+     - 176642.4
+     - ``take_a0``, ``carry0``, ``sum1``, ``give_s1``
+
+Every path runs through a carry into the other rail's sum, and ``ack`` adds the request inverter. The ss paths take
+about 110 times as long as the tt paths.
+
+In ``signoff run signoff/central.toml`` the ``routed`` check finds every row cell used as now drawn, no violation in
+Magic's or KLayout's DRC of the streamed GDS, and 226 devices matched by LVS.
+
+Icarus testbench
+----------------
+
+``tests/icarus/adder.v`` drives ``macro/yolt_central.v`` on the committed cell models in ``verilog/`` as the tester
+does, over all eight values of a, b and cin. After each DATA word it compares both rails of s and cout with
+a + b + cin, and after each NULL it checks that all four outputs are low. The run ends on a count of handshakes, which
+must be 8, and a PASS or FAIL line, and a failure ends vvp with a nonzero status. It starts with the reset sequence
+above.
+
+``make icarus`` compiles it with ``-gspecify``, because Icarus otherwise ignores the specify blocks (design review R4).
+Without the cell delays every wave would complete in 0 ns, and the bench fails when it sees that. Each wait has a
+watchdog of 10 us in simulated time. The slowest arcs on the path from ``ack`` to an output add up to 1414 ns in the tt
+views, so the watchdog leaves a margin of about seven.
+
+``tests/test_icarus.py`` runs the bench and checks that it fails on a wrong carry (``tests/cases/wrong_carry.patch``
+applied to a copy of the block), on a watchdog shortened to 500 ns, on a missing cell model and without ``-gspecify``.

@@ -6,10 +6,10 @@ YOLT is a row library of NULL Convention Logic threshold gates with hysteresis (
 
 | command | what it does |
 |---|---|
-| `make` | draws every cell into `build/gds/`, extracts it with `signoff extract` into `build/extracted/`, writes the LEF views into `build/lef/`, characterises the cells into `build/lib/` and writes their Verilog models into `build/verilog/` |
-| `make test` | runs the build stages, pytest and `signoff run signoff/central.toml`, prints each stage's wall time beside its budget and then the open items in `signoff/pending` |
+| `make` | draws every cell into `build/gds/`, extracts it with `signoff extract` into `build/extracted/`, writes the LEF views into `build/lef/`, characterises the cells into `build/lib/`, writes their Verilog models into `build/verilog/`, and places, routes, times and streams the central block into `build/central/` |
+| `make test` | runs the build stages, the Icarus testbench, pytest and `signoff run signoff/central.toml`, prints each stage's wall time beside its budget and then the open items in `signoff/pending` |
 
-`make views` copies the rebuilt LEF, Liberty and Verilog files into `lef/`, `lib/` and `verilog/`, which is what we commit after a change. `doc/characterisation.rst` describes the timing views, `doc/benches.rst` our benches and `doc/ci.rst` the time that CI may take. The first run of either command makes a Python venv in `build/venv` over the kit's Python and installs the packages pinned in `requirements.txt`.
+`make views` copies the rebuilt LEF, Liberty and Verilog files and the block netlist into `lef/`, `lib/`, `verilog/` and `macro/`, which is what we commit after a change. `doc/characterisation.rst` describes the timing views, `doc/benches.rst` our benches, `doc/macro.rst` the central block and its flow, and `doc/ci.rst` the time that CI may take. The first run of either command makes a Python venv in `build/venv` over the kit's Python and installs the packages pinned in `requirements.txt`.
 
 ## Cells
 
@@ -26,6 +26,6 @@ YOLT is a row library of NULL Convention Logic threshold gates with hysteresis (
 
 ## Tools
 
-The project needs the chip machine's tools where they lie: `signoff`, Magic, Netgen, KLayout, ngspice 45, OpenROAD, Icarus Verilog and the sky130A kit under `$PDK_ROOT`. The Python that runs our generators is `$PYTHON_EXE`, which has the klayout module. No Debian package is installed beyond the machine's own, and every PyPI package that we asked for was served.
+The project needs the chip machine's tools where they lie: `signoff`, Magic, Netgen, KLayout, ngspice 45, OpenROAD, Icarus Verilog, the sky130A kit under `$PDK_ROOT`, and the sky130hd platform of OpenROAD-flow-scripts under `$FLOW_HOME`, whose technology LEF and RC rules the block flow reads. The Python that runs our generators is `$PYTHON_EXE`, which has the klayout module. No Debian package is installed beyond the machine's own, and every PyPI package that we asked for was served.
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason. No release is cut while that list holds a row.
