@@ -2,64 +2,85 @@ Continuous integration
 ======================
 
 CI runs ``bash .ci/run`` on a fresh clone. It checks that the chip machine's tools and the sky130A kit are in place,
-makes the Python venv of ``requirements.txt``, and then runs ``make test``, which rebuilds every view from source,
-runs pytest and signs off the central cells with ``signoff run signoff/central.toml``. Each stage prints its wall time
-beside its budget, and the run closes with its total against the budget of the central cells.
+makes the Python venv of ``requirements.txt``, and then runs ``make test``. It rebuilds every view from source, places
+and routes the central block, runs the Icarus testbench and pytest, and signs off the central cells and block with
+``signoff run signoff/central.toml``. Each stage prints its wall time beside its budget, and the run closes with its
+total against the budget of the central stage.
 
 Budget
 ------
 
-The specification gives CI 60 minutes on a 2-core machine. The central cells, from layout through
-``signoff/central.toml`` with its planted faults, have 25 minutes. The remaining cells, the full macro and
+The specification gives CI 60 minutes on a 2-core machine. The central cells and the central block, from layout
+through ``signoff/central.toml`` with its planted faults, have 25 minutes. The remaining cells, the full macro and
 ``signoff/yolt.toml`` with the macro benches have 20. The other 15 minutes are margin, because the same CI has varied
 about twofold between runs on one machine. A budget holds for the slower of two runs of ``taskset -c 0,1 bash .ci/run``
 on a clean clone with an empty ``HOME``. A stage over its budget prints so, and an overrun in the slower run is a
 ``miss:`` row in ``signoff/pending``.
 
-The stage budgets live in the ``Makefile`` and in ``.ci/run``, and add up to the 25 minutes of the central cells.
+The stage budgets live in the ``Makefile`` and in ``.ci/run``, and add up to the 25 minutes of the central stage.
 
-.. list-table:: Central cells on 2 cores
+.. list-table:: Central stage on 2 cores
    :header-rows: 1
 
    * - stage
      - budget
-     - runs A to F, least to greatest
+     - runs A to F
+     - runs J, K
      - main cost
    * - setup
-     - 15 s
+     - 12 s
      - 8 to 10 s
+     - 10 s, 10 s
      - the venv and its pinned packages
    * - layout
-     - 70 s
+     - 64 s
      - 41 to 58 s
+     - 56 s, 56 s
      - the gate-order search of ``yolt_th34w2_1``
    * - extraction
-     - 10 s
+     - 6 s
      - 3 to 4 s
+     - 4 s, 3 s
      - ``signoff extract`` of six cells
    * - abstracts
-     - 10 s
+     - 5 s
      - 2 to 3 s
+     - 2 s, 2 s
      - LEF of six cells
    * - characterisation
-     - 820 s
+     - 810 s
      - 708 to 785 s
+     - 748 s, 745 s
      - 40 ngspice sessions, 1400 to 1547 s of CPU
    * - verilog
-     - 5 s
+     - 2 s
      - 0 to 1 s
+     - 0 s, 0 s
      -
+   * - block
+     - 10 s
+     -
+     - 5 s, 6 s
+     - detailed routing of the central block, about 4 s
+   * - icarus
+     - 3 s
+     -
+     - 0 s, 0 s
+     - the adder testbench, well under a second
    * - pytest
-     - 75 s
+     - 90 s
      - 58 to 64 s
+     - 72 s, 77 s
      - the noise bench runs of ``tests/test_noise_hold.py`` and two settling runs of the characteriser
    * - signoff central
-     - 495 s
+     - 498 s
      - 419 to 479 s
-     - ``faults`` 264 to 314 s, ``arcs`` and ``spec`` 136 to 168 s each, ``logic`` 92 to 158 s
+     - 441 s, 439 s
+     - ``faults`` 264 to 314 s, ``arcs`` and ``spec`` 136 to 170 s each, ``logic`` 92 to 158 s, ``routed`` 19 to 60 s
    * - total
      - 1500 s
      - 1297 to 1350 s
+     - 1338 s, 1339 s
      -
 
 Runs A to F are three pairs of runs of ``bash .ci/run`` on clean clones of main, each with an empty ``HOME`` and
@@ -81,10 +102,15 @@ other under ``taskset -c 4,5``, so each had two cores of its own and shared the 
    * - E, F
      - 1e7e437, which adds run time notes to ``doc/characterisation.rst``
      - 1297 s, 1321 s
+   * - J, K
+     - af032ba, which adds the central block and the Icarus testbench
+     - 1338 s, 1339 s
 
-The commits between them left every simulation as it was. Signoff central ran past its first budget of 465 s in runs E
-and F, while characterisation stayed well inside its own, so the budgets above moved 30 s from characterisation to
-signoff. Inside signoff the checks run in parallel, so their times add up to more than the stage.
+Runs J and K ran in the same way. The commits between A and F left every simulation as it was. Signoff central ran
+past its first budget of 465 s in runs E and F, while characterisation stayed well inside its own, so 30 s moved from
+characterisation to signoff. Runs J and K added the block and Icarus stages, and pytest ran past its budget of 75 s in
+run K. Their budgets came from the short stages and 10 s of characterisation, which leaves characterisation 25 s above
+its slowest run so far. Inside signoff the checks run in parallel, so their times add up to more than the stage.
 
 Where the time goes
 -------------------
@@ -119,9 +145,9 @@ These figures are a plan, not a measurement. They scale from the stages above.
      - 6 min
      - TH33 as TH23 (262 s of CPU in run A), TH22D as TH22N with its pulse search (335 s in run A), and the
        three combinational cells at most as TH22 each (87 s in run A), on two cores
-   * - central block and full macro flow in OpenROAD, streamed by KLayout
+   * - full macro flow in OpenROAD, streamed by KLayout
      - 3 min
-     - a block of a few hundred cells, well under the 1 to 3 minutes that a small block takes in ORFS on eight cores
+     - a block of a few hundred cells, against 5 to 6 s for the 183 instances of the central block in runs J and K
    * - ``signoff/yolt.toml``: cell checks of all cells, ``routed`` and the new faults
      - 6 min
      - the central signoff stage for six cells, with the logic and arcs of the new cells added

@@ -126,7 +126,8 @@ kit's LU.2 and LU.3.
 Results
 -------
 
-The figures below come from ``make all JOBS=8`` on an 8-core machine, on the commit that added the flow.
+The figures below come from the block stage of CI run J in ``doc/ci.rst``, on two cores. Run K gave the same
+figures, and routed in 4.1 s rather than 3.8 s.
 
 .. list-table:: Flow
    :header-rows: 1
@@ -142,7 +143,7 @@ The figures below come from ``make all JOBS=8`` on an 8-core machine, on the com
    * - instances, taps included
      - 183
    * - flow time
-     - 3.7 s, of which 3.6 s is detailed routing
+     - 3.9 s, of which 3.8 s is detailed routing
 
 OpenSTA times the routed block with its extracted parasitics. Each input is driven as by ``yolt_inv_1`` and each output
 carries 3.4 fF, about one TH22 input. The table gives the slowest path from each input pin, as ``flow/timing.tcl``
@@ -191,8 +192,9 @@ writes it into ``build/central/timing.rpt``. Both corners read the same parasiti
 Every path runs through a carry into the other rail's sum, and ``ack`` adds the request inverter. The ss paths take
 about 110 times as long as the tt paths.
 
-In ``signoff run signoff/central.toml`` the ``routed`` check finds every row cell used as now drawn, no violation in
-Magic's or KLayout's DRC of the streamed GDS, and 226 devices matched by LVS.
+In the signoff stage of the same run, the ``routed`` check of ``signoff run signoff/central.toml`` found every row
+cell used as now drawn, no violation in Magic's or KLayout's DRC of the streamed GDS, and 226 devices matched by LVS.
+The run ended in SIGNOFF PASS.
 
 Icarus testbench
 ----------------
