@@ -20,15 +20,15 @@ TECH_LEF := $(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef
 FLOW := flow/block.tcl flow/timing.tcl
 
 # Stage budgets in seconds on 2 cores, from doc/ci.rst
-BUDGET_layout := 64
-BUDGET_extraction := 6
-BUDGET_abstracts := 5
-BUDGET_characterisation := 810
-BUDGET_verilog := 2
-BUDGET_block := 10
-BUDGET_icarus := 3
-BUDGET_pytest := 90
-BUDGET_signoff_central := 498
+BUDGET_layout := 60
+BUDGET_extraction := 5
+BUDGET_abstracts := 3
+BUDGET_characterisation := 842
+BUDGET_verilog := 1
+BUDGET_block := 8
+BUDGET_icarus := 1
+BUDGET_pytest := 80
+BUDGET_signoff_central := 489
 
 # Each stage prints its wall time beside its budget.
 stage = @start=$$(date +%s); $(1); status=$$?; spent=$$(( $$(date +%s) - start )); \

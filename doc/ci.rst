@@ -25,62 +25,62 @@ The stage budgets live in the ``Makefile`` and in ``.ci/run``, and add up to the
    * - stage
      - budget
      - runs A to F
-     - runs J, K
+     - runs J to M
      - main cost
    * - setup
-     - 12 s
+     - 11 s
      - 8 to 10 s
-     - 10 s, 10 s
+     - 9 to 10 s
      - the venv and its pinned packages
    * - layout
-     - 64 s
+     - 60 s
      - 41 to 58 s
-     - 56 s, 56 s
+     - 49 to 56 s
      - the gate-order search of ``yolt_th34w2_1``
    * - extraction
-     - 6 s
+     - 5 s
      - 3 to 4 s
-     - 4 s, 3 s
+     - 2 to 4 s
      - ``signoff extract`` of six cells
    * - abstracts
-     - 5 s
+     - 3 s
      - 2 to 3 s
-     - 2 s, 2 s
+     - 2 s
      - LEF of six cells
    * - characterisation
-     - 810 s
+     - 842 s
      - 708 to 785 s
-     - 748 s, 745 s
-     - 40 ngspice sessions, 1400 to 1547 s of CPU
+     - 745 to 837 s
+     - 40 ngspice sessions, 1400 to 1547 s of CPU in runs A to F
    * - verilog
-     - 2 s
+     - 1 s
      - 0 to 1 s
-     - 0 s, 0 s
+     - 0 s
      -
    * - block
-     - 10 s
+     - 8 s
      -
-     - 5 s, 6 s
+     - 5 to 6 s
      - detailed routing of the central block, about 4 s
    * - icarus
-     - 3 s
+     - 1 s
      -
-     - 0 s, 0 s
+     - 0 s
      - the adder testbench, well under a second
    * - pytest
-     - 90 s
+     - 80 s
      - 58 to 64 s
-     - 72 s, 77 s
+     - 72 to 77 s
      - the noise bench runs of ``tests/test_noise_hold.py`` and two settling runs of the characteriser
    * - signoff central
-     - 498 s
+     - 489 s
      - 419 to 479 s
-     - 441 s, 439 s
-     - ``faults`` 264 to 314 s, ``arcs`` and ``spec`` 136 to 170 s each, ``logic`` 92 to 158 s, ``routed`` 19 to 60 s
+     - 439 to 481 s
+     - ``faults`` 264 to 314 s, ``arcs`` and ``spec`` 136 to 189 s each, ``logic`` 92 to 168 s, ``routed`` 19 to 73 s
    * - total
      - 1500 s
      - 1297 to 1350 s
-     - 1338 s, 1339 s
+     - 1338 to 1460 s
      -
 
 Runs A to F are three pairs of runs of ``bash .ci/run`` on clean clones of main, each with an empty ``HOME`` and
@@ -105,12 +105,17 @@ other under ``taskset -c 4,5``, so each had two cores of its own and shared the 
    * - J, K
      - af032ba, which adds the central block and the Icarus testbench
      - 1338 s, 1339 s
+   * - L, M
+     - 79e4590, which changes only documents and stage budgets
+     - 1460 s, 1448 s
 
-Runs J and K ran in the same way. The commits between A and F left every simulation as it was. Signoff central ran
-past its first budget of 465 s in runs E and F, while characterisation stayed well inside its own, so 30 s moved from
-characterisation to signoff. Runs J and K added the block and Icarus stages, and pytest ran past its budget of 75 s in
-run K. Their budgets came from the short stages and 10 s of characterisation, which leaves characterisation 25 s above
-its slowest run so far. Inside signoff the checks run in parallel, so their times add up to more than the stage.
+Runs J to M ran in the same way. The commits between A and F left every simulation as it was, and so did those
+between J and M. Signoff central ran past its first budget of 465 s in runs E and F, so 30 s moved from
+characterisation to signoff. Runs J and K added the block and Icarus stages. Runs L and M then ran every stage about
+8% slower than J and K, and characterisation ran past the 810 s it had been given in both. The budgets above are
+therefore split from the slowest run of each stage so far, with up to 8 s to spare, and the slowest whole run, L, left
+40 s of the 25 minutes. A stage over its budget in a later pair is a ``miss:`` row. Inside signoff the checks run in
+parallel, so their times add up to more than the stage.
 
 Where the time goes
 -------------------
