@@ -108,14 +108,18 @@ other under ``taskset -c 4,5``, so each had two cores of its own and shared the 
    * - L, M
      - 79e4590, which changes only documents and stage budgets
      - 1460 s, 1448 s
+   * - N, O
+     - 2d3aaa3, with the budgets above
+     - 1100 s, 1103 s
 
-Runs J to M ran in the same way. The commits between A and F left every simulation as it was, and so did those
-between J and M. Signoff central ran past its first budget of 465 s in runs E and F, so 30 s moved from
+Runs J to O ran in the same way. The commits between A and F left every simulation as it was, and so did those
+between J and O. Signoff central ran past its first budget of 465 s in runs E and F, so 30 s moved from
 characterisation to signoff. Runs J and K added the block and Icarus stages. Runs L and M then ran every stage about
 8% slower than J and K, and characterisation ran past the 810 s it had been given in both. The budgets above are
 therefore split from the slowest run of each stage so far, with up to 8 s to spare, and the slowest whole run, L, left
-40 s of the 25 minutes. A stage over its budget in a later pair is a ``miss:`` row. Inside signoff the checks run in
-parallel, so their times add up to more than the stage.
+40 s of the 25 minutes. Runs N and O, an hour later, held every stage well inside these budgets, with
+characterisation at 599 and 596 s. A stage over its budget in a later pair is a ``miss:`` row. Inside signoff the
+checks run in parallel, so their times add up to more than the stage.
 
 Where the time goes
 -------------------
