@@ -86,11 +86,15 @@ build/macro/%.v: yolt/macro.py yolt/logic.py | $(VENV)/stamp
 
 block: build/central/yolt_central.gds
 
-build/central/yolt_central.odb &: flow/central.tcl $(FLOW) build/macro/yolt_central.v $(LEF) $(LIBS) yolt/taps.py
+build/flow/template.tcl: yolt/template.py | $(VENV)/stamp
+	mkdir -p build/flow
+	$(PYTHON) -m yolt.template > $@
+
+build/central/yolt_central.odb &: flow/central.tcl $(FLOW) build/flow/template.tcl build/macro/yolt_central.v $(LEF) \
+		$(LIBS) yolt/taps.py
 	mkdir -p build/central
 	OUT=build/central MACRO_DIR=build/macro LEF_DIR=build/lef LIB_DIR=build/lib JOBS=$(JOBS) \
-		TAP_DISTANCE=$$($(PYTHON) -c 'from yolt import template; print(template.TAP_DISTANCE / 1000)') \
-		openroad -no_init -exit flow/central.tcl > build/central/flow.log 2>&1 \
+		TEMPLATE=build/flow/template.tcl openroad -no_init -exit flow/central.tcl > build/central/flow.log 2>&1 \
 		|| { tail -30 build/central/flow.log; exit 1; }
 	grep -E '^(flow |taps:)' build/central/flow.log
 	cat build/central/timing.rpt

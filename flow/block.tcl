@@ -5,11 +5,7 @@ set out $::env(OUT)
 set lef_dir $::env(LEF_DIR)
 set lib_dir $::env(LIB_DIR)
 set platform $::env(FLOW_HOME)/platforms/sky130hd
-set tap_distance $::env(TAP_DISTANCE)
-
-set site_width 0.48
-set row_height 3.33
-set met1_pitch 0.37
+source $::env(TEMPLATE)
 
 file mkdir $out
 set_thread_count $::env(JOBS)
@@ -54,10 +50,10 @@ initialize_floorplan -site yolt_site \
     -core_area [list [um $core_left] [um $core_bottom] [um $core_right] [um $core_top]]
 
 # Tracks
-# Vertical tracks sit in the middle of each site and met1 tracks 0.185 um above each row edge, where the cells'
+# Vertical tracks sit in the middle of each site and met1 tracks half a pitch above each row edge, where the cells'
 # pins have their access points. The upper layers keep the kit's pitches.
 foreach layer {li1 met1 met2} {
-    make_tracks $layer -x_offset 0.24 -x_pitch 0.48 -y_offset 0.185 -y_pitch 0.37
+    make_tracks $layer -x_offset $vertical_offset -x_pitch $vertical_pitch -y_offset $met1_offset -y_pitch $met1_pitch
 }
 make_tracks met3 -x_offset 0.34 -x_pitch 0.68 -y_offset 0.34 -y_pitch 0.68
 make_tracks met4 -x_offset 0.46 -x_pitch 0.92 -y_offset 0.46 -y_pitch 0.92
@@ -106,7 +102,7 @@ add_global_connection -net VGND -pin_pattern {^VNB$}
 global_connect
 set_voltage_domain -power VPWR -ground VGND
 define_pdn_grid -name core -pins met4
-add_pdn_stripe -grid core -layer met1 -width 0.48 -followpins
+add_pdn_stripe -grid core -layer met1 -width $rail_width -followpins
 add_pdn_stripe -grid core -layer met4 -width 1.60 -pitch $strap_pitch -offset $strap_offset
 add_pdn_connect -grid core -layers {met1 met4}
 pdngen
