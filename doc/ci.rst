@@ -111,15 +111,20 @@ other under ``taskset -c 4,5``, so each had two cores of its own and shared the 
    * - N, O
      - 2d3aaa3, with the budgets above
      - 1100 s, 1103 s
+   * - R, S
+     - 2fc8cd1, whose flow reads the template's numbers
+     - 1360 s, 1357 s
 
-Runs J to O ran in the same way. The commits between A and F left every simulation as it was, and so did those
-between J and O. Signoff central ran past its first budget of 465 s in runs E and F, so 30 s moved from
+Runs J to S ran in the same way. The commits between A and F left every simulation as it was, and so did those
+between J and S. Signoff central ran past its first budget of 465 s in runs E and F, so 30 s moved from
 characterisation to signoff. Runs J and K added the block and Icarus stages. Runs L and M then ran every stage about
 8% slower than J and K, and characterisation ran past the 810 s it had been given in both. The budgets above are
 therefore split from the slowest run of each stage so far, with up to 8 s to spare, and the slowest whole run, L, left
 40 s of the 25 minutes. Runs N and O, an hour later, held every stage well inside these budgets, with
-characterisation at 599 and 596 s. A stage over its budget in a later pair is a ``miss:`` row. Inside signoff the
-checks run in parallel, so their times add up to more than the stage.
+characterisation at 599 and 596 s. In runs R and S signoff central took 496 and 494 s, over its 489 s, with its
+planted faults at 311 to 315 s, while the whole stage took 1360 s. That overrun is the row
+``miss:ci_stage_signoff_central`` in ``signoff/pending``, and a stage over its budget in any later pair is a
+``miss:`` row too. Inside signoff the checks run in parallel, so their times add up to more than the stage.
 
 Where the time goes
 -------------------
