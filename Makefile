@@ -10,7 +10,7 @@ export FLOW_HOME
 CELLS := yolt_inv_1 yolt_tap_1 yolt_th22_1 yolt_th22n_1 yolt_th23_1 yolt_th34w2_1
 LOGIC := yolt_inv_1 yolt_th22_1 yolt_th22n_1 yolt_th23_1 yolt_th34w2_1
 JOBS ?= $(shell nproc)
-LAYOUT := yolt/pcells.py yolt/row.py yolt/template.py yolt/gds.py yolt/cells/__init__.py
+LAYOUT := yolt/pcells.py yolt/row.py yolt/stack.py yolt/wiring.py yolt/template.py yolt/gds.py yolt/cells/__init__.py
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/yolt_site.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
@@ -22,6 +22,7 @@ FLOW := flow/block.tcl flow/timing.tcl
 # Stage budgets in seconds on 2 cores, from doc/ci.rst
 BUDGET_layout := 60
 BUDGET_extraction := 5
+BUDGET_switch := 1
 BUDGET_abstracts := 3
 BUDGET_characterisation := 842
 BUDGET_verilog := 1
@@ -36,7 +37,7 @@ stage = @start=$$(date +%s); $(1); status=$$?; spent=$$(( $$(date +%s) - start )
 	[ $$spent -le $(BUDGET_$(subst $(space),_,$(2))) ] || echo "stage $(2): over budget"; exit $$status
 space := $(subst ,, )
 
-.PHONY: all gds extract lef lib verilog macro block icarus views test pytest signoff pending clean
+.PHONY: all gds extract switch lef lib verilog macro block icarus views test pytest signoff pending clean
 .DELETE_ON_ERROR:
 
 all: gds extract lef lib verilog macro block
@@ -57,6 +58,10 @@ extract: $(EXTRACTED)
 
 $(EXTRACTED) &: $(GDS) $(CELLS:%=cells/%.cdl)
 	$(SIGNOFF) extract signoff/central.toml $(CELLS)
+
+# switch-level check: every state node and output driven to one rail in every settled state
+switch: $(EXTRACTED) | $(VENV)/stamp
+	$(PYTHON) -m yolt.switch $(LOGIC)
 
 # abstracts, compared with the committed lef/ by signoff's rebuilt check
 lef: $(LEF)
@@ -122,6 +127,7 @@ views: lef lib verilog macro
 test:
 	$(call stage,$(MAKE) --no-print-directory gds,layout)
 	$(call stage,$(MAKE) --no-print-directory extract,extraction)
+	$(call stage,$(MAKE) --no-print-directory switch,switch)
 	$(call stage,$(MAKE) --no-print-directory lef,abstracts)
 	$(call stage,$(MAKE) --no-print-directory lib,characterisation)
 	$(call stage,$(MAKE) --no-print-directory verilog,verilog)
@@ -132,7 +138,7 @@ test:
 	@$(MAKE) --no-print-directory pending
 
 # Workers take whole files, so that the signoff runs of one file never share a folder.
-pytest: $(GDS) | $(VENV)/stamp
+pytest: $(GDS) $(EXTRACTED) | $(VENV)/stamp
 	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadfile tests
 
 signoff:

@@ -2,10 +2,10 @@ Design review findings
 ======================
 
 The plan was reviewed twice: once before any design work (R1 to R10) and once after the first six cells had been
-measured (R11 to R15). Our own reading of the plan and the specification raised three more cases. This page is our
-record of all three: each finding in our words, how the plan or the design answers it, and the test or run that covers
-it. Where that test does not exist yet, the row says so, and ``signoff/pending`` holds a ``brief:`` row for the part
-that will carry it.
+measured (R11 to R15). A random draw of mutants at the second review left one that no check caught and one search that did not
+end (M1, M2), and our own reading of the plan and the specification raised three more cases. This page is our record of all of them: each
+finding in our words, how the plan or the design answers it, and the test or run that covers it. Where that test does
+not exist yet, the row says so, and ``signoff/pending`` holds a ``brief:`` row for the part that will carry it.
 
 First review
 ------------
@@ -38,7 +38,8 @@ First review
      - ``python -m yolt.flip`` measured the flip on the extracted cells (``doc/characterisation.rst``), which set
        ``step_ns`` in ``signoff/central.toml``. ``benches/noise_hold.sp`` enters every hold state of TH22 and TH23. The
        ``[[fault]]`` entries ``th22_hold_cut_noise`` and ``th22_hold_cut_logic`` plant the cut, at its ground end, and
-       signoff's ``faults`` check finds both caught.
+       signoff's ``faults`` check finds both caught. The switch-level check of M1 finds the same cut without
+       simulation, and so at -40 C too (``th22_hold_cut_switch``).
    * - R3
      - TH22N with A = B = 1 lets Y rise after RST falls, so an RST arc written positive unate with side states from the
        threshold fails signoff's liberty check.
@@ -149,6 +150,41 @@ Second review
        same device with the geometry that extraction gives. Leakage is read only from extracted netlists.
      - ``yolt/characterise.py`` takes every leakage state from ``build/extracted``, and signoff ``arcs`` simulates
        three leakage states of each cell again on the same netlists and finds them within its factor of 1.35.
+
+Random mutant draw
+------------------
+
+At the second review, 13 mutants of TH23 and TH34w2 were drawn at random, each with one source or drain moved in the
+layout source and the CDL alike. The draw is a score and gates nothing. ``yolt.stack`` drew 5 of them, and
+``signoff run signoff/central.toml --only lvs,logic`` caught 4 of those 5. Of the other 8, four were refused at once
+and four were stopped after 15 CPU minutes of searching for a gate order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - In ``yolt_th34w2_1`` the HOLD NULL pfet gated by B has its source moved from VPWR to net ``s``. LVS and logic
+       pass, but in the held state A = 1, B = C = D = 0 with Y low nothing drives Z. Leakage alone keeps it high,
+       since the off pfets leak more than the off lvt nfets at every corner, so no timed check can see it.
+     - high
+     - A switch-level check of every extracted cell in every settled state of ``yolt/logic.py``, with no simulation and
+       so at any temperature. It fails a state in which Z or Y has no on path to a rail, paths to both, or a path to the
+       wrong one.
+     - ``make switch`` in ``make test``, and the ``[[fault]]`` entry ``th34w2_hold_null_switch`` with the patch
+       ``tests/cases/th34w2_hold_null.patch``, which signoff's ``faults`` check finds caught. The entry
+       ``th22_hold_cut_switch`` plants the HOLD DATA cut of R2 and is caught too.
+   * - M2
+     - Four mutants kept ``yolt.stack`` searching for over 15 CPU minutes each, with no answer.
+     - medium
+     - ``yolt.stack`` gives up after 320 routing tries over all gate orders and names the cell and the net that failed
+       most. The drawable networks route within 254 tries.
+     - ``tests/test_stack.py``, on a TH34w2 network with a dead-end pfet that no gate order wires
 
 Our own reading
 ---------------

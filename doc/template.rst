@@ -91,6 +91,17 @@ Rows 1 and 2 lie on met1 tracks, so that input pins placed there have their acce
      - 15 um from any diffusion
      - LU.2 and LU.3, and signoff's tap rule
 
+Cells drawn from their networks
+-------------------------------
+
+``yolt_th23_1`` and ``yolt_th34w2_1`` are drawn by ``yolt.stack`` from their lists of nfets and pfets. It searches the
+gate orders that both strips can follow, fewest diffusion breaks first, places gates and contacts, and routes the nets
+one at a time in li1 and met1. A net that fails moves to the front and the routing starts again, up to 40 times for
+one gate order. After 320 routing tries over all gate orders the network is refused, and the message names the cell
+and the net that failed most. TH23 routes at its 64th try, TH34w2 at its 156th and the review's surviving TH34w2
+mutant at its 254th, which sets the count with about a quarter to spare. A network that no gate order wires gives up
+after 31 to 37 s of CPU in our runs of ``tests/test_stack.py``.
+
 The tap cell
 ------------
 

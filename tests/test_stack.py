@@ -1,9 +1,11 @@
+import time
+
 import klayout.db as db
 import pytest
 
 from yolt import stack
 from yolt import template as t
-from yolt.cells import yolt_th22_1, yolt_th23_1
+from yolt.cells import yolt_th22_1, yolt_th23_1, yolt_th34w2_1
 from yolt.pcells import LayoutError
 from yolt.stack import Fet
 
@@ -69,3 +71,26 @@ def test_generated_th23_keeps_its_width():
     boundary = db.Region(cell.shapes(layout.layer(235, 4))).bbox()
     assert boundary.width() == 12 * t.SITE_WIDTH
     assert yolt_th22_1.WIDTH == 7 * t.SITE_WIDTH
+
+
+def test_th23_routes_within_its_count_of_tries_and_not_one_below():
+    yolt_th23 = (yolt_th23_1.NFETS, yolt_th23_1.PFETS, yolt_th23_1.INPUTS)
+    cell, width = stack.build(db.Layout(), "probe_th23", *yolt_th23, limit=64)
+    assert width == 12 * t.SITE_WIDTH
+    with pytest.raises(stack.RoutingError, match="probe_th23: no gate order could be wired after 63 failed"):
+        stack.build(db.Layout(), "probe_th23", *yolt_th23, limit=63)
+
+
+# The GOTO NULL pfet gated by D with its p3 end moved to u leaves p3 a dead end, and no gate order of this network can
+# be wired.
+def test_network_that_cannot_be_wired_fails_within_its_count():
+    pfets = [Fet("D", "u", "Z") if fet == Fet("D", "p3", "Z") else fet for fet in yolt_th34w2_1.PFETS]
+    start = time.process_time()
+    with pytest.raises(stack.RoutingError) as error:
+        stack.build(db.Layout(), "probe_th34w2_dead_end", yolt_th34w2_1.NFETS, pfets, yolt_th34w2_1.INPUTS,
+                    p_width=t.NARROW_PFET_WIDTH)
+    spent = time.process_time() - start
+    assert f"after {stack.ROUTING_TRIES} failed routing tries" in str(error.value)
+    assert str(error.value).startswith("probe_th34w2_dead_end:")
+    assert error.value.net in {fet.gate for fet in pfets} | {fet.one for fet in pfets} | {fet.other for fet in pfets}
+    assert spent < 60, f"{spent:.0f} s of CPU"

@@ -16,6 +16,7 @@ class Gate:
     expression: str = ""              # Liberty function of a combinational cell
     reset: str = ""                   # an active-high input that forces the output to reset_level
     reset_level: int = 0
+    reset_node: str = "Y"             # the node that reset drives: Y past the output inverter, or the state node Z
 
     @property
     def holds(self):
@@ -34,6 +35,17 @@ class Gate:
         if not any(levels.values()):
             return 0
         return state
+
+    def state_node(self, vector, output):
+        """The level of the state node Z, the output inverter's input, in a settled state."""
+        levels = dict(zip(self.inputs, vector))
+        if self.reset and levels[self.reset]:
+            if self.reset_node == "Z":
+                return 1 - self.reset_level
+
+            # A reset that drives Y leaves Z to the threshold networks, which see the held Y.
+            vector = tuple(0 if pin == self.reset else level for pin, level in levels.items())
+        return 1 - self.next(vector, output)
 
     def rows(self):
         """Statetable rows: (input words, next word)."""

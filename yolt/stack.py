@@ -3,6 +3,7 @@
 import copy
 import heapq
 import itertools
+from collections import Counter
 from dataclasses import dataclass, field
 
 from . import template as t
@@ -17,6 +18,11 @@ LI_SPACE, MET1_SPACE, MCON_SPACE = 170, 140, 190
 PAD_REACH = 165                         # li1 half width at a poly pad
 VIA_PAD = (145, 115)                    # met1 around an mcon: m1.5 across, m1.4 along
 WIRE = 70                               # half of m1.1
+
+# Routing tries over all gate orders before a network is refused. The drawable networks route at the 64th try (TH23),
+# the 156th (TH34w2) and the 254th (the review's surviving TH34w2 mutant), and a network that cannot be wired gives up
+# after about 30 s of CPU.
+ROUTING_TRIES = 320
 
 
 class RoutingError(LayoutError):
@@ -216,7 +222,7 @@ class Grid:
 
     def li_clear(self, net, boxes):
         """Whether li1 boxes of net keep li.3 from every other net's li1."""
-        return not any(owner != net and _distance(box, other) < LI_SPACE for box in boxes for other, owner in self.li_shapes)
+        return all(_clear(box, self.li_shapes, net, LI_SPACE) for box in boxes)
 
     def pad_box(self, x, row, kind):
         y = self.band.rows[row]
@@ -229,7 +235,7 @@ class Grid:
             return None
         for kind in ("horizontal", "vertical"):
             box = self.pad_box(x, row, kind)
-            if not any(owner != net and _distance(box, other) < LI_SPACE for other, owner in [*self.li_shapes, *extra]):
+            if _clear(box, self.li_shapes, net, LI_SPACE) and _clear(box, extra, net, LI_SPACE):
                 return kind
         return None
 
@@ -238,7 +244,7 @@ class Grid:
         for x, gate_net in self.placement.gates:
             if gate_net == net or x in self.pads:
                 continue
-            if not any(_distance(box, (x - 400, 0, x + 400, t.HEIGHT)) == 0 for box, _ in extra):
+            if not any(_touches(box, (x - 400, 0, x + 400, t.HEIGHT)) for box, _ in extra):
                 continue
             if not any(self.pad_fits(x, row, extra) for row in range(len(self.band.rows))):
                 return x
@@ -270,7 +276,7 @@ class Grid:
 
     def met1_free(self, net, box, layer="met1"):
         space = MET1_SPACE if layer == "met1" else MCON_SPACE
-        return not any(other[4] == layer and _distance(box, other) < space for other in self.shapes(net))
+        return _clear(box, [(other, None) for other in self.shapes(net) if other[4] == layer], net, space)
 
 
 def _wire_box(a, b):
@@ -278,10 +284,26 @@ def _wire_box(a, b):
     return (min(xa, xb) - WIRE, min(LEVELS[la], LEVELS[lb]) - WIRE, max(xa, xb) + WIRE, max(LEVELS[la], LEVELS[lb]) + WIRE)
 
 
-def _distance(one, two):
-    dx = max(0, max(one[0], two[0]) - min(one[2], two[2]))
-    dy = max(0, max(one[1], two[1]) - min(one[3], two[3]))
-    return (dx * dx + dy * dy) ** 0.5
+def _clear(box, shapes, net, space):
+    """Whether no shape of another net, given as (box, owner), comes closer to box than space, corners included."""
+    left, bottom, right, top = box[:4]
+    limit = space * space
+    for other, owner in shapes:
+        if owner == net:
+            continue
+
+        # This loop carries most of the router's time, so it spells out the gaps rather than calling max and min.
+        dx = other[0] - right if other[0] > right else left - other[2] if left > other[2] else 0
+        if dx >= space:
+            continue
+        dy = other[1] - top if other[1] > top else bottom - other[3] if bottom > other[3] else 0
+        if dy < space and dx * dx + dy * dy < limit:
+            return False
+    return True
+
+
+def _touches(one, two):
+    return max(one[0], two[0]) <= min(one[2], two[2]) and max(one[1], two[1]) <= min(one[3], two[3])
 
 
 def li_boxes(band, previous, node):
@@ -583,11 +605,12 @@ def draw(canvas, grid, placement, nfets, pfets, n_width, p_width):
     return n_top
 
 
-def build(layout, name, nfets, pfets, inputs, first="Z", n_width=t.NFET_WIDTH, p_width=t.PFET_WIDTH, plans=60, tries=40):
+def build(layout, name, nfets, pfets, inputs, first="Z", n_width=t.NFET_WIDTH, p_width=t.PFET_WIDTH, plans=60, tries=40,
+          limit=ROUTING_TRIES):
     """Draw the cell; returns (cell, width).
 
     For each gate order, nets are routed in turn; a net that fails, or a pin left without an access point, moves to
-    the front and the routing starts again, up to tries times.
+    the front and the routing starts again, up to tries times for each order and limit times in all.
     """
     externals = set(inputs) | {"Y"}
     nets = sorted({fet.gate for fet in nfets} | {node for fet in nfets + pfets for node in (fet.one, fet.other)} - RAILS)
@@ -599,10 +622,12 @@ def build(layout, name, nfets, pfets, inputs, first="Z", n_width=t.NFET_WIDTH, p
         spans = {net: max(_span(found)) - min(_span(found)) for net, found in routed.items()}
         order = sorted(routed, key=lambda net: (net not in ("Z", "Y"), net in externals, -spans[net], net))
         for _ in range(tries):
+            if len(failures) >= limit:
+                break
             try:
                 grid = route(placement, routed, order, pins=[*inputs, "Y"], band=band)
             except RoutingError as error:
-                failures.append(str(error))
+                failures.append(error)
                 if error.net not in order or order[0] == error.net:
                     break
                 order = [error.net] + [net for net in order if net != error.net]
@@ -619,7 +644,14 @@ def build(layout, name, nfets, pfets, inputs, first="Z", n_width=t.NFET_WIDTH, p
                     layer = "li1"
                 canvas.label(f"{layer}.label", net, x, y)
             return canvas.cell, placement.width
-    raise RoutingError(f"{name}: no gate order could be wired ({len(failures)} tries; last: {failures[-1] if failures else 'none'})")
+        if len(failures) >= limit:
+            break
+    if not failures:
+        raise RoutingError(f"{name}: no gate order to wire")
+    counts = Counter(error.net for error in failures)
+    net, times = counts.most_common(1)[0]
+    raise RoutingError(f"{name}: no gate order could be wired after {len(failures)} failed routing tries; net {net} "
+                       f"failed most, {times} times; last: {failures[-1]}", net)
 
 
 def _span(terminals):

@@ -1,0 +1,17 @@
+* TH22 with an nfet gated by A from Z to VGND, which fights HOLD NULL in the held state A = 1, B = 0, Y = 0
+.subckt yolt_th22_1 A B VGND VNB VPB VPWR Y
+Xgo1 n1 B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+Xgo2 Z A n1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+Xhold1 Z Y n2 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+Xhold2 n2 A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+Xhold3 n2 B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+Xfight Z A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+Xnull1 p1 B VPWR VPB sky130_fd_pr__pfet_01v8 w=1.11 l=0.15
+Xnull2 Z A p1 VPB sky130_fd_pr__pfet_01v8 w=1.11 l=0.15
+Xkeep1 Z Y p2 VPB sky130_fd_pr__pfet_01v8 w=1.11 l=0.15
+Xkeep2 p2 A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.11 l=0.15
+Xkeep3 p2 B VPWR VPB sky130_fd_pr__pfet_01v8 w=1.11 l=0.15
+Xout1 Y Z VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+Xout2 Y Z VPWR VPB sky130_fd_pr__pfet_01v8 w=1.11 l=0.15
+C1 Z VGND 1e-16
+.ends yolt_th22_1

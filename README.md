@@ -7,9 +7,9 @@ YOLT is a row library of NULL Convention Logic threshold gates with hysteresis (
 | command | what it does |
 |---|---|
 | `make` | draws every cell into `build/gds/`, extracts it with `signoff extract` into `build/extracted/`, writes the LEF views into `build/lef/`, characterises the cells into `build/lib/`, writes their Verilog models into `build/verilog/`, and places, routes, times and streams the central block into `build/central/` |
-| `make test` | runs the build stages, the Icarus testbench, pytest and `signoff run signoff/central.toml`, prints each stage's wall time beside its budget and then the open items in `signoff/pending` |
+| `make test` | runs the build stages, the switch-level check of every extracted cell, the Icarus testbench, pytest and `signoff run signoff/central.toml`, prints each stage's wall time beside its budget and then the open items in `signoff/pending` |
 
-`make views` copies the rebuilt LEF, Liberty and Verilog files and the block netlist into `lef/`, `lib/`, `verilog/` and `macro/`, which is what we commit after a change. `doc/characterisation.rst` describes the timing views, `doc/benches.rst` our benches, `doc/macro.rst` the central block and its flow, and `doc/ci.rst` the time that CI may take. The first run of either command makes a Python venv in `build/venv` over the kit's Python and installs the packages pinned in `requirements.txt`.
+`make views` copies the rebuilt LEF, Liberty and Verilog files and the block netlist into `lef/`, `lib/`, `verilog/` and `macro/`, which is what we commit after a change. `doc/characterisation.rst` describes the timing views and the switch-level check, `doc/benches.rst` our benches, `doc/macro.rst` the central block and its flow, and `doc/ci.rst` the time that CI may take. The first run of either command makes a Python venv in `build/venv` over the kit's Python and installs the packages pinned in `requirements.txt`.
 
 ## Cells
 
@@ -22,7 +22,7 @@ YOLT is a row library of NULL Convention Logic threshold gates with hysteresis (
 | `yolt_th34w2_1` | TH34w2 on A (weighted 2), B, C and D, with hysteresis | 15 |
 | `yolt_tap_1` | ties VPB to VPWR and VNB to VGND, and fills gaps in the central block | 1 |
 
-`yolt_inv_1`, `yolt_th22_1`, `yolt_th22n_1` and `yolt_tap_1` have hand-placed layout modules. `yolt_th23_1` and `yolt_th34w2_1` are drawn by `yolt/stack.py` from their transistor networks: it finds a gate order that both strips can follow and wires the nets on li1 and met1. `yolt_th34w2_1` uses 0.74 um pfets, which leaves room for a fourth li1 row between the strips. The cells still to come are listed under `brief:` in `signoff/pending`. `doc/template.rst` gives the template and `doc/design_review.rst` the findings of the design review and how each is covered.
+`yolt_inv_1`, `yolt_th22_1`, `yolt_th22n_1` and `yolt_tap_1` have hand-placed layout modules. `yolt_th23_1` and `yolt_th34w2_1` are drawn by `yolt/stack.py` from their transistor networks: it finds a gate order that both strips can follow and wires the nets on li1 and met1, and refuses a network after 320 routing tries. `yolt_th34w2_1` uses 0.74 um pfets, which leaves room for a fourth li1 row between the strips. The cells still to come are listed under `brief:` in `signoff/pending`. `doc/template.rst` gives the template and `doc/design_review.rst` the findings of the design review and how each is covered.
 
 ## Tools
 
