@@ -20,7 +20,7 @@ TECH_LEF := $(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef
 FLOW := flow/block.tcl flow/timing.tcl
 
 # Stage budgets in seconds on 2 cores, from doc/ci.rst
-BUDGET_layout := 60
+BUDGET_layout := 30
 BUDGET_extraction := 5
 BUDGET_switch := 1
 BUDGET_abstracts := 3
@@ -28,7 +28,7 @@ BUDGET_characterisation := 842
 BUDGET_verilog := 1
 BUDGET_block := 8
 BUDGET_icarus := 1
-BUDGET_pytest := 80
+BUDGET_pytest := 109
 BUDGET_signoff_central := 489
 
 # Each stage prints its wall time beside its budget.

@@ -372,9 +372,9 @@ internal net that gates the output stage. Where RST drives Y, as in TH22N, Z kee
 networks give it, so a reset state with A = B = 1 has Z low under a low Y. Resistors of an RC extraction join the
 pieces of a net, and a device model that the check does not know fails it.
 
-All 52 settled states of the five cells with logic pass, in well under a second for the whole library. The review's
-surviving TH34w2 mutant fails in A = 1, B = C = D = 0 with Y low, and the HOLD DATA cut of TH22 fails in both states
-with one input high and Y high, each with Z reported as floating (design review M1 and R2).
+All 52 settled states of the five cells with logic pass, in well under a second for the whole library in CI runs V and
+W. The review's surviving TH34w2 mutant fails in A = 1, B = C = D = 0 with Y low, and the HOLD DATA cut of TH22 fails
+in both states with one input high and Y high, each with Z reported as floating (design review M1 and R2).
 
 Reset cells
 -----------

@@ -26,61 +26,80 @@ The stage budgets live in the ``Makefile`` and in ``.ci/run``, and add up to the
      - budget
      - runs A to F
      - runs J to M
+     - runs V, W
      - main cost
    * - setup
      - 11 s
      - 8 to 10 s
      - 9 to 10 s
+     - 8 s
      - the venv and its pinned packages
    * - layout
-     - 60 s
+     - 30 s
      - 41 to 58 s
      - 49 to 56 s
-     - the gate-order search of ``yolt_th34w2_1``
+     - 18 to 19 s
+     - the routing tries of ``yolt_th34w2_1``
    * - extraction
      - 5 s
      - 3 to 4 s
      - 2 to 4 s
+     - 3 s
      - ``signoff extract`` of six cells
+   * - switch
+     - 1 s
+     -
+     -
+     - 0 s
+     - the switch-level check of five cells, well under a second
    * - abstracts
      - 3 s
      - 2 to 3 s
+     - 2 s
      - 2 s
      - LEF of six cells
    * - characterisation
      - 842 s
      - 708 to 785 s
      - 745 to 837 s
+     - 707 to 711 s
      - 40 ngspice sessions, 1400 to 1547 s of CPU in runs A to F
    * - verilog
      - 1 s
      - 0 to 1 s
+     - 0 s
      - 0 s
      -
    * - block
      - 8 s
      -
      - 5 to 6 s
+     - 4 to 5 s
      - detailed routing of the central block, about 4 s
    * - icarus
      - 1 s
      -
      - 0 s
+     - 0 s
      - the adder testbench, well under a second
    * - pytest
-     - 80 s
+     - 109 s
      - 58 to 64 s
      - 72 to 77 s
-     - the noise bench runs of ``tests/test_noise_hold.py`` and two settling runs of the characteriser
+     - 81 to 83 s
+     - the noise bench runs of ``tests/test_noise_hold.py``, two settling runs of the characteriser, and the network
+       that ``yolt.stack`` cannot wire in ``tests/test_stack.py``
    * - signoff central
      - 489 s
      - 419 to 479 s
      - 439 to 481 s
-     - ``faults`` 264 to 314 s, ``arcs`` and ``spec`` 136 to 189 s each, ``logic`` 92 to 168 s, ``routed`` 19 to 73 s
+     - 413 to 421 s
+     - ``faults`` 259 to 314 s, ``arcs`` and ``spec`` 136 to 189 s each, ``logic`` 92 to 168 s, ``routed`` 9 to 73 s
    * - total
      - 1500 s
      - 1297 to 1350 s
      - 1338 to 1460 s
+     - 1244 to 1245 s
      -
 
 Runs A to F are three pairs of runs of ``bash .ci/run`` on clean clones of main, each with an empty ``HOME`` and
@@ -114,17 +133,26 @@ other under ``taskset -c 4,5``, so each had two cores of its own and shared the 
    * - R, S
      - 2fc8cd1, whose flow reads the template's numbers
      - 1360 s, 1357 s
+   * - T, U
+     - bd38c39, which lists the overrun of runs R and S
+     - 1327 s, 1319 s
+   * - V, W
+     - 382c01c, which adds the switch-level check, its two faults and the faster router of ``yolt.stack``
+     - 1245 s, 1244 s
 
-Runs J to S ran in the same way. The commits between A and F left every simulation as it was, and so did those
-between J and S. Signoff central ran past its first budget of 465 s in runs E and F, so 30 s moved from
-characterisation to signoff. Runs J and K added the block and Icarus stages. Runs L and M then ran every stage about
-8% slower than J and K, and characterisation ran past the 810 s it had been given in both. The budgets above are
-therefore split from the slowest run of each stage so far, with up to 8 s to spare, and the slowest whole run, L, left
-40 s of the 25 minutes. Runs N and O, an hour later, held every stage well inside these budgets, with
-characterisation at 599 and 596 s. In runs R and S signoff central took 496 and 494 s, over its 489 s, with its
-planted faults at 311 to 315 s, while the whole stage took 1360 s. That overrun is the row
-``miss:ci_stage_signoff_central`` in ``signoff/pending``, and a stage over its budget in any later pair is a
-``miss:`` row too. Inside signoff the checks run in parallel, so their times add up to more than the stage.
+Runs J to W ran in the same way. The commits between A and F left every simulation as it was, and so did those between
+J and W. Signoff central ran past its first budget of 465 s in runs E and F, so 30 s moved from characterisation to
+signoff. Runs J and K added the block and Icarus stages. Runs L and M then ran every stage about 8% slower than J and
+K, and characterisation ran past the 810 s it had been given in both. The budgets above are therefore split from the
+slowest run of each stage so far, with up to 8 s to spare, and the slowest whole run, L, left 40 s of the 25 minutes.
+Runs N and O, an hour later, held every stage well inside these budgets, with characterisation at 599 and 596 s. In
+runs R and S signoff central took 496 and 494 s, over its 489 s, with its planted faults at 311 to 315 s, while the
+whole stage took 1360 s. Runs V and W added the switch stage and two faults, each of which draws one cell again and
+extracts the library. Signoff central held at 413 and 421 s there, so its row in ``signoff/pending`` went. The router
+of ``yolt.stack`` got about three times faster with the same result, so the layout stage fell from about 50 s to 19 s.
+30 s of its budget moved to the switch stage and to pytest, which ran at 81 and 83 s against its 80 s with the new
+test of a network that cannot be wired. A stage over its budget in any later pair is a ``miss:`` row. Inside signoff
+the checks run in parallel, so their times add up to more than the stage.
 
 Where the time goes
 -------------------
