@@ -363,14 +363,15 @@ have been too short. At -40 C no cut cell flipped within the window, as design r
 State node drive
 ----------------
 
-A floating Z that leakage happens to hold in place passes every timed check, and at -40 C a floating Z does not move at
-all. ``make switch`` runs ``python -m yolt.switch`` on the extracted netlist of every cell with logic and needs no
+A floating Z that leakage happens to hold in place passes every timed check, and at -40 C a floating Z does not move
+at all. ``make switch`` runs ``python -m yolt.switch`` on the extracted netlist of every cell with logic and needs no
 simulation. For each settled state of ``yolt/logic.py`` it sets the inputs, the held Y and the level of Z, takes each
 nfet as on when its gate is high and each pfet as on when its gate is low, and follows on channels from Z and from Y.
 A state fails when the node reaches no rail, both rails, the wrong rail or another driven net. Z is found as the one
-internal net that gates the output stage. Where RST drives Y, as in TH22N, Z keeps the level that the threshold
-networks give it, so a reset state with A = B = 1 has Z low under a low Y. Resistors of an RC extraction join the
-pieces of a net, and a device model that the check does not know fails it.
+internal net that gates the output stage, and any other internal gate net has no level, so the check fails on it.
+Where RST drives Y, as in TH22N, Z keeps the level that the threshold networks give it, so a reset state with A = B =
+1 has Z low under a low Y. Resistors of an RC extraction join the pieces of a net, and a device model that the check
+does not know fails it.
 
 All 52 settled states of the five cells with logic pass, in well under a second for the whole library in CI runs V and
 W. The review's surviving TH34w2 mutant fails in A = 1, B = C = D = 0 with Y low, and the HOLD DATA cut of TH22 fails

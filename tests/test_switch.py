@@ -99,6 +99,11 @@ def test_card_outside_the_subcircuit_fails():
         switch.read(CASES / "switch_th22_top_level.spice", "yolt_th22_1")
 
 
+def test_inner_gate_net_without_a_level_fails():
+    with pytest.raises(switch.SwitchError, match="no level on gate net n1 n2"):
+        findings(CASES / "switch_inv_three_stages.spice", "yolt_inv_1")
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(switch.SwitchError, match="no extracted netlist"):
         switch.read(tmp_path / "yolt_th22_1.spice", "yolt_th22_1")

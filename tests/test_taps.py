@@ -1,6 +1,7 @@
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -10,35 +11,66 @@ from yolt import lef, taps
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 LEF = ROOT / "lef"
+PLACEMENTS = tomllib.loads((CASES / "taps.toml").read_text())
 
 
-def largest(case):
-    return taps.largest_distance(taps.read_def(CASES / case), LEF)
+def write_case(name, folder):
+    """The DEF of one hand-made placement in tests/cases/taps.toml."""
+    case = PLACEMENTS[name]
+    design = f"taps_{name}"
+    lines = ["VERSION 5.8 ;", 'DIVIDERCHAR "/" ;', 'BUSBITCHARS "[]" ;', f"DESIGN {design} ;"]
+    if "units" in case:
+        lines.append(f"UNITS DISTANCE MICRONS {case['units']} ;")
+    lines += case.get("preamble", [])
+    lines.append(f"DIEAREA ( 0 0 ) ( {case['die'][0]} {case['die'][1]} ) ;")
+    lines += [f"ROW {row} ;" for row in case.get("rows", [])]
+    lines += [f"# {note}" for note in case.get("notes", [])]
+    if "components" in case:
+        components = case["components"]
+        lines.append(f"COMPONENTS {case.get('declared', len(components))} ;")
+        lines += [f"    - {component} ;" for component in components]
+        lines.append("END COMPONENTS")
+    lines.append("END DESIGN")
+    path = Path(folder) / f"{design}.def"
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
-def check(capsys, case, *options):
-    code = taps.main([str(CASES / case), "--lef-dir", str(LEF), *options])
+@pytest.fixture(scope="module")
+def placed(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("placements")
+    for name in PLACEMENTS:
+        write_case(name, folder)
+    return folder
+
+
+def largest(folder, case):
+    return taps.largest_distance(taps.read_def(folder / case), LEF)
+
+
+def check(capsys, folder, case, *options):
+    code = taps.main([str(folder / case), "--lef-dir", str(LEF), *options])
     out, err = capsys.readouterr()
     return code, out + err
 
 
 # limit
 
-def test_just_inside_limit_passes(capsys):
-    code, text = check(capsys, "taps_inside.def")
+def test_just_inside_limit_passes(placed, capsys):
+    code, text = check(capsys, placed, "taps_inside.def")
     assert code == 0
     assert text == "largest tap distance 14.99 um: cell _2_ in row ROW_0 (limit 15.00 um)\n"
 
 
-def test_just_past_limit_fails(capsys):
-    code, text = check(capsys, "taps_past.def")
+def test_just_past_limit_fails(placed, capsys):
+    code, text = check(capsys, placed, "taps_past.def")
     assert code != 0
     assert "15.01 um: cell _2_ in row ROW_0, above the limit of 15.00 um" in text
 
 
 @pytest.mark.parametrize("limit, passes", [("14.99", True), ("14.98", False)])
-def test_limit_option(capsys, limit, passes):
-    code, _ = check(capsys, "taps_inside.def", "--limit", limit)
+def test_limit_option(placed, capsys, limit, passes):
+    code, _ = check(capsys, placed, "taps_inside.def", "--limit", limit)
     assert (code == 0) == passes
 
 
@@ -50,40 +82,40 @@ def test_figure_above_limit_keeps_its_difference():
 # worst of several
 
 @pytest.mark.parametrize("case, row", [("taps_two_rows.def", "ROW_1"), ("taps_two_rows_swapped.def", "ROW_0")])
-def test_larger_row_reported_in_either_order(case, row):
+def test_larger_row_reported_in_either_order(placed, case, row):
     # near 5.52 um and left 6.00 um against wide 9.36 um, as worked out in the case files
-    worst = largest(case)
+    worst = largest(placed, case)
     assert (worst.cell, worst.row) == ("wide", row)
     assert worst.distance == pytest.approx(9.36)
 
 
-def test_row_end_without_tap_fails(capsys):
-    code, text = check(capsys, "taps_row_end.def")
+def test_row_end_without_tap_fails(placed, capsys):
+    code, text = check(capsys, placed, "taps_row_end.def")
     assert code != 0
     assert "18.96 um: cell last in row ROW_0" in text
 
 
 @pytest.mark.parametrize("case", ["taps_hand.def", "taps_hand_2000.def"])
-def test_hand_calculation(capsys, case):
+def test_hand_calculation(placed, capsys, case):
     # Taps at sites 0 and 60 have centres at 0.24 and 28.80 + 0.24 = 29.04 um. The TH23 at site 24 spans
     # 11.52 to 11.52 + 5.76 = 17.28 um. Its edges lie 11.52 - 0.24 = 11.28 um and 29.04 - 17.28 = 11.76 um
     # from their nearest taps, but it also spans the midpoint (0.24 + 29.04) / 2 = 14.64 um, which lies
     # 14.64 - 0.24 = 14.40 um from both taps. The largest distance is therefore 14.40 um.
-    code, text = check(capsys, case)
+    code, text = check(capsys, placed, case)
     assert code == 0
     assert text == "largest tap distance 14.40 um: cell gate in row ROW_0 (limit 15.00 um)\n"
-    assert largest(case).distance == pytest.approx(14.40, abs=1e-9)
+    assert largest(placed, case).distance == pytest.approx(14.40, abs=1e-9)
 
 
 def test_openroad_tapcell_leaves_row_ends(tmp_path, capsys):
-    placed = tmp_path / "tapcell.def"
-    environment = dict(os.environ, LEF_DIR=str(LEF), NETLIST=str(ROOT / "macro/yolt_central.v"), OUT=str(placed))
+    tapcell = tmp_path / "tapcell.def"
+    environment = dict(os.environ, LEF_DIR=str(LEF), NETLIST=str(ROOT / "macro/yolt_central.v"), OUT=str(tapcell))
     environment.setdefault("FLOW_HOME", "/opt/orfs/flow")
     run = subprocess.run(["openroad", "-no_init", "-exit", str(CASES / "taps_tapcell.tcl")], cwd=tmp_path,
                          env=environment, capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
 
-    code = taps.main([str(placed), "--lef-dir", str(LEF)])
+    code = taps.main([str(tapcell), "--lef-dir", str(LEF)])
     out, err = capsys.readouterr()
     assert code != 0
     # tapcell puts ROW_1's one tap at 32.64 um, centre 32.88 um, and leaves the row end at 4.80 um open. sum1 packs
@@ -111,22 +143,22 @@ def test_farthest_point_in_both_orders():
     ("taps_unplaced.def", "_1_ is not placed"),
     ("taps_count.def", "COMPONENTS declares 3 and holds 2"),
 ])
-def test_bad_input_fails(capsys, case, message):
-    code, text = check(capsys, case)
+def test_bad_input_fails(placed, capsys, case, message):
+    code, text = check(capsys, placed, case)
     assert code != 0
     assert message in text
     assert "largest tap distance" not in text
 
 
-def test_missing_lef_dir_fails(capsys, tmp_path):
-    code, text = check(capsys, "taps_inside.def", "--lef-dir", str(tmp_path))
+def test_missing_lef_dir_fails(placed, capsys, tmp_path):
+    code, text = check(capsys, placed, "taps_inside.def", "--lef-dir", str(tmp_path))
     assert code != 0
     assert "there is no LEF file" in text
 
 
-def test_statement_without_semicolon_fails(tmp_path):
+def test_statement_without_semicolon_fails(placed, tmp_path):
     path = tmp_path / "cut.def"
-    path.write_text((CASES / "taps_inside.def").read_text().split("END COMPONENTS")[0].rstrip().rstrip(";"))
+    path.write_text((placed / "taps_inside.def").read_text().split("END COMPONENTS")[0].rstrip().rstrip(";"))
     with pytest.raises(taps.TapError, match="ends inside the statement - _2_"):
         taps.read_def(path)
 
@@ -151,8 +183,8 @@ def test_bad_size_fails(tmp_path, text, message):
 
 # command line
 
-def test_command():
-    result = subprocess.run([sys.executable, "-m", "yolt.taps", str(CASES / "taps_past.def"), "--lef-dir", str(LEF)],
+def test_command(placed):
+    result = subprocess.run([sys.executable, "-m", "yolt.taps", str(placed / "taps_past.def"), "--lef-dir", str(LEF)],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
     assert "above the limit" in result.stderr

@@ -16,7 +16,6 @@ class Gate:
     expression: str = ""              # Liberty function of a combinational cell
     reset: str = ""                   # an active-high input that forces the output to reset_level
     reset_level: int = 0
-    reset_node: str = "Y"             # the node that reset drives: Y past the output inverter, or the state node Z
 
     @property
     def holds(self):
@@ -40,10 +39,7 @@ class Gate:
         """The level of the state node Z, the output inverter's input, in a settled state."""
         levels = dict(zip(self.inputs, vector))
         if self.reset and levels[self.reset]:
-            if self.reset_node == "Z":
-                return 1 - self.reset_level
-
-            # A reset that drives Y leaves Z to the threshold networks, which see the held Y.
+            # TH22N's reset drives Y and leaves Z to the threshold networks, which see the held Y.
             vector = tuple(0 if pin == self.reset else level for pin, level in levels.items())
         return 1 - self.next(vector, output)
 

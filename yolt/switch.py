@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from . import logic
+from .flip import cards
 
 MODELS = {
     "sky130_fd_pr__nfet_01v8": "n",
@@ -37,12 +38,12 @@ def read(path, cell):
     path = Path(path)
     if not path.is_file():
         raise SwitchError(f"{cell}: no extracted netlist {path}")
-    lines = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line.lstrip()[1:])
-        elif line.strip() and not line.lstrip().startswith("*"):
+    lines, number = [], 1
+    for card in cards(path.read_text()):
+        line = " ".join(part.strip().lstrip("+") for part in card)
+        if line.strip() and not line.startswith("*"):
             lines.append((number, line))
+        number += len(card)
 
     ports, fets, joins, current = None, [], [], None
     for number, line in lines:
@@ -126,22 +127,6 @@ def reach(netlist, levels, start):
     return touched
 
 
-def settle(netlist, levels):
-    """Give a level to every internal gate net that one rail alone drives, until nothing changes."""
-    levels = dict(levels)
-    while True:
-        gates = {gate for _, _, gate, _ in netlist.fets if gate not in levels}
-        usable = Netlist(netlist.cell, netlist.ports, [fet for fet in netlist.fets if fet[2] in levels])
-        solved = {}
-        for net in gates:
-            rails = {RAILS[other] for other in reach(usable, levels, net) if other in RAILS}
-            if len(rails) == 1:
-                solved[net] = rails.pop()
-        if not solved:
-            return levels
-        levels.update(solved)
-
-
 def judge(netlist, levels, node, name):
     """A finding for one node in one state, or None when it has an on path to its own rail alone."""
     touched = reach(netlist, levels, node)
@@ -181,8 +166,6 @@ def parse_state(gate, text):
 
 def check(netlist, gate, states=None):
     """Findings as 'CELL STATE: NODE ...' lines, for every settled state or the ones given."""
-    if gate.name not in logic.GATES:
-        raise SwitchError(f"{gate.name}: no function in yolt/logic.py")
     missing = sorted((set(gate.inputs) | {"Y"}) - set(netlist.ports))
     if missing:
         raise SwitchError(f"{netlist.cell}: no pin {' '.join(missing)} in the extracted netlist")
@@ -194,7 +177,6 @@ def check(netlist, gate, states=None):
         levels["Y"] = state.output
         if node:
             levels[node] = gate.state_node(state.vector, state.output)
-        levels = settle(netlist, levels)
         unknown = sorted({gate_net for _, _, gate_net, _ in netlist.fets} - set(levels))
         if unknown:
             raise SwitchError(f"{netlist.cell} {words(gate, state)}: no level on gate net {' '.join(unknown)}")

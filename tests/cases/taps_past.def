@@ -1,14 +1,0 @@
-VERSION 5.8 ;
-DIVIDERCHAR "/" ;
-BUSBITCHARS "[]" ;
-DESIGN taps_past ;
-UNITS DISTANCE MICRONS 1000 ;
-DIEAREA ( 0 0 ) ( 15360 3330 ) ;
-ROW ROW_0 yolt_site 0 0 N DO 32 BY 1 STEP 480 0 ;
-# _2_ ends at 15.25 um, 15.01 um from the tap centre at 0.24 um
-COMPONENTS 3 ;
-    - TAP_TAPCELL_ROW_0_0 yolt_tap_1 + SOURCE DIST + FIXED ( 0 0 ) N ;
-    - _1_ yolt_inv_1 + PLACED ( 960 0 ) N ;
-    - _2_ yolt_th22_1 + PLACED ( 11890 0 ) N ;
-END COMPONENTS
-END DESIGN
