@@ -10,14 +10,16 @@ total against the budget of the central stage.
 Budget
 ------
 
-The specification gives CI 60 minutes on a 2-core machine. The central cells and the central block, from layout
-through ``signoff/central.toml`` with its planted faults, have 25 minutes. The remaining cells, the full macro and
-``signoff/yolt.toml`` with the macro benches have 20. The other 15 minutes are margin, because the same CI has varied
-about twofold between runs on one machine. A budget holds for the slower of two runs of ``taskset -c 0,1 bash .ci/run``
-on a clean clone with an empty ``HOME``. A stage over its budget prints so, and an overrun in the slower run is a
-``miss:`` row in ``signoff/pending``.
+The specification gives CI 60 minutes on a 2-core machine, and the plan holds it to 45, for the slower of two runs of
+``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty ``HOME``, because runs of one CI have varied by a third
+on one machine. The central cells and the central block, from layout through ``signoff/central.toml`` with its
+planted faults, have 15 minutes. The remaining cells, the full macro and ``signoff/yolt.toml`` with the macro benches
+have 17, and phase 2 has 13. A stage over its budget prints so, and an overrun in the slower run is a ``miss:`` row in
+``signoff/pending``.
 
-The stage budgets live in the ``Makefile`` and in ``.ci/run``, and add up to the 25 minutes of the central stage.
+The stage budgets below live in the ``Makefile`` and in ``.ci/run``. They still add up to the 25 minutes that an
+earlier plan gave the central stage, and the central stage takes longer than its 15 minutes today
+(``miss:ci_budget_central``). They are split again once the characteriser is faster and every check runs only once.
 
 .. list-table:: Central stage on 2 cores
    :header-rows: 1
@@ -27,42 +29,49 @@ The stage budgets live in the ``Makefile`` and in ``.ci/run``, and add up to the
      - runs A to F
      - runs J to M
      - runs V, W
+     - runs at review
      - main cost
    * - setup
      - 11 s
      - 8 to 10 s
      - 9 to 10 s
      - 8 s
+     - 13 s
      - the venv and its pinned packages
    * - layout
      - 30 s
      - 41 to 58 s
      - 49 to 56 s
      - 18 to 19 s
+     - 32, 36 s
      - the routing tries of ``yolt_th34w2_1``
    * - extraction
      - 5 s
      - 3 to 4 s
      - 2 to 4 s
      - 3 s
+     -
      - ``signoff extract`` of six cells
    * - switch
      - 1 s
      -
      -
      - 0 s
+     -
      - the switch-level check of five cells, well under a second
    * - abstracts
      - 3 s
      - 2 to 3 s
      - 2 s
      - 2 s
+     -
      - LEF of six cells
    * - characterisation
      - 842 s
      - 708 to 785 s
      - 745 to 837 s
      - 707 to 711 s
+     - 912 s
      - 40 ngspice sessions, 1400 to 1547 s of CPU in runs A to F
    * - verilog
      - 1 s
@@ -70,23 +79,27 @@ The stage budgets live in the ``Makefile`` and in ``.ci/run``, and add up to the
      - 0 s
      - 0 s
      -
+     -
    * - block
      - 8 s
      -
      - 5 to 6 s
      - 4 to 5 s
+     -
      - detailed routing of the central block, about 4 s
    * - icarus
      - 1 s
      -
      - 0 s
      - 0 s
+     -
      - the adder testbench, well under a second
    * - pytest
      - 109 s
      - 58 to 64 s
      - 72 to 77 s
      - 81 to 83 s
+     - 114, 122 s
      - the noise bench runs of ``tests/test_noise_hold.py``, two settling runs of the characteriser, and the network
        that ``yolt.stack`` cannot wire in ``tests/test_stack.py``
    * - signoff central
@@ -94,12 +107,14 @@ The stage budgets live in the ``Makefile`` and in ``.ci/run``, and add up to the
      - 419 to 479 s
      - 439 to 481 s
      - 413 to 421 s
+     - 700 s
      - ``faults`` 259 to 314 s, ``arcs`` and ``spec`` 136 to 189 s each, ``logic`` 92 to 168 s, ``routed`` 9 to 73 s
    * - total
      - 1500 s
      - 1297 to 1350 s
      - 1338 to 1460 s
      - 1244 to 1245 s
+     - 1653 s
      -
 
 Runs A to F are three pairs of runs of ``bash .ci/run`` on clean clones of main, each with an empty ``HOME`` and
@@ -139,6 +154,9 @@ other under ``taskset -c 4,5``, so each had two cores of its own and shared the 
    * - V, W
      - 382c01c, which adds the switch-level check, its two faults and the faster router of ``yolt.stack``
      - 1245 s, 1244 s
+   * - at review
+     - main at the review of the switch-level check
+     - 1653 s, and a second run that failed in pytest
 
 Runs J to W ran in the same way. The commits between A and F left every simulation as it was, and so did those between
 J and W. Signoff central ran past its first budget of 465 s in runs E and F, so 30 s moved from characterisation to
@@ -153,6 +171,12 @@ of ``yolt.stack`` got about three times faster with the same result, so the layo
 30 s of its budget moved to the switch stage and to pytest, which ran at 81 and 83 s against its 80 s with the new
 test of a network that cannot be wired. A stage over its budget in any later pair is a ``miss:`` row. Inside signoff
 the checks run in parallel, so their times add up to more than the stage.
+
+The two runs at review ran under ``taskset -c 0,1`` on clean clones of main, after the switch-level check. The first was
+green in 1653 s, with layout, pytest and signoff central over their budgets. The second failed in pytest, on the test
+that then bounded the CPU time of a refusal in ``tests/test_stack.py``, after setup, layout, characterisation (with 1793
+s of CPU) and pytest had each run past its budget. That test now bounds the count of routing tries alone. Each stage
+over its budget in these runs is a ``miss:ci_stage_*`` row in ``signoff/pending`` with its figure, and so is the total.
 
 Where the time goes
 -------------------
@@ -169,10 +193,11 @@ pytest runs with ``pytest-xdist``, one worker per core. Workers take whole files
 file never share a folder, and each test works in its own ``tmp_path``. The cell tests read the GDS of the layout
 stage rather than drawing the cells again.
 
-Planned share of the remaining 20 minutes
------------------------------------------
+Planned share of the second stage
+---------------------------------
 
-These figures are a plan, not a measurement. They scale from the stages above.
+These figures are a plan, not a measurement. They scale from the stages above, and add up to the 20 minutes of the
+earlier plan, 3 more than the second stage now has.
 
 .. list-table::
    :header-rows: 1

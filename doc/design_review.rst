@@ -1,11 +1,12 @@
 Design review findings
 ======================
 
-The plan was reviewed twice: once before any design work (R1 to R10) and once after the first six cells had been
-measured (R11 to R15). A random draw of mutants at the second review left one that no check caught and one search that did not
-end (M1, M2), and our own reading of the plan and the specification raised three more cases. This page is our record of all of them: each
-finding in our words, how the plan or the design answers it, and the test or run that covers it. Where that test does
-not exist yet, the row says so, and ``signoff/pending`` holds a ``brief:`` row for the part that will carry it.
+The plan was reviewed three times: once before any design work (R1 to R10), once after the first six cells had been
+measured (R11 to R15), and once when it gained its phase 2 section (P1 to P6). A random draw of mutants at the second
+review left one that no check caught and one search that did not end (M1, M2), and our own reading of the plan and the
+specification raised three more cases. This page is our record of all of them: each finding in our words, how the plan
+or the design answers it, and the test or run that covers it. Where that test does not exist yet, the row says so, and
+``signoff/pending`` holds a ``brief:`` row for the part that will carry it.
 
 First review
 ------------
@@ -60,10 +61,9 @@ First review
        Our extracted TH22 leaks under 1 fA at ss -40 C, and its leakage moved by 63 to 81% from 1e-15 to 1e-16, so the
        plan's value is itself too high there. Every simulation now runs at ``gmin=1e-18``, and the cross-check is at
        1e-19, where TH22's ss leakage moves by under 1%.
-     - ``[spice] options`` in ``signoff/central.toml`` and the characteriser's options. The tests
-       ``test_th22_ss_leakage_independent_of_gmin`` (1e-18 against 1e-19) and
-       ``test_th22_ss_leakage_at_the_plans_gmin`` (1e-15 against 1e-16, a listed miss, ``miss:gmin_1e-15``). The ss
-       supply sweep is not built yet (``brief:study:gmin``).
+     - ``[spice] options`` in ``signoff/central.toml`` and the characteriser's options. The test
+       ``test_th22_ss_leakage_independent_of_gmin`` (1e-18 against 1e-19). The plan now sets 1e-18 itself, so the
+       1e-15 rule and its listed miss are gone. The ss supply sweep is not built yet (``brief:study:gmin``).
    * - R6
      - At ss -40 C a fixed ring window reports a slow ring as stopped near 0.42 V, and a run one step lower agrees.
      - medium
@@ -150,6 +150,67 @@ Second review
        same device with the geometry that extraction gives. Leakage is read only from extracted netlists.
      - ``yolt/characterise.py`` takes every leakage state from ``build/extracted``, and signoff ``arcs`` simulates
        three leakage states of each cell again on the same netlists and finds them within its factor of 1.35.
+
+Third review
+------------
+
+The third round worked cases through phase 2 of the plan: TH24 and TH44, the addressable DUT array, the floating-gate
+TH23 and the CI budget that has to hold all of them. None of these parts is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - The switch that sets the floating gate FG to VB is an ``nfet_01v8``, which at a 0.5 V gate drive sits below its
+       threshold. It needs 11 to 15 ms at ss -40 C and fs to bring FG within 5 mV of VB, so a NULL phase leaves FG
+       where it was.
+     - high
+     - RST is driven at 1.8 V, which sets FG in under 1 ns at both corners.
+     - the floating-gate function bench, which sets FG through RST at every corner, not built yet
+       (``brief:phase2:yolt_fgth23``)
+   * - P2
+     - The switch's drain junction leaks FG towards VB. With 2 um capacitors, a gate held in DATA on one input at
+       ff 125 C drops Y after 261 us, sooner than a DATA phase paced like the noise bench ends.
+     - high
+     - 4 um capacitors and the least drain area the rules allow. The locked row ``fg_hold_data`` wants at least 2 ms of
+       DATA hold at every corner.
+     - the spec row ``fg_hold_data`` of ``signoff/fgth23.limits.toml``, not built yet (``brief:phase2:yolt_fgth23``)
+   * - P3
+     - Phase 2 does not fit the 10 minutes that the old budget left it. TH24 characterises like TH34w2, every DUT slot
+       costs 11.5 to 40 s of simulation per corner, and the floating-gate benches load the models 35 times, while runs
+       of one CI varied by a third.
+     - high
+     - CI is held to 45 minutes on 2 cores, in stages of 15, 17 and 13 minutes. The characteriser gets at least twice
+       as fast per transient within 1% of today's figures, and the noise rows and the central faults run only in
+       ``signoff/central.toml``.
+     - ``doc/ci.rst`` and the stage lines that CI prints. The central stage does not meet its 15 minutes yet, and each
+       stage over its budget is a ``miss:ci_*`` row in ``signoff/pending``. ``signoff/yolt.limits.toml`` no longer
+       holds the noise rows.
+   * - P4
+     - A deck for each DUT slot on its own cannot see a select that answers a wrong address. Slot 7's TH44 with bit 0
+       tied high answers 6 and 7, and the bench would still count 16 good addresses.
+     - medium
+     - One deck holds the whole decoder, every enable stage, the flag and the tap tree, and steps all 16 addresses.
+     - the bench ``duts`` and the locked row ``duts_selected_alone``, not built yet (``brief:phase2:duts``)
+   * - P5
+     - An address changed without NULL between keeps the old select high while the new one rises. The completion pin
+       is high either way, so two rings run and nothing shows it.
+     - medium
+     - The tester waits for the completion pin to fall before the next address, and a flag pin from TH24 gates rises
+       while two or more selects are high.
+     - the bench ``duts``, not built yet (``brief:phase2:duts``, ``brief:phase2:yolt_th24_1``)
+   * - P6
+     - The enable stage and the closing INV_1 are 63% of the INV_1 slot's period, and the overhead taken from the TH22
+       rings then reads INV_1's stage delay 11% low at tt and 13% at ss.
+     - low
+     - 32 stages under test for INV_1, INV_4, BUF_2 and TH12.
+     - the DUT stage delay study against Liberty, not built yet (``brief:phase2:duts``)
 
 Random mutant draw
 ------------------

@@ -202,14 +202,6 @@ def test_th22_ss_leakage_independent_of_gmin():
     assert abs(mean(cases, "1e-19") / mean(cases) - 1) < 0.01, (mean(cases), mean(cases, "1e-19"))
 
 
-# The plan's gmin of 1e-15 moves TH22's ss leakage by about 70% at 1e-16, so every run moved to 1e-18. The case stays
-# as a listed miss under miss:gmin_1e-15 in signoff/pending, and fails the suite once it no longer misses.
-@pytest.mark.xfail(strict=True, reason="listed miss miss:gmin_1e-15 in signoff/pending")
-def test_th22_ss_leakage_at_the_plans_gmin():
-    cases = th22_leakage()
-    assert abs(mean(cases, "1e-16") / mean(cases, "1e-15") - 1) < 0.01, (mean(cases, "1e-15"), mean(cases, "1e-16"))
-
-
 # largest time step
 
 def test_step_follows_the_fastest_output_edge_under_a_short_ramp():

@@ -21,9 +21,9 @@ from . import logic
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-# At ss -40 C a cell leaks well under 1 fA, so gmin=1e-15 on every junction outweighs it (design review R5).
+# At ss -40 C a cell leaks well under 1 fA, so gmin=1e-15 on every junction would outweigh it (design review R5).
 GMIN = 1e-18
-CROSS_CHECKS = (1e-19, 1e-15, 1e-16)
+CROSS_CHECKS = (1e-19,)
 OPTIONS = f"gmin={GMIN:g} klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 SUPPLIES = {"VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0}
 LOWER, MIDDLE, UPPER = 0.2, 0.5, 0.8     # slew and delay thresholds of the library
