@@ -37,7 +37,7 @@ stage = @start=$$(date +%s); $(1); status=$$?; spent=$$(( $$(date +%s) - start )
 	[ $$spent -le $(BUDGET_$(subst $(space),_,$(2))) ] || echo "stage $(2): over budget"; exit $$status
 space := $(subst ,, )
 
-.PHONY: all gds extract switch lef lib verilog macro block icarus views test pytest signoff pending clean
+.PHONY: all gds extract switch lef lib verilog macro block paths icarus views test pytest signoff pending clean
 .DELETE_ON_ERROR:
 
 all: gds extract lef lib verilog macro block
@@ -108,6 +108,10 @@ build/central/yolt_central.odb &: flow/central.tcl $(FLOW) build/flow/template.t
 
 build/central/yolt_central.gds: build/central/yolt_central.odb flow/stream.py flow/layers.map $(GDS)
 	$(PYTHON) flow/stream.py build/central/yolt_central.def build/gds $@ $(TECH_LEF) $(LEF)
+
+# slowest path of the central block in ngspice at both corners, against the block's timing report
+paths: build/central/yolt_central.odb $(EXTRACTED) | $(VENV)/stamp
+	$(PYTHON) -m yolt.paths --run-dir build/paths
 
 # Icarus testbench of the central block's adder on the committed cell models
 # The result line decides, since vvp also ends with status 0 when the bench runs out of events without one.

@@ -196,6 +196,93 @@ In the signoff stage of the same run, the ``routed`` check of ``signoff run sign
 cell used as now drawn, no violation in Magic's or KLayout's DRC of the streamed GDS, and 226 devices matched by LVS.
 The run ended in SIGNOFF PASS.
 
+Slowest path in ngspice
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Signoff's ``routed`` check does not judge the block's timing, and the ring period study will read the same Liberty
+arcs, so we simulate the slowest path again. ``flow/timing.tcl`` writes the path from ``ack`` to ``s1`` for both waves
+at both corners into ``build/central/path.rpt``. ``python -m yolt.paths`` (``make paths``) builds an ngspice deck of
+the whole block from the extracted cells in ``build/extracted/``, puts each net's wire capacitance from the block's
+SPEF on it as one capacitor, drives every input through an extracted ``yolt_inv_1`` from a step and loads every output
+with 3.4 fF, as the timing assumes. The operands a = 0, b = 0 and cin = 1 make carry rail 0 fire on ``a0`` and ``b0``
+and sum rail 1 wait for it, which puts the path through ``take_a0``, ``carry0`` and ``sum1``. After a reset the DATA
+wave starts when ``ack`` falls, and the NULL wave when it rises again with the operands already low.
+
+Each stage runs from the 50% crossing of its input net to that of its output net, and every node must cross once, in
+the sense that the timing report gives it. The end to end figure runs from ``ack`` to ``s1``. The largest time step is
+1/500 of a phase, which is three times the slower timed wave. A run at an eighth of that step moved no stage by more
+than 0.5% at either corner.
+
+.. list-table:: Path from ``ack`` to ``s1``, OpenSTA against ngspice (ns)
+   :header-rows: 1
+
+   * - stage
+     - tt DATA
+     - tt NULL
+     - ss DATA
+     - ss NULL
+   * - driver
+     - 17.9 / 28.0
+     - 19.1 / 29.1
+     - 1580 / 2499
+     - 2154 / 3280
+   * - ``request``
+     - 304.0 / 302.7
+     - 293.5 / 298.7
+     - 33856 / 33469
+     - 26708 / 27736
+   * - ``take_a0``
+     - 677.8 / 737.3
+     - 479.3 / 513.8
+     - 79104 / 87731
+     - 50954 / 56376
+   * - ``carry0``
+     - 527.6 / 588.0
+     - 488.0 / 509.5
+     - 60364 / 66031
+     - 54642 / 56974
+   * - ``sum1``
+     - 387.2 / 370.2
+     - 569.0 / 566.4
+     - 40632 / 40904
+     - 58779 / 59517
+   * - ``give_s1``
+     - 267.6 / 272.0
+     - 255.5 / 258.0
+     - 28808 / 29451
+     - 28513 / 29047
+   * - end to end
+     - 2164.3 / 2270.1
+     - 2085.3 / 2146.4
+     - 242764 / 257585
+     - 219597 / 229650
+
+The figures come from ``make paths`` on the block of this commit, on an 8-core machine with one ngspice thread per
+corner. End to end, ngspice takes 2.9% to 6.1% longer than the timing. Apart from the driver, three stage figures
+differ by more than 10%.
+
+- ``take_a0``, DATA at ss (10.9%) and NULL at ss (10.6%), and 8.8% for DATA at tt. ``ki`` is ``request`` driving the
+  ten register gates and 7.3 fF of wire, 41 fF in all. Its edge is not the straight ramp that the Liberty arcs were
+  characterised with, because its upper part is slower, and TH22N switches late in its ``B`` edge, where the HOLD
+  NULL pfet on ``B`` still holds Z up. A lone extracted TH22N at tt with ``A`` high and 13.1 fF on ``Y`` takes
+  678.8 ns from a straight ramp of the timed 427 ns slew, which matches the Liberty's 677.8 ns. Driven instead by an
+  extracted INV_1 into the 41 fF of ``ki``, whose edge has the same 426 ns slew, it takes 754.4 ns.
+- ``carry0``, DATA at tt (11.4%). The Liberty arc moves one input with the others held, while in the block ``a0_held``
+  and ``b0_held`` rise together, 26 ns apart at tt. A lone extracted TH23 with 8.8 fF on ``Y`` takes 525.3 ns when
+  ``A`` alone ramps with the timed 333 ns slew and 565.0 ns when ``A`` and ``B`` ramp together. The rest comes from the
+  shape of the ``a0_held`` edge, as for ``take_a0``.
+- The driver, 52% to 58% at both corners. OpenSTA gives a driving cell's delay into the port's load less its delay with
+  no load, while ngspice gives the whole delay. By hand from INV_1's tt ``cell_fall`` table extrapolated to a zero
+  input slew, the delay is 29.2 ns into the 2.9 fF of ``ack`` and 11.3 ns into none, which leaves OpenSTA's 17.9 ns.
+  The driver is left out of the end to end figure and of the limit below.
+
+The lone stages come from ``ngspice -b benches/review/path_stages.sp`` on the extracted cells. The ring period study
+reads the same arcs, so it should expect a Liberty sum to read low by about this much where a gate's input comes from
+a heavily loaded net or from two inputs that move together. ``tests/test_paths.py`` runs the tt comparison in CI and
+fails a stage or the end to end figure that departs from the timing by more than 25%, which a factor of 2 would. A
+swapped wave or edge fails it too, because every node must move in the sense that the report gives. It also fails on
+a missing or garbled report or simulation output.
+
 Icarus testbench
 ----------------
 

@@ -1,5 +1,5 @@
 # Place and route of one YOLT block. The block's own file sets block, netlist, rows, row_sites, margin_sites,
-# margin_rows, strap_pitch and strap_offset, then sources this one.
+# margin_rows, strap_pitch and strap_offset, and may set compared_path, then sources this one.
 
 set out $::env(OUT)
 set lef_dir $::env(LEF_DIR)
@@ -138,6 +138,9 @@ stage_done parasitics
 # Timing
 source [file join [file dirname [info script]] timing.tcl]
 timing_report $out/timing.rpt
+if {[info exists compared_path]} {
+    path_report {*}$compared_path $out/path.rpt
+}
 stage_done timing
 
 puts [format "flow total: %.1f s" [expr {([clock milliseconds] - $clock_start) / 1000.0}]]

@@ -13,4 +13,7 @@ set margin_rows 2
 set strap_pitch 14.40
 set strap_offset 3.60
 
+# The slowest path, which yolt/paths.py simulates again
+set compared_path {ack s1}
+
 source [file join [file dirname [info script]] block.tcl]
