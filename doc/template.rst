@@ -99,8 +99,37 @@ gate orders that both strips can follow, fewest diffusion breaks first, places g
 one at a time in li1 and met1. A net that fails moves to the front and the routing starts again, up to 40 times for
 one gate order. After 320 routing tries over all gate orders the network is refused, and the message names the cell
 and the net that failed most. TH23 routes at its 64th try, TH34w2 at its 156th and the review's surviving TH34w2
-mutant at its 254th, which sets the count with about a quarter to spare. A network that no gate order wires gives up
-after 31 to 37 s of CPU in our runs of ``tests/test_stack.py``.
+mutant at its 254th, which sets the count with about a quarter to spare.
+
+Two shortcuts keep a refusal short without changing which orders are tried, in which sequence, or what any of them
+routes to. The search for gate orders leaves a branch as soon as one strip needs more breaks than the best order found
+so far, counting for each strip the diffusions that its remaining fets need at least. Moving the failed net to the
+front often brings back a net order that has already failed on the same gate order, and such a try counts as failed
+again without being routed. Each maze search also files the shapes it must keep clear of by x once, rather than
+gathering them again at every step. The GDS of both cells is byte for byte the same with and without these measures.
+
+``tests/test_stack.py`` checks that the networks below are refused after the full count. Each is TH34w2 with one fet
+end moved.
+
+.. list-table:: Networks that no gate order wires
+   :header-rows: 1
+
+   * - fet moved
+     - net that failed most
+     - CPU time
+   * - GOTO NULL pfet gated by D, from p3 to u
+     - Z, in 69 tries
+     - 10 to 14 s
+   * - GOTO DATA nfet gated by C, from VGND to m2
+     - Z, in 54 tries
+     - 20 to 21 s
+   * - HOLD DATA nfet gated by C, from VGND to m2
+     - s, in 74 tries
+     - 7 to 9 s
+
+Each time is ``time.process_time`` around one ``stack.build`` call, run by ``build/venv/bin/python`` in a process of
+its own on an 8-core machine, three runs per network with up to two networks at a time. Without the shortcuts and the
+filed shapes the same networks took 70 to 81 s, 170 to 190 s and 235 to 247 s of CPU.
 
 The tap cell
 ------------

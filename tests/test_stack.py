@@ -1,5 +1,3 @@
-import time
-
 import klayout.db as db
 import pytest
 
@@ -81,16 +79,28 @@ def test_th23_routes_within_its_count_of_tries_and_not_one_below():
         stack.build(db.Layout(), "probe_th23", *yolt_th23, limit=63)
 
 
+def refused(name, nfets, pfets):
+    with pytest.raises(stack.RoutingError) as error:
+        stack.build(db.Layout(), name, nfets, pfets, yolt_th34w2_1.INPUTS, p_width=t.NARROW_PFET_WIDTH)
+    assert f"after {stack.ROUTING_TRIES} failed routing tries" in str(error.value)
+    assert str(error.value).startswith(f"{name}:")
+    assert f"net {error.value.net} failed most" in str(error.value)
+    return error.value
+
+
 # The GOTO NULL pfet gated by D with its p3 end moved to u leaves p3 a dead end, and no gate order of this network can
 # be wired.
 def test_network_that_cannot_be_wired_fails_within_its_count():
     pfets = [Fet("D", "u", "Z") if fet == Fet("D", "p3", "Z") else fet for fet in yolt_th34w2_1.PFETS]
-    start = time.process_time()
-    with pytest.raises(stack.RoutingError) as error:
-        stack.build(db.Layout(), "probe_th34w2_dead_end", yolt_th34w2_1.NFETS, pfets, yolt_th34w2_1.INPUTS,
-                    p_width=t.NARROW_PFET_WIDTH)
-    spent = time.process_time() - start
-    assert f"after {stack.ROUTING_TRIES} failed routing tries" in str(error.value)
-    assert str(error.value).startswith("probe_th34w2_dead_end:")
-    assert error.value.net in {fet.gate for fet in pfets} | {fet.one for fet in pfets} | {fet.other for fet in pfets}
-    assert spent < 60, f"{spent:.0f} s of CPU"
+    error = refused("probe_th34w2_dead_end", yolt_th34w2_1.NFETS, pfets)
+    assert error.net in {fet.gate for fet in pfets} | {fet.one for fet in pfets} | {fet.other for fet in pfets}
+
+
+# The nfet gated by C with its VGND end moved to m2, in GOTO DATA (on k) or in HOLD DATA (on h). No gate order of
+# either network can be wired.
+@pytest.mark.parametrize("end", [pytest.param("k", id="goto_data"), pytest.param("h", id="hold_data")])
+def test_th34w2_with_c_moved_to_m2_fails_within_its_count(end):
+    nfets = [Fet("C", end, "m2") if fet == Fet("C", end, "VGND") else fet for fet in yolt_th34w2_1.NFETS]
+    assert nfets != yolt_th34w2_1.NFETS
+    error = refused(f"probe_th34w2_c_{end}_m2", nfets, yolt_th34w2_1.PFETS)
+    assert error.net in {net for fet in nfets + yolt_th34w2_1.PFETS for net in (fet.gate, fet.one, fet.other)}

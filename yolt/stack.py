@@ -1,16 +1,18 @@
 """Threshold cells drawn from their transistor networks, with one poly column per gate through both strips."""
 
-import copy
+import bisect
 import heapq
 import itertools
 from collections import Counter
 from dataclasses import dataclass, field
+from functools import cached_property
 
 from . import template as t
 from .pcells import NFET, PFET, Canvas, LayoutError, licon_rows, mos, poly_contact
 from .row import frame, to_rail
 
 RAILS = {"VGND", "VPWR"}
+START = object()                        # the start of a diffusion in least_breaks
 BREAK_PITCH = 2 * t.GATE_PITCH          # two end contacts and difftap.3 between them
 LEVELS = (530, 930, 1295, 1665, 2035, 2405, t.HEIGHT - 530)   # met1 levels on the contact columns
 N_STRAP_TOP = 615
@@ -20,8 +22,7 @@ VIA_PAD = (145, 115)                    # met1 around an mcon: m1.5 across, m1.4
 WIRE = 70                               # half of m1.1
 
 # Routing tries over all gate orders before a network is refused. The drawable networks route at the 64th try (TH23),
-# the 156th (TH34w2) and the 254th (the review's surviving TH34w2 mutant), and a network that cannot be wired gives up
-# after about 30 s of CPU.
+# the 156th (TH34w2) and the 254th (the review's surviving TH34w2 mutant).
 ROUTING_TRIES = 320
 
 
@@ -50,29 +51,46 @@ class Plan:
 
 def orders(nfets, pfets, first, most=2000):
     """Gate orders that both strips can follow, fewest breaks first. first names the gate at the left end."""
-    found, best = [], [len(nfets) + 1]
+    found, best, bounds = [], [len(nfets) + 1], {}
+    by_gate = {side: {} for side in ("n", "p")}
+    for side, fets in (("n", nfets), ("p", pfets)):
+        for n, fet in enumerate(fets):
+            by_gate[side].setdefault(fet.gate, []).append((n, fet))
 
-    def options(fets, used, node, gate):
+    def least(side, used, node):
+        if (side, used, node) not in bounds:
+            bounds[side, used, node] = least_breaks(nfets if side == "n" else pfets, used, node)
+        return bounds[side, used, node]
+
+    def options(side, used, node, gate):
         # continue from the node where a free fet of this gate touches it, else start a new diffusion
-        going = [(n, fet.other if node == fet.one else fet.one, node) for n, fet in enumerate(fets)
-                 if n not in used and fet.gate == gate and node in (fet.one, fet.other)]
+        free = [(n, fet) for n, fet in by_gate[side].get(gate, ()) if n not in used]
+        going = [(n, fet.other if node == fet.one else fet.one, node)
+                 for n, fet in free if node in (fet.one, fet.other)]
         if going:
             return going
-        fresh = [(n, fet.other, fet.one) for n, fet in enumerate(fets) if n not in used and fet.gate == gate]
-        return fresh + [(n, fet.one, fet.other) for n, fet in enumerate(fets) if n not in used and fet.gate == gate]
+        return [(n, fet.other, fet.one) for n, fet in free] + [(n, fet.one, fet.other) for n, fet in free]
 
     def step(nused, pused, nnode, pnode, gates, nchain, pchain, breaks):
-        if breaks > best[0] or len(found) >= most:
+        if len(found) >= most:
             return
         if len(nused) == len(nfets):
             best[0] = min(best[0], breaks)
             found.append((breaks, Plan(list(gates), list(nchain), list(pchain), breaks)))
             return
+
+        # Prune a branch whose strips need more breaks than the best order found so far. Every order below it would
+        # be dropped when complete.
+        if breaks + least("n", nused, nnode) > best[0] or breaks + least("p", pused, pnode) > best[0]:
+            return
         labels = [first] if not gates else sorted({fet.gate for n, fet in enumerate(nfets) if n not in nused})
         for gate in labels:
-            for nn, nnext, nstart in options(nfets, nused, nnode, gate):
-                for pn, pnext, pstart in options(pfets, pused, pnode, gate):
+            p_options = options("p", pused, pnode, gate)
+            for nn, nnext, nstart in options("n", nused, nnode, gate):
+                for pn, pnext, pstart in p_options:
                     cost = int(bool(gates) and (nstart != nnode or pstart != pnode))
+                    if breaks + cost > best[0]:
+                        continue
                     step(nused | {nn}, pused | {pn}, nnext, pnext, gates + [gate], nchain + [(nstart, nnext)],
                          pchain + [(pstart, pnext)], breaks + cost)
 
@@ -81,6 +99,34 @@ def orders(nfets, pfets, first, most=2000):
     step(frozenset(), frozenset(), None, None, [], [], [], 0)
     found.sort(key=lambda entry: (entry[0], spread(entry[1])))
     return [plan for _, plan in found]
+
+
+def least_breaks(fets, used, node):
+    """Breaks that one strip still needs at least, with its free fets as the edges of a graph on their nets.
+
+    A connected part with k nets of odd degree takes at least max(1, k / 2) diffusions. The diffusion that goes on
+    from node costs no break, which we count by giving node one more edge, to a start of its own.
+    """
+    parent, odd = {}, set()
+
+    def root(net):
+        while parent[net] != net:
+            net = parent[net]
+        return net
+
+    ends = [(fet.one, fet.other) for n, fet in enumerate(fets) if n not in used]
+    if node is not None:
+        ends.append((START, node))
+    for one, other in ends:
+        parent.setdefault(one, one)
+        parent.setdefault(other, other)
+        parent[root(one)] = root(other)
+        odd ^= {one}
+        odd ^= {other}
+    parts = dict.fromkeys({root(net) for net in parent}, 0)
+    for net in odd:
+        parts[root(net)] += 1
+    return sum(max(1, count // 2) for count in parts.values()) - 1
 
 
 def spread(plan):
@@ -159,22 +205,30 @@ class Band:
     """The li1 rows between the strips, and where the pfet straps begin, for one pfet width."""
     p_width: int
 
-    @property
+    @cached_property
     def rows(self):
         # A narrower pfet strip leaves room for a fourth row on the met1 track at 2.035 um (licon.9 + psdm.5a).
         return t.POLY_ROWS + ((t.HIGH_POLY_ROW,) if self.p_width <= t.NARROW_PFET_WIDTH else ())
 
-    @property
+    @cached_property
     def top(self):
         return len(self.rows) - 1
 
-    @property
+    @cached_property
     def p_strap_bottom(self):
         bottom = t.HEIGHT - t.NDIFF_BOTTOM - self.p_width
         return licon_rows(bottom, bottom + self.p_width)[0] - t.LI_LICON_END
 
+    @cached_property
+    def via_levels(self):
+        return tuple(LEVELS.index(y) if y in LEVELS else row + 1 for row, y in enumerate(self.rows))
+
+    @cached_property
+    def row_of_level(self):
+        return {level: row for row, level in enumerate(self.via_levels)}
+
     def via_of_row(self, row):
-        return LEVELS.index(self.rows[row]) if self.rows[row] in LEVELS else row + 1
+        return self.via_levels[row]
 
     def span(self, level):
         if level == "n":
@@ -220,10 +274,6 @@ class Grid:
     def gate_net(self, x):
         return self.gate_of.get(x)
 
-    def li_clear(self, net, boxes):
-        """Whether li1 boxes of net keep li.3 from every other net's li1."""
-        return all(_clear(box, self.li_shapes, net, LI_SPACE) for box in boxes)
-
     def pad_box(self, x, row, kind):
         y = self.band.rows[row]
         return (x - PAD_REACH, y - 85, x + PAD_REACH, y + 85) if kind == "horizontal" else (x - 85, y - PAD_REACH, x + 85, y + PAD_REACH)
@@ -238,22 +288,6 @@ class Grid:
             if _clear(box, self.li_shapes, net, LI_SPACE) and _clear(box, extra, net, LI_SPACE):
                 return kind
         return None
-
-    def starved(self, net, extra):
-        """An unpadded gate of another net near the extra boxes that no longer has a row for its pad, or None."""
-        for x, gate_net in self.placement.gates:
-            if gate_net == net or x in self.pads:
-                continue
-            if not any(_touches(box, (x - 400, 0, x + 400, t.HEIGHT)) for box, _ in extra):
-                continue
-            if not any(self.pad_fits(x, row, extra) for row in range(len(self.band.rows))):
-                return x
-        return None
-
-    def crowds(self, net, x, row):
-        """How many unpadded gates of other nets li1 of net at (x, row) would stand beside."""
-        return sum(1 for gate_x, gate_net in self.placement.gates
-                   if gate_net != net and gate_x not in self.pads and abs(gate_x - x) < 500)
 
     def shapes(self, net=None):
         """met1 and mcon boxes of the other nets: (left, bottom, right, top, layer)."""
@@ -274,9 +308,83 @@ class Grid:
                 found.append((x - 85, y - 85, x + 85, y + 85, "mcon"))
         return found
 
-    def met1_free(self, net, box, layer="met1"):
-        space = MET1_SPACE if layer == "met1" else MCON_SPACE
-        return _clear(box, [(other, None) for other in self.shapes(net) if other[4] == layer], net, space)
+
+class Bins:
+    """(box, owner) pairs filed by x, so that a spacing test reads only the shapes within its reach."""
+
+    WIDTH = 480
+
+    def __init__(self, shapes, space):
+        self.space, self.bins = space, {}
+        for shape in shapes:
+            box = shape[0]
+            for bin in range((box[0] - space) // self.WIDTH, (box[2] + space) // self.WIDTH + 1):
+                self.bins.setdefault(bin, []).append(shape)
+
+    def clear(self, box, net):
+        return all(_clear(box, self.bins.get(bin, ()), net, self.space)
+                   for bin in range(box[0] // self.WIDTH, box[2] // self.WIDTH + 1))
+
+
+class Search:
+    """What one search for net reads from the grid, gathered on first use. The grid stays as it is until the path
+    found is committed."""
+
+    def __init__(self, grid, net):
+        self.grid, self.net = grid, net
+        self.open_gates = sorted((x, gate_net) for x, gate_net in grid.placement.gates
+                                 if gate_net != net and x not in grid.pads)
+        self.open_xs = [x for x, _ in self.open_gates]
+        self.rows = range(len(grid.band.rows))
+        self.layers, self.pads, self.crowding = {}, {}, {}
+
+    def on(self, layer):
+        if layer not in self.layers:
+            if layer == "li1":
+                self.layers[layer] = Bins(self.grid.li_shapes, LI_SPACE)
+            else:
+                others = [(box, None) for box in self.grid.shapes(self.net) if box[4] == layer]
+                self.layers[layer] = Bins(others, MET1_SPACE if layer == "met1" else MCON_SPACE)
+        return self.layers[layer]
+
+    def li_clear(self, boxes):
+        """Whether li1 boxes of net keep li.3 from every other net's li1."""
+        return all(self.on("li1").clear(box, self.net) for box in boxes)
+
+    def met1_free(self, box, layer="met1"):
+        return self.on(layer).clear(box, self.net)
+
+    def pad_kinds(self, x, row):
+        """(kind, box) of each pad at the gate x on row that the li1 drawn so far leaves room for, in pad_fits order."""
+        if (x, row) not in self.pads:
+            net = self.grid.gate_of[x]
+            kinds = []
+            if self.grid.li.get((x, row)) in (None, net):
+                for kind in ("horizontal", "vertical"):
+                    box = self.grid.pad_box(x, row, kind)
+                    if self.on("li1").clear(box, net):
+                        kinds.append((kind, box))
+            self.pads[x, row] = kinds
+        return self.pads[x, row]
+
+    def starved(self, boxes):
+        """An unpadded gate of another net near li1 boxes of net that no longer has a row for its pad, or None."""
+        extra = [(box, self.net) for box in boxes]
+        low = bisect.bisect_left(self.open_xs, min(box[0] for box in boxes) - 400)
+        high = bisect.bisect_right(self.open_xs, max(box[2] for box in boxes) + 400)
+        for x, gate_net in self.open_gates[low:high]:
+            if not any(_touches(box, (x - 400, 0, x + 400, t.HEIGHT)) for box in boxes):
+                continue
+            pads = [box for row in self.rows for _, box in self.pad_kinds(x, row)]
+            if not any(_clear(box, extra, gate_net, LI_SPACE) for box in pads):
+                return x
+        return None
+
+    def crowds(self, x):
+        """How many unpadded gates of other nets li1 of net at x would stand beside."""
+        if x not in self.crowding:
+            self.crowding[x] = sum(1 for gate_x, _ in self.open_gates if abs(gate_x - x) < 500)
+        return self.crowding[x]
 
 
 def _wire_box(a, b):
@@ -357,16 +465,16 @@ def neighbours(grid, node):
         for other in (level - 1, level + 1):
             if 0 <= other < len(LEVELS):
                 yield MET1_STEP, ("m1", x, other)
-        rows = {band.via_of_row(row): row for row in range(len(band.rows))}
-        if level in rows:
-            yield VIA_COST, ("li", x, rows[level])
+        if level in band.row_of_level:
+            yield VIA_COST, ("li", x, band.row_of_level[level])
         if level == 0 and x in grid.strapped["n"]:
             yield VIA_COST, ("li", x, "n")
         if level == len(LEVELS) - 1 and x in grid.strapped["p"]:
             yield VIA_COST, ("li", x, "p")
 
 
-def allowed(grid, net, node, previous, strap_owner):
+def allowed(search, node, previous, strap_owner):
+    grid, net = search.grid, search.net
     kind, x, level = node
     if kind == "li":
         if level in ("n", "p"):
@@ -374,15 +482,15 @@ def allowed(grid, net, node, previous, strap_owner):
         if grid.li.get((x, level)) not in (None, net):
             return False
         boxes = li_boxes(grid.band, previous, node)
-        return grid.li_clear(net, boxes) and grid.starved(net, [(box, net) for box in boxes]) is None
+        return search.li_clear(boxes) and search.starved(boxes) is None
     box = (x - WIRE, LEVELS[level] - WIRE, x + WIRE, LEVELS[level] + WIRE)
     if previous and previous[0] == "li":
         box = (x - VIA_PAD[0], LEVELS[level] - VIA_PAD[1], x + VIA_PAD[0], LEVELS[level] + VIA_PAD[1])
-        if not grid.met1_free(net, (x - 85, LEVELS[level] - 85, x + 85, LEVELS[level] + 85), "mcon"):
+        if not search.met1_free((x - 85, LEVELS[level] - 85, x + 85, LEVELS[level] + 85), "mcon"):
             return False
     if previous and previous[0] == "m1":
         box = _wire_box((previous[1], previous[2]), (x, level))
-    return grid.met1.get((x, level)) in (None, net) and grid.met1_free(net, box)
+    return grid.met1.get((x, level)) in (None, net) and search.met1_free(box)
 
 
 def route_net(grid, net, terminals, strap_owner):
@@ -390,9 +498,10 @@ def route_net(grid, net, terminals, strap_owner):
     terminals = sorted(terminals[:-1], key=len) + terminals[-1:] if len(terminals) > 1 else terminals
     tree = None
     for goal in terminals[1:]:
-        sources = tree if tree is not None else {node for node in terminals[0] if allowed(grid, net, node, None, strap_owner)}
         if tree is not None and tree & set(goal):
             continue
+        search = Search(grid, net)
+        sources = tree if tree is not None else {node for node in terminals[0] if allowed(search, node, None, strap_owner)}
         if not sources:
             raise RoutingError(f"net {net} has no free start", net)
         counter = itertools.count()
@@ -408,10 +517,10 @@ def route_net(grid, net, terminals, strap_owner):
                 break
             for step, nxt in neighbours(grid, node):
                 if nxt[0] == "li" and nxt[2] not in ("n", "p"):
-                    step += CROWDING * grid.crowds(net, nxt[1], nxt[2])
+                    step += CROWDING * search.crowds(nxt[1])
                 if nxt[0] == "m1" and grid.waiting.get(nxt[1], net) != net:
                     step += RESERVED
-                if cost.get(nxt, float("inf")) <= spent + step or not allowed(grid, net, nxt, node, strap_owner):
+                if cost.get(nxt, float("inf")) <= spent + step or not allowed(search, nxt, node, strap_owner):
                     continue
                 cost[nxt], parent[nxt] = spent + step, node
                 heapq.heappush(queue, (spent + step, next(counter), nxt))
@@ -502,12 +611,17 @@ def route(placement, nets, order, pins=(), band=Band(t.PFET_WIDTH)):
     return grid
 
 
+# Every key and value here is a number, a string or a tuple of them, so copying the containers is enough.
+
 def _state(grid):
-    return copy.deepcopy((grid.li, grid.li_shapes, grid.pads, grid.vias, grid.met1, grid.wires, grid.reserved))
+    return (dict(grid.li), list(grid.li_shapes), dict(grid.pads), dict(grid.vias), dict(grid.met1), dict(grid.wires),
+            dict(grid.reserved))
 
 
 def _restore(grid, state):
-    grid.li, grid.li_shapes, grid.pads, grid.vias, grid.met1, grid.wires, grid.reserved = copy.deepcopy(state)
+    li, li_shapes, pads, vias, met1, wires, reserved = state
+    grid.li, grid.li_shapes, grid.pads = dict(li), list(li_shapes), dict(pads)
+    grid.vias, grid.met1, grid.wires, grid.reserved = dict(vias), dict(met1), dict(wires), dict(reserved)
 
 
 def _keep_pad(grid, x):
@@ -539,7 +653,7 @@ def access_candidates(grid, net):
     On rows 1 and 2 a crossing of a vertical track. Off row 2 (or row 0), a stub up (or down) a track column that has
     no pfet (nfet) contact, to the met1 track at 2.035 um (0.555 um).
     """
-    found = {}
+    found, search = {}, Search(grid, net)
     tracks = set(t.vertical_tracks(grid.placement.width)) & set(grid.contacts)
     for row, y, kind in grid.band.access():
         for x in sorted(tracks):
@@ -547,12 +661,12 @@ def access_candidates(grid, net):
             if node in found or kind == "stub" and x in grid.strapped["p" if row == grid.band.top else "n"]:
                 continue
             pad = (x - VIA_PAD[0], y - VIA_PAD[1], x + VIA_PAD[0], y + VIA_PAD[1])
-            if not grid.met1_free(net, pad) or not grid.met1_free(net, (x - 85, y - 85, x + 85, y + 85), "mcon"):
+            if not search.met1_free(pad) or not search.met1_free((x - 85, y - 85, x + 85, y + 85), "mcon"):
                 continue
-            if grid.li.get((x, row)) not in (None, net) or not grid.li_clear(net, li_boxes(grid.band, None, node)):
+            if grid.li.get((x, row)) not in (None, net) or not search.li_clear(li_boxes(grid.band, None, node)):
                 continue
             row_y = grid.band.rows[row]
-            if kind == "stub" and not grid.li_clear(net, [(x - 85, min(y, row_y) - 85, x + 85, max(y, row_y) + 85)]):
+            if kind == "stub" and not search.li_clear([(x - 85, min(y, row_y) - 85, x + 85, max(y, row_y) + 85)]):
                 continue
             found[node] = (x, y, kind)
     return found
@@ -621,12 +735,21 @@ def build(layout, name, nfets, pfets, inputs, first="Z", n_width=t.NFET_WIDTH, p
         routed = {net: found for net, found in routed.items() if len(found) > 1 or net in externals}
         spans = {net: max(_span(found)) - min(_span(found)) for net, found in routed.items()}
         order = sorted(routed, key=lambda net: (net not in ("Z", "Y"), net in externals, -spans[net], net))
+        failed = {}
         for _ in range(tries):
             if len(failures) >= limit:
                 break
-            try:
-                grid = route(placement, routed, order, pins=[*inputs, "Y"], band=band)
-            except RoutingError as error:
+
+            # Routing is a function of the gate order and the net order, and moving the failed net to the front often
+            # comes back to a net order already tried. Such a try fails as before, so we count its failure again
+            # without routing it.
+            error = failed.get(tuple(order))
+            if error is None:
+                try:
+                    grid = route(placement, routed, order, pins=[*inputs, "Y"], band=band)
+                except RoutingError as caught:
+                    error = failed[tuple(order)] = caught
+            if error is not None:
                 failures.append(error)
                 if error.net not in order or order[0] == error.net:
                     break
