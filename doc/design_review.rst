@@ -246,7 +246,7 @@ and four were stopped after 15 CPU minutes of searching for a gate order.
      - ``yolt.stack`` gives up after 320 routing tries over all gate orders and names the cell and the net that failed
        most. The drawable networks route within 254 tries.
      - ``tests/test_stack.py``, on a TH34w2 network with a dead-end pfet and on the two with an nfet gated by C
-       moved from VGND to ``m2``, one of which the third review's draw found searching for 213 s of CPU. Each must be
+       moved from VGND to ``m2``, such as a random draw at review found searching for 213 s of CPU. Each must be
        refused by the count, and none reads the clock. ``doc/template.rst`` gives their CPU times.
 
 Our own reading
