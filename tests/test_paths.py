@@ -132,6 +132,12 @@ def test_a_node_that_does_not_move_fails():
         paths.compare(nodes, time, waves, 0.1e-6, 1e-6, VDD / 2)
 
 
+@pytest.mark.parametrize("data, null", [(2e-6, 1e-6), (1e-6, 2e-6)])
+def test_phase_follows_the_slower_wave(data, null):
+    report = {("tt", "data"): [paths.Point("s1", "rise", data)], ("tt", "null"): [paths.Point("s1", "fall", null)]}
+    assert paths.phase_of(report, "tt") == pytest.approx(3 * 2e-6)
+
+
 # limit
 
 @pytest.mark.parametrize("ratio, missed", [(2.0, True), (0.5, True), (1.26, True), (1.24, False), (0.74, True),
@@ -177,6 +183,13 @@ def test_report_without_a_corner_fails_the_command(tmp_path, small_spef, capsys)
     assert paths.main(["--corners", "ss", "--report", str(TWO_STAGES), "--netlist", str(ROOT / "macro/yolt_central.v"),
                        "--spef", str(small_spef), "--run-dir", str(tmp_path)]) == 1
     assert "has no data or null path at ss" in capsys.readouterr().err
+
+
+def test_report_that_stops_after_a_startpoint_fails(tmp_path):
+    report = tmp_path / "path.rpt"
+    report.write_text("\n".join(TWO_STAGES.read_text().splitlines()[:2]) + "\n")
+    with pytest.raises(PathError, match="the last path has no output port"):
+        paths.read_report(report)
 
 
 def test_missing_waves_fail(tmp_path):

@@ -58,9 +58,9 @@ class Stage:
 # OpenSTA report
 
 ROW = re.compile(r"^\s*(?:-?[\d.]+\s+){2,3}(-?[\d.]+)\s+([\^v])\s+(\S+)\s+\((\S+)\)\s*$")
-SKIPPED = re.compile(r"^\s*(-?[\d.]+\s+){2}[\^v]\s+input external delay\s*$|^\s*-?[\d.]+\s+data arrival time\s*$"
-                     r"|^\s*Cap\s+Slew\s+Delay\s+Time\s+Description\s*$|^\s*-+\s*$|^\s*\(Path is unconstrained\)\s*$"
-                     r"|^\s*$|^#")
+FRAME = re.compile(r"^\s*(-?[\d.]+\s+){2}[\^v]\s+input external delay\s*$|^\s*-?[\d.]+\s+data arrival time\s*$"
+                   r"|^\s*Cap\s+Slew\s+Delay\s+Time\s+Description\s*$|^\s*-+\s*$|^\s*\(Path is unconstrained\)\s*$"
+                   r"|^\s*$|^#")
 
 
 def read_report(path):
@@ -73,7 +73,7 @@ def read_report(path):
             current, corner = [], None
             continue
         if current is None:
-            if not SKIPPED.match(line):
+            if not FRAME.match(line):
                 raise PathError(f"{path}:{number}: a line outside any path: {line.strip()!r}")
             continue
         if line.startswith(("Endpoint:", "Path Group:", "Path Type:")):
@@ -94,9 +94,9 @@ def read_report(path):
                 paths[key] = current
                 current = None
             continue
-        if not SKIPPED.match(line):
+        if not FRAME.match(line):
             raise PathError(f"{path}:{number}: cannot read the line {line.strip()!r}")
-    if current:
+    if current is not None:
         raise PathError(f"{path}: the last path has no output port")
     return paths
 
