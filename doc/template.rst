@@ -131,6 +131,55 @@ Each time is ``time.process_time`` around one ``stack.build`` call, run by ``bui
 its own on an 8-core machine, three runs per network with up to two networks at a time. Without the shortcuts and the
 filed shapes the same networks took 70 to 81 s, 170 to 190 s and 235 to 247 s of CPU.
 
+Inverter, buffer and completion gate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Three smaller cells are drawn the same way. Their output is Y unless the module names another, and ``yolt_buf_2``
+names X, as the kit's buffers do.
+
+.. list-table:: Small cells drawn from their networks
+   :header-rows: 1
+
+   * - cell
+     - network
+     - sites
+     - area
+     - routes at try
+   * - ``yolt_th12_1``
+     - a NOR2 on Z into the output inverter, three nfets and three pfets
+     - 4
+     - 6.394 um2
+     - 4
+   * - ``yolt_inv_4``
+     - four nfet and four pfet fingers gated by A
+     - 5
+     - 7.992 um2
+     - 1
+   * - ``yolt_buf_2``
+     - an INV_1-sized stage from A to Z into two fingers of each device from Z to X
+     - 4
+     - 6.394 um2
+     - 1
+
+The areas are the lvs figures of ``signoff run`` with the checks drc, abutment, lvs, pex, lef and original, on a
+configuration that lists these three cells with ``yolt_inv_1`` and ``yolt_tap_1``. All six checks pass.
+
+A pin normally takes the router's mcon on a contact column that lies on a vertical track. A one-gate cell has no such
+column, because its end contacts lie 25 nm off the tracks. In such a placement each pin runs along a row on a met1
+track from the grid column nearest a vertical track to the crossing. ``tests/test_stack.py`` draws the inverter
+network in two sites this way, and the same six checks pass on it.
+
+Two further measures came with these cells. The router checks a path step by step against the gates that it passes,
+so a riser and a row of one net can between them leave another net's gate with no row for its pad. When the net's next
+terminal then cannot be reached, the router names that gate, fixes its pad and routes the net again, as it does when
+the starved gate is found after the whole net. Without this, Z of ``yolt_buf_2`` rises beside the A gate and ends the
+gate order. An access point that the router reaches only through its mcon gets li1 of a poly pad's size around it,
+0.33 um by 0.17 um, which meets li.6. X of ``yolt_buf_2`` is such a point.
+
+Neither measure nor the one-gate access changes the cells above. Every routing try of TH23, TH34w2, the review's
+mutant and the three refused networks ends as before, with the same net order, pads and access points, and the GDS of
+every existing cell is byte for byte the same.
+
 The tap cell
 ------------
 
@@ -171,3 +220,43 @@ The figures below come from ``signoff run signoff/central.toml`` as run by ``mak
      - pass
 
 The kit's ``sky130_fd_sc_hd__inv_1`` is 3.754 um2, from its LEF size of 1.38 um by 2.72 um.
+
+Tie and fill cells
+------------------
+
+``yolt_tie_1`` drives HI through a pfet from VPWR gated by LO, and LO through an nfet from VGND gated by HI, so that no
+gate sits on a rail. Both gates lie on the column at 0.48 um, which is cut between the strips. The nfet's poly turns
+left above its strip and rises to the HI pad, and the pfet's poly turns right below its strip and falls to the LO pad.
+The two pads sit side by side on the 1.295 um row, 0.21 um apart (poly.2). HI's li1 leaves the pfet drain, crosses
+above the LO pad and drops to its own pad, so both nets stay on li1 and each pin covers track crossings at x = 0.24 um
+or 0.72 um.
+
+The fill cells draw the row frame alone: rails, N-well, implants, lvtn, npc and the VPB and VNB labels, with no
+diffusion or poly. A fill of one, two, four or eight sites therefore joins the wells and implants of the cells on
+either side, and a gap filled with them no longer splits the N-well (design review R1).
+
+.. list-table:: Tie and fill cells
+   :header-rows: 1
+
+   * - cell
+     - sites
+     - area
+   * - ``yolt_tie_1``
+     - 2
+     - 3.197 um2
+   * - ``yolt_fill_1``
+     - 1
+     - 1.598 um2
+   * - ``yolt_fill_2``
+     - 2
+     - 3.197 um2
+   * - ``yolt_fill_4``
+     - 4
+     - 6.394 um2
+   * - ``yolt_fill_8``
+     - 8
+     - 12.787 um2
+
+With ``yolt_inv_1`` and ``yolt_tap_1`` beside them, the five cells pass signoff's drc, abutment, lvs, pex and lef
+checks in a configuration that includes ``signoff/yolt.limits.toml``, and the abutment check also passes with all six
+central cells. Original compares the TIE only, because the fills have no device.

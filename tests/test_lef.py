@@ -57,6 +57,15 @@ def test_inverter_macro(inverter):
     assert "  SITE yolt_site ;" in lines
 
 
+def test_buffer_output_pin(tmp_path):
+    path = tmp_path / "yolt_buf_2.gds"
+    gds.write("yolt_buf_2", path)
+    cdl = ROOT / "cells" / "yolt_buf_2.cdl"
+    lines = [line.strip() for line in lef.cell_lef(path, "yolt_buf_2", lef.ports_of(cdl, "yolt_buf_2"), "test").splitlines()]
+    assert lines[lines.index("PIN X") + 1] == "DIRECTION OUTPUT ;"
+    assert pin_rects("\n".join(lines), "X")["li1"]
+
+
 # bad inputs
 
 def test_missing_cell(inverter):

@@ -3,7 +3,7 @@ import pytest
 
 from yolt import stack
 from yolt import template as t
-from yolt.cells import yolt_th22_1, yolt_th23_1, yolt_th34w2_1
+from yolt.cells import yolt_buf_2, yolt_th22_1, yolt_th23_1, yolt_th34w2_1
 from yolt.pcells import LayoutError
 from yolt.stack import Fet
 
@@ -47,15 +47,26 @@ def test_band_rows():
         assert y in t.met1_tracks() or y == 555
 
 
-# Access points lie on contact columns that are vertical tracks, and a one-gate cell has none, so this fails. It stays
-# as a listed miss under miss:stack_one_gate_access in signoff/pending.
-@pytest.mark.xfail(strict=True, reason="listed miss miss:stack_one_gate_access in signoff/pending")
+# A one-gate cell has no contact column on a vertical track, so each pin reaches a track along its row.
 def test_inverter_network_is_drawn_with_its_pins():
     layout = db.Layout()
     cell, width = stack.build(layout, "probe_inverter", INVERTER_N, INVERTER_P, ["A"], first="A")
     texts = {shape.text_string for index in layout.layer_indexes() for shape in cell.shapes(index).each() if shape.is_text()}
     assert width == 2 * t.SITE_WIDTH
     assert {"A", "Y", "VPWR", "VGND"} <= texts
+
+
+# Routed first, Z rises through every row at x = 0.265 um and then along a row, which leaves the A gate at 0.48 um no
+# row for its pad, though no single step does. The router names that gate, fixes its pad and routes Z again.
+def test_net_that_starves_a_gate_over_several_steps_routes_again():
+    band = stack.Band(t.PFET_WIDTH)
+    plan = stack.orders(yolt_buf_2.NFETS, yolt_buf_2.PFETS, "A")[0]
+    placement = stack.place(plan, {"A", "X"})
+    assert placement.gates[0] == (480, "A")
+    nets = {net: stack.terminals_of(placement, net, band) for net in ("A", "X", "Z")}
+    grid = stack.route(placement, nets, ["Z", "X", "A"], pins=["A", "X"], band=band)
+    assert sorted(grid.pads) == [480, 960, 1440]
+    assert set(grid.reserved) == {"A", "X"}
 
 
 def test_no_gate_order_is_an_error():

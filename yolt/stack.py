@@ -1,4 +1,4 @@
-"""Threshold cells drawn from their transistor networks, with one poly column per gate through both strips."""
+"""Row cells drawn from their transistor networks, with one poly column per gate through both strips."""
 
 import bisect
 import heapq
@@ -17,6 +17,7 @@ BREAK_PITCH = 2 * t.GATE_PITCH          # two end contacts and difftap.3 between
 LEVELS = (530, 930, 1295, 1665, 2035, 2405, t.HEIGHT - 530)   # met1 levels on the contact columns
 N_STRAP_TOP = 615
 LI_SPACE, MET1_SPACE, MCON_SPACE = 170, 140, 190
+LI_AREA = 56100                         # li.6, in nm2
 PAD_REACH = 165                         # li1 half width at a poly pad
 VIA_PAD = (145, 115)                    # met1 around an mcon: m1.5 across, m1.4 along
 WIRE = 70                               # half of m1.1
@@ -525,6 +526,9 @@ def route_net(grid, net, terminals, strap_owner):
                 cost[nxt], parent[nxt] = spent + step, node
                 heapq.heappush(queue, (spent + step, next(counter), nxt))
         if reached is None:
+            # A path committed before may have left another net's gate with no row for its pad, although no single
+            # step of it did. Name that gate, so that route() fixes its pad and tries again.
+            _refuse_starved(grid, net)
             raise RoutingError(f"net {net} cannot be routed", net)
         path = [reached]
         while path[-1] not in sources:
@@ -546,10 +550,14 @@ def route_net(grid, net, terminals, strap_owner):
                     break
             else:
                 raise RoutingError(f"net {net} has no room for its pad at {x}", net)
+    _refuse_starved(grid, net)
+    return tree
+
+
+def _refuse_starved(grid, net):
     for gate_x, gate_net in grid.placement.gates:
         if gate_net != net and gate_x not in grid.pads and not any(grid.pad_fits(gate_x, row) for row in range(len(grid.band.rows))):
             raise RoutingError(f"net {net} leaves the gate at {gate_x} ({gate_net}) no row for its pad", gate_net, gate_x)
-    return tree
 
 
 def commit(grid, net, path):
@@ -598,12 +606,17 @@ def route(placement, nets, order, pins=(), band=Band(t.PFET_WIDTH)):
         else:
             raise RoutingError(f"net {net} starves one gate after another", net)
         if net in pins:
-            grid.reserved[net] = next(candidates[node] for node in sorted(candidates, key=str) if node in tree)
-            x, y, kind = grid.reserved[net]
+            node = next(node for node in sorted(candidates, key=str) if node in tree)
+            grid.reserved[net] = x, y, kind = candidates[node]
+            point = li_boxes(grid.band, None, node)
             if kind == "stub":
                 row = grid.band.top if y > grid.band.rows[1] else 0
                 row_y = grid.band.rows[row]
-                grid.li_shapes.append(((x - 85, min(y, row_y) - 85, x + 85, max(y, row_y) + 85), net))
+                point.append((x - 85, min(y, row_y) - 85, x + 85, max(y, row_y) + 85))
+            if kind == "jog":
+                point.append(_jog_box(node[1], x, y))
+            grid.li_shapes += [(box, net) for box in point[1:]]
+            _fill_lone_point(grid, net, x, y, point)
         grid.routed.add(net)
     for x, net in placement.gates:
         if x not in grid.pads:
@@ -651,10 +664,13 @@ def access_candidates(grid, net):
     """{li1 node: (x, y, layer)} where the router could land on the net, if its li1 reached the node.
 
     On rows 1 and 2 a crossing of a vertical track. Off row 2 (or row 0), a stub up (or down) a track column that has
-    no pfet (nfet) contact, to the met1 track at 2.035 um (0.555 um).
+    no pfet (nfet) contact, to the met1 track at 2.035 um (0.555 um). Where no contact column lies on a vertical track,
+    the points of jog_candidates instead.
     """
     found, search = {}, Search(grid, net)
     tracks = set(t.vertical_tracks(grid.placement.width)) & set(grid.contacts)
+    if not tracks:
+        return jog_candidates(grid, net, search)
     for row, y, kind in grid.band.access():
         for x in sorted(tracks):
             node = ("li", x, row)
@@ -670,6 +686,51 @@ def access_candidates(grid, net):
                 continue
             found[node] = (x, y, kind)
     return found
+
+
+def jog_candidates(grid, net, search):
+    """{li1 node: (x, y, "jog")} for a placement with no contact column on a vertical track, as in a one-gate cell.
+
+    The pin runs along a row on a met1 track from the grid node nearest a vertical track to the crossing.
+    """
+    found = {}
+    for row, y, kind in grid.band.access():
+        if kind != "li1":
+            continue
+        for track in t.vertical_tracks(grid.placement.width):
+            x = min(grid.xs, key=lambda other: (abs(other - track), other))
+            node = ("li", x, row)
+            if node in found or grid.li.get((x, row)) not in (None, net):
+                continue
+            pad = (track - VIA_PAD[0], y - VIA_PAD[1], track + VIA_PAD[0], y + VIA_PAD[1])
+            if not search.met1_free(pad) or not search.met1_free((track - 85, y - 85, track + 85, y + 85), "mcon"):
+                continue
+            boxes = li_boxes(grid.band, None, node) + [_jog_box(x, track, y)]
+            if search.li_clear(boxes) and search.starved(boxes) is None:
+                found[node] = (track, y, "jog")
+    return found
+
+
+def _jog_box(x, track, y):
+    return (min(x, track) - 85, y - 85, max(x, track) + 85, y + 85)
+
+
+def _fill_lone_point(grid, net, x, y, point):
+    """Widen the li1 of an access point to li.6 where the router reached it only through its mcon."""
+    joined = any(_touches(box, other) for box in point for other, owner in grid.li_shapes
+                 if owner == net and not any(_inside(other, mine) for mine in point))
+    if joined or max((box[2] - box[0]) * (box[3] - box[1]) for box in point) >= LI_AREA:
+        return
+    search = Search(grid, net)
+    for box in ((x - PAD_REACH, y - 85, x + PAD_REACH, y + 85), (x - 85, y - PAD_REACH, x + 85, y + PAD_REACH)):
+        if search.li_clear([box]) and search.starved([box]) is None:
+            grid.li_shapes.append((box, net))
+            return
+    raise RoutingError(f"net {net} has no room for li1 around its access point", net)
+
+
+def _inside(inner, outer):
+    return outer[0] <= inner[0] and outer[1] <= inner[1] and inner[2] <= outer[2] and inner[3] <= outer[3]
 
 
 def access(grid, net):
@@ -720,13 +781,13 @@ def draw(canvas, grid, placement, nfets, pfets, n_width, p_width):
 
 
 def build(layout, name, nfets, pfets, inputs, first="Z", n_width=t.NFET_WIDTH, p_width=t.PFET_WIDTH, plans=60, tries=40,
-          limit=ROUTING_TRIES):
+          limit=ROUTING_TRIES, output="Y"):
     """Draw the cell; returns (cell, width).
 
     For each gate order, nets are routed in turn; a net that fails, or a pin left without an access point, moves to
     the front and the routing starts again, up to tries times for each order and limit times in all.
     """
-    externals = set(inputs) | {"Y"}
+    externals, pins = set(inputs) | {output}, [*inputs, output]
     nets = sorted({fet.gate for fet in nfets} | {node for fet in nfets + pfets for node in (fet.one, fet.other)} - RAILS)
     band, failures = Band(p_width), []
     for plan in orders(nfets, pfets, first)[:plans]:
@@ -734,7 +795,7 @@ def build(layout, name, nfets, pfets, inputs, first="Z", n_width=t.NFET_WIDTH, p
         routed = {net: terminals_of(placement, net, band) for net in nets}
         routed = {net: found for net, found in routed.items() if len(found) > 1 or net in externals}
         spans = {net: max(_span(found)) - min(_span(found)) for net, found in routed.items()}
-        order = sorted(routed, key=lambda net: (net not in ("Z", "Y"), net in externals, -spans[net], net))
+        order = sorted(routed, key=lambda net: (net not in ("Z", output), net in externals, -spans[net], net))
         failed = {}
         for _ in range(tries):
             if len(failures) >= limit:
@@ -746,7 +807,7 @@ def build(layout, name, nfets, pfets, inputs, first="Z", n_width=t.NFET_WIDTH, p
             error = failed.get(tuple(order))
             if error is None:
                 try:
-                    grid = route(placement, routed, order, pins=[*inputs, "Y"], band=band)
+                    grid = route(placement, routed, order, pins=pins, band=band)
                 except RoutingError as caught:
                     error = failed[tuple(order)] = caught
             if error is not None:
@@ -755,7 +816,7 @@ def build(layout, name, nfets, pfets, inputs, first="Z", n_width=t.NFET_WIDTH, p
                     break
                 order = [error.net] + [net for net in order if net != error.net]
                 continue
-            points = {net: access(grid, net) for net in [*inputs, "Y"]}
+            points = {net: access(grid, net) for net in pins}
             canvas = Canvas(layout, name)
             frame(canvas, placement.width, npc_top=max(band.rows) + t.NPC_TOP - t.POLY_ROWS[-1])
             draw(canvas, grid, placement, nfets, pfets, n_width, p_width)
@@ -763,7 +824,7 @@ def build(layout, name, nfets, pfets, inputs, first="Z", n_width=t.NFET_WIDTH, p
                 if layer == "met1":
                     column = min(grid.contact_xs(), key=lambda other: abs(other - x))
                     canvas.box("met1.drawing", min(x, column) - 115, y - 115, max(x, column) + 115, y + 115)
-                if layer == "stub":
+                if layer in ("stub", "jog"):
                     layer = "li1"
                 canvas.label(f"{layer}.label", net, x, y)
             return canvas.cell, placement.width

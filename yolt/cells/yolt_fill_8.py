@@ -1,0 +1,16 @@
+"""yolt_fill_8: eight empty sites that carry the rails, N-well and implants across a gap in a row."""
+
+import klayout.db as db
+
+from .. import template as t
+from ..pcells import Canvas
+from ..row import frame
+
+NAME = "yolt_fill_8"
+WIDTH = 8 * t.SITE_WIDTH
+
+
+def build(layout: db.Layout) -> db.Cell:
+    canvas = Canvas(layout, NAME)
+    frame(canvas, WIDTH)
+    return canvas.cell
