@@ -7,15 +7,19 @@ SIGNOFF ?= signoff
 FLOW_HOME ?= /opt/orfs/flow
 export FLOW_HOME
 
-CELLS := yolt_inv_1 yolt_tap_1 yolt_th22_1 yolt_th22n_1 yolt_th23_1 yolt_th34w2_1
-LOGIC := yolt_inv_1 yolt_th22_1 yolt_th22n_1 yolt_th23_1 yolt_th34w2_1
+CENTRAL := yolt_inv_1 yolt_tap_1 yolt_th22_1 yolt_th22n_1 yolt_th23_1 yolt_th34w2_1
+FILLS := yolt_fill_1 yolt_fill_2 yolt_fill_4 yolt_fill_8
+CELLS := $(CENTRAL) yolt_inv_4 yolt_buf_2 yolt_th12_1 yolt_tie_1 $(FILLS)
+LOGIC := yolt_inv_1 yolt_th22_1 yolt_th22n_1 yolt_th23_1 yolt_th34w2_1 yolt_inv_4 yolt_buf_2 yolt_th12_1
+MODELS := $(LOGIC) yolt_tie_1 $(FILLS)
 JOBS ?= $(shell nproc)
 LAYOUT := yolt/pcells.py yolt/row.py yolt/stack.py yolt/wiring.py yolt/template.py yolt/gds.py yolt/cells/__init__.py
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/yolt_site.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := build/lib/yolt_tt_0p50v_25c.lib build/lib/yolt_ss_0p50v_n40c.lib
-VERILOG := $(LOGIC:%=build/verilog/%.v)
+CENTRAL_LIBS := $(LIBS:build/lib/%=build/lib/central/%)
+VERILOG := $(MODELS:%=build/verilog/%.v)
 TECH_LEF := $(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef
 FLOW := flow/block.tcl flow/timing.tcl
 
@@ -30,6 +34,7 @@ BUDGET_block := 8
 BUDGET_icarus := 1
 BUDGET_pytest := 109
 BUDGET_signoff_central := 489
+BUDGET_signoff_library := 600
 
 # Each stage prints its wall time beside its budget.
 stage = @start=$$(date +%s); $(1); status=$$?; spent=$$(( $$(date +%s) - start )); \
@@ -37,7 +42,7 @@ stage = @start=$$(date +%s); $(1); status=$$?; spent=$$(( $$(date +%s) - start )
 	[ $$spent -le $(BUDGET_$(subst $(space),_,$(2))) ] || echo "stage $(2): over budget"; exit $$status
 space := $(subst ,, )
 
-.PHONY: all gds extract switch lef lib verilog macro block paths icarus views test pytest signoff pending clean
+.PHONY: all gds extract switch lef lib verilog macro block paths icarus views test pytest signoff signoff-library pending clean
 .DELETE_ON_ERROR:
 
 all: gds extract lef lib verilog macro block
@@ -57,7 +62,7 @@ build/gds/%.gds: yolt/cells/%.py $(LAYOUT) | $(VENV)/stamp
 extract: $(EXTRACTED)
 
 $(EXTRACTED) &: $(GDS) $(CELLS:%=cells/%.cdl)
-	$(SIGNOFF) extract signoff/central.toml $(CELLS)
+	$(SIGNOFF) extract signoff/yolt.toml $(CELLS)
 
 # switch-level check: every state node and output driven to one rail in every settled state
 switch: $(EXTRACTED) | $(VENV)/stamp
@@ -73,15 +78,16 @@ build/lef/%.lef: build/gds/%.gds cells/%.cdl yolt/lef.py | $(VENV)/stamp
 	$(PYTHON) -m yolt.lef cell $* $< cells/$*.cdl $@
 
 # timing views, compared with the committed lib/ and verilog/ by signoff's rebuilt check
+# The central cells also get a library of their own, which signoff/central.toml judges.
 lib: $(LIBS)
 
-$(LIBS) &: $(EXTRACTED) $(LEF) yolt/characterise.py yolt/liberty.py yolt/logic.py | $(VENV)/stamp
-	$(PYTHON) -m yolt.characterise --jobs $(JOBS) --lib build/lib $(CELLS)
+$(LIBS) $(CENTRAL_LIBS) &: $(EXTRACTED) $(LEF) yolt/characterise.py yolt/liberty.py yolt/logic.py | $(VENV)/stamp
+	$(PYTHON) -m yolt.characterise --jobs $(JOBS) --lib build/lib --central $(CENTRAL) -- $(CELLS)
 
 verilog: $(VERILOG)
 
 $(VERILOG) &: build/lib/yolt_tt_0p50v_25c.lib yolt/verilog.py yolt/logic.py | $(VENV)/stamp
-	$(PYTHON) -m yolt.verilog $< build/verilog $(LOGIC)
+	$(PYTHON) -m yolt.verilog $< build/verilog $(MODELS)
 
 # central block: netlist, place and route, timing and stream
 macro: build/macro/yolt_central.v
@@ -139,6 +145,7 @@ test:
 	$(call stage,$(MAKE) --no-print-directory icarus,icarus)
 	$(call stage,$(MAKE) --no-print-directory pytest,pytest)
 	$(call stage,$(MAKE) --no-print-directory signoff,signoff central)
+	$(call stage,$(MAKE) --no-print-directory signoff-library,signoff library)
 	@$(MAKE) --no-print-directory pending
 
 # Workers take whole files, so that the signoff runs of one file never share a folder.
@@ -147,6 +154,9 @@ pytest: $(GDS) $(EXTRACTED) | $(VENV)/stamp
 
 signoff:
 	$(SIGNOFF) run signoff/central.toml
+
+signoff-library:
+	$(SIGNOFF) run signoff/yolt.toml
 
 pending:
 	@echo "open items (signoff/pending):"

@@ -114,8 +114,9 @@ def deck(gate, corner, netlist, ports, plan, folder, points):
              f".param vdd={corner.vdd:g} ramp=1n window=1u load=1f " + " ".join(f"{key}=0" for key in levels)]
     lines += [f"v{port.lower()} {node(port)} 0 {corner.vdd * SUPPLIES[port]:g}" for port in ports if port in SUPPLIES]
     lines += sources(gate, steps)
-    lines += ["cload y 0 {load}", f"xdut {' '.join(node(port) for port in ports)} {gate.name}"]
-    probes = " ".join([f"v({node(pin)})" for pin in gate.inputs] + ["v(y)"]
+    output = node(gate.output)
+    lines += [f"cload {output} 0 {{load}}", f"xdut {' '.join(node(port) for port in ports)} {gate.name}"]
+    probes = " ".join([f"v({node(pin)})" for pin in gate.inputs] + [f"v({output})"]
                       + [f"i(v{port.lower()})" for port in ports if SUPPLIES.get(port) == 1]
                       + [f"i(v{pin.lower()})" for pin in gate.inputs])
     control = [".control", "set num_threads=1", "set wr_singlescale", "option noinit"]
@@ -309,6 +310,15 @@ def characterise(name, corner, root=ROOT, minutes=30):
     return merge(name, corner, parts, root)
 
 
+def settled(name):
+    """(input levels, output levels, Liberty condition, holds) of each settled state of a cell, for its leakage."""
+    if name in logic.CONSTANTS:
+        return [({}, logic.CONSTANTS[name], "", False)]
+    gate = logic.GATES[name]
+    return [(dict(zip(gate.inputs, state.vector)), {gate.output: state.output}, logic.when(gate, state), gate.holds)
+            for state in logic.leakage_states(gate)]
+
+
 def leakage(names, corner, root=ROOT, minutes=10):
     """DC power of every settled state of the cells, at GMIN and at each cross-check gmin, from one session.
 
@@ -321,22 +331,21 @@ def leakage(names, corner, root=ROOT, minutes=10):
     lines += [f".include {(root / 'build/extracted' / f'{name}.spice').resolve()}" for name in names]
     prints, cases = [], []
     for name in names:
-        gate = logic.GATES[name]
         ports = netlist_ports(root / "build/extracted" / f"{name}.spice", name)
-        for state in logic.leakage_states(gate):
+        for inputs, outputs, when, holds in settled(name):
             k = len(cases)
             volts = {port: corner.vdd * SUPPLIES[port] for port in ports if port in SUPPLIES}
-            volts |= {pin: corner.vdd * level for pin, level in zip(gate.inputs, state.vector)}
+            volts |= {pin: corner.vdd * level for pin, level in inputs.items()}
             nets = {port: f"{node(port)}_{k}" for port in ports}
             lines += [f"v{port.lower()}_{k} {nets[port]} 0 {value:g}" for port, value in volts.items()]
             lines.append(f"x{k} {' '.join(nets[port] for port in ports)} {name}")
-            lines.append(f".nodeset v(y_{k})={corner.vdd * state.output:g}")
-            if gate.holds:
-                lines.append(f".nodeset v(x{k}.z)={corner.vdd * (1 - state.output):g}")
+            lines += [f".nodeset v({nets[pin]})={corner.vdd * level:g}" for pin, level in outputs.items()]
+            if holds:
+                lines.append(f".nodeset v(x{k}.z)={corner.vdd * (1 - outputs[logic.GATES[name].output]):g}")
             terms = [f"({value:g})*i(v{port.lower()}_{k})" for port, value in volts.items() if value]
             prints.append(f"let power{k} = -({' + '.join(terms) or '0'})")
-            prints.append(f"print power{k} v(y_{k})")
-            cases.append({"cell": name, "when": logic.when(gate, state), "vector": list(state.vector), "output": state.output})
+            prints.append(f"print power{k} {' '.join(f'v({nets[pin]})' for pin in outputs)}")
+            cases.append({"cell": name, "when": when, "vector": list(inputs.values()), "outputs": outputs})
     control = [".control", "set num_threads=1", "op", *prints]
     for gmin in CROSS_CHECKS:
         control += [f"option gmin={gmin:g}", "op", *prints]
@@ -344,17 +353,19 @@ def leakage(names, corner, root=ROOT, minutes=10):
     (folder / "deck.sp").write_text("\n".join(lines + control) + "\n")
     log = ngspice(folder, minutes)
     values = re.findall(r"^power(\d+)\s*=\s*(\S+)", log.read_text(), re.M)
-    outputs = re.findall(r"^v\(y_(\d+)\)\s*=\s*(\S+)", log.read_text(), re.M)
+    held = re.findall(r"^v\((\w+)_(\d+)\)\s*=\s*(\S+)", log.read_text(), re.M)
     runs = 1 + len(CROSS_CHECKS)
-    if len(values) != runs * len(cases) or len(outputs) != runs * len(cases):
+    expected = sum(len(case["outputs"]) for case in cases)
+    if len(values) != runs * len(cases) or len(held) != runs * expected:
         raise CharacteriseError(f"the leakage run printed {len(values)} of {runs * len(cases)} figures; see {log}")
     for k, case in enumerate(cases):
         case["power"] = float(values[k][1])
         case["cross_checks"] = {f"{gmin:g}": float(values[(n + 1) * len(cases) + k][1]) for n, gmin in enumerate(CROSS_CHECKS)}
-        for n in range(runs):
-            held = float(outputs[n * len(cases) + k][1])
-            if abs(held - corner.vdd * case["output"]) > 0.1 * corner.vdd:
-                raise CharacteriseError(f"{case['cell']} lost its state {case['when']} in the leakage run; see {log}")
+    for net, k, volts in held:
+        case = cases[int(k)]
+        level = {pin.lower(): level for pin, level in case["outputs"].items()}[net]
+        if abs(float(volts) - corner.vdd * level) > 0.1 * corner.vdd:
+            raise CharacteriseError(f"{case['cell']} lost its state {case['when'] or 'at rest'} in the leakage run; see {log}")
     (folder / "leakage.json").write_text(json.dumps(cases, indent=1))
     return cases
 
@@ -466,14 +477,18 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--lib", type=Path, default=ROOT / "build/lib")
+    parser.add_argument("--central", nargs="*", default=[], help="cells of a second library in LIB/central")
     args = parser.parse_args(argv)
     from . import liberty
     started = time.time()
     try:
-        unknown = [name for name in args.corners if name not in CORNERS] + [name for name in args.cells if name not in logic.GATES and name != "yolt_tap_1"]
+        known = set(logic.GATES) | set(logic.CONSTANTS) | set(logic.PHYSICAL)
+        unknown = [name for name in args.corners if name not in CORNERS] + [name for name in args.cells if name not in known]
+        unknown += [name for name in args.central if name not in args.cells]
         if unknown:
             raise CharacteriseError(f"unknown corner or cell: {' '.join(unknown)}")
         timed = [name for name in args.cells if name in logic.GATES]
+        leaking = timed + [name for name in args.cells if name in logic.CONSTANTS]
         plans = {name: logic.sequences(logic.GATES[name]) for name in timed}
         parts = {(name, corner): session_slews(CORNERS[corner], plans[name]) for corner in args.corners for name in timed}
 
@@ -487,7 +502,7 @@ def main(argv=None):
         grid = sorted(((name, corner, part) for (name, corner), found in parts.items() for part in found),
                       key=lambda case: -session_steps(CORNERS[case[1]], plans[case[0]], case[2]))
         work += [((name, corner, session_name(part)), session, (name, CORNERS[corner], part)) for name, corner, part in grid]
-        work += [((name, corner, "leakage"), leakage, ([name], CORNERS[corner])) for corner in args.corners for name in timed]
+        work += [((name, corner, "leakage"), leakage, ([name], CORNERS[corner])) for corner in args.corners for name in leaking]
         with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
             jobs = {pool.submit(timed_run, function, *arguments): label for label, function, arguments in work}
             results, seconds = {}, {}
@@ -503,8 +518,11 @@ def main(argv=None):
             points = {name: merge(name, CORNERS[corner], [results[name, corner, session_name(part)] for part in parts[name, corner]])
                       for name in timed}
             pulses = {name: results[name, corner, "pulse"] for name in timed if logic.GATES[name].reset}
-            leaks = [case for name in timed for case in results[name, corner, "leakage"]]
+            leaks = [case for name in leaking for case in results[name, corner, "leakage"]]
             liberty.write(args.lib / liberty.file_name(CORNERS[corner]), CORNERS[corner], args.cells, points, leaks, pulses)
+            if args.central:
+                liberty.write(args.lib / "central" / liberty.file_name(CORNERS[corner]), CORNERS[corner], args.central,
+                              points, leaks, pulses)
     except (CharacteriseError, OSError, ValueError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

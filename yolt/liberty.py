@@ -94,19 +94,27 @@ def cell_text(corner, name, record, leaks, pulse=None):
     area_um2 = area(name)
     gate = logic.GATES.get(name)
     lines = [f"  cell ({name}) {{", f"    area : {area_um2:.6g} ;"]
-    if gate is None:
+    if gate is None and name not in logic.CONSTANTS:
         lines += ["    dont_touch : true ;", "    dont_use : true ;"]
         for pin in SIDE_SUPPLIES:
             lines += [f"    pg_pin ({pin}) {{", f"      pg_type : primary_{'power' if pin == 'VPWR' else 'ground'} ;", f"      voltage_name : {pin} ;", "    }"]
         return lines + ["  }"]
     mine = [leak for leak in leaks if leak["cell"] == name]
+    if not mine:
+        raise ValueError(f"{name}: no leakage was measured")
     lines.append(f"    cell_leakage_power : {np.mean([leak['power'] for leak in mine]) * 1e12:.5g} ;")
     for leak in mine:
-        lines += ["    leakage_power () {", f'      when : "{leak["when"]}" ;', f"      value : {leak['power'] * 1e12:.5g} ;", "    }"]
+        if leak["when"]:
+            lines += ["    leakage_power () {", f'      when : "{leak["when"]}" ;', f"      value : {leak['power'] * 1e12:.5g} ;", "    }"]
     for pin, kind in (("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power")):
         lines += [f"    pg_pin ({pin}) {{", f"      pg_type : {kind} ;", f"      voltage_name : {pin} ;"]
         lines += ["      physical_connection : device_layer ;"] * (kind.endswith("well"))
         lines.append("    }")
+    if gate is None:
+        for pin, level in logic.CONSTANTS[name].items():
+            lines += [f"    pin ({pin}) {{", "      direction : output ;", f'      function : "{level}" ;',
+                      "      related_power_pin : VPWR ;", "      related_ground_pin : VGND ;", "    }"]
+        return lines + ["  }"]
     if gate.holds:
         lines += [f'    statetable ("{" ".join(gate.inputs)}", "IQ") {{']
         rows = [f"{inputs} : - : {after}" for inputs, after in gate.rows()]
@@ -128,7 +136,7 @@ def cell_text(corner, name, record, leaks, pulse=None):
             lines += table_text("rise_constraint", "pulse_slew", [numbers(pulse["widths"], 1e9)], 8)
             lines.append("      }")
         lines.append("    }")
-    lines += ["    pin (Y) {", "      direction : output ;",
+    lines += [f"    pin ({gate.output}) {{", "      direction : output ;",
               f'      {"state_function" if gate.holds else "function"} : "{"IQ" if gate.holds else gate.expression}" ;',
               "      related_power_pin : VPWR ;", "      related_ground_pin : VGND ;",
               f"      max_capacitance : {corner.loads[-1] * 1e15:.5g} ;"]

@@ -16,6 +16,7 @@ class Gate:
     expression: str = ""              # Liberty function of a combinational cell
     reset: str = ""                   # an active-high input that forces the output to reset_level
     reset_level: int = 0
+    output: str = "Y"
 
     @property
     def holds(self):
@@ -85,7 +86,17 @@ GATES = {
     "yolt_th22n_1": Gate("yolt_th22n_1", ("A", "B", "RST"), threshold=2, reset="RST", reset_level=0),
     "yolt_th23_1": Gate("yolt_th23_1", ("A", "B", "C"), threshold=2),
     "yolt_th34w2_1": Gate("yolt_th34w2_1", ("A", "B", "C", "D"), threshold=3, weights=(2, 1, 1, 1)),
+    "yolt_inv_4": Gate("yolt_inv_4", ("A",), combinational=lambda vector: 1 - vector[0], expression="!A"),
+    "yolt_buf_2": Gate("yolt_buf_2", ("A",), combinational=lambda vector: vector[0], expression="A", output="X"),
+    # TH12 needs no hold, since one high input is both its threshold and its release.
+    "yolt_th12_1": Gate("yolt_th12_1", ("A", "B"), combinational=lambda vector: max(vector), expression="A | B"),
 }
+
+# Cells with outputs and no inputs: each output's constant level
+CONSTANTS = {"yolt_tie_1": {"HI": 1, "LO": 0}}
+
+# Cells with no devices, which the Liberty files carry for their area alone
+PHYSICAL = ("yolt_tap_1", "yolt_fill_1", "yolt_fill_2", "yolt_fill_4", "yolt_fill_8")
 
 
 def flip(vector, at):
@@ -192,5 +203,5 @@ def when(gate, state):
     """Liberty's condition for a settled state."""
     terms = [pin if level else f"!{pin}" for pin, level in zip(gate.inputs, state.vector)]
     if gate.holds and gate.next(state.vector, 1 - state.output) != state.output:
-        terms.append("Y" if state.output else "!Y")
+        terms.append(gate.output if state.output else f"!{gate.output}")
     return " & ".join(terms)

@@ -96,9 +96,13 @@ def read(path, cell):
 
 # switch-level evaluation
 
-def state_node(netlist):
-    """The net that gates the fets whose channels reach Y, other than the pins: the held cell's Z."""
-    found = {gate for _, drain, gate, source in netlist.fets if "Y" in (drain, source)} - set(netlist.ports)
+def output_stage_gates(netlist, output):
+    return {gate for _, drain, gate, source in netlist.fets if output in (drain, source)} - set(netlist.ports)
+
+
+def state_node(netlist, output):
+    """The net that gates the fets whose channels reach the output, other than the pins: Z."""
+    found = output_stage_gates(netlist, output)
     if len(found) != 1:
         raise SwitchError(f"{netlist.cell}: the output stage is gated by {sorted(found) or 'no internal net'}, not one state node")
     return found.pop()
@@ -145,7 +149,7 @@ def judge(netlist, levels, node, name):
 
 def words(gate, state):
     pins = [f"{pin}={level}" for pin, level in zip(gate.inputs, state.vector)]
-    return " ".join(pins + [f"Y={state.output}"])
+    return " ".join(pins + [f"{gate.output}={state.output}"])
 
 
 def parse_state(gate, text):
@@ -156,9 +160,9 @@ def parse_state(gate, text):
         if level not in ("0", "1"):
             raise SwitchError(f"{gate.name}: cannot read {word!r} in state {text!r}")
         given[pin] = int(level)
-    if set(given) != set(gate.inputs) | {"Y"}:
-        raise SwitchError(f"{gate.name}: state {text!r} must give {' '.join(gate.inputs)} and Y")
-    state = logic.State(tuple(given[pin] for pin in gate.inputs), given["Y"])
+    if set(given) != set(gate.inputs) | {gate.output}:
+        raise SwitchError(f"{gate.name}: state {text!r} must give {' '.join(gate.inputs)} and {gate.output}")
+    state = logic.State(tuple(given[pin] for pin in gate.inputs), given[gate.output])
     if state not in logic.states(gate):
         raise SwitchError(f"{gate.name}: {text!r} is not a settled state in yolt/logic.py")
     return state
@@ -166,21 +170,23 @@ def parse_state(gate, text):
 
 def check(netlist, gate, states=None):
     """Findings as 'CELL STATE: NODE ...' lines, for every settled state or the ones given."""
-    missing = sorted((set(gate.inputs) | {"Y"}) - set(netlist.ports))
+    output = gate.output
+    missing = sorted((set(gate.inputs) | {output}) - set(netlist.ports))
     if missing:
         raise SwitchError(f"{netlist.cell}: no pin {' '.join(missing)} in the extracted netlist")
-    node = state_node(netlist) if gate.holds else None
+    # A combinational cell with an output inverter has a Z of its own, as TH12 and BUF_2 do.
+    node = state_node(netlist, output) if gate.holds or output_stage_gates(netlist, output) else None
     findings = []
     for state in states or logic.states(gate):
         levels = {net: level for net, level in RAILS.items()}
         levels.update(zip(gate.inputs, state.vector))
-        levels["Y"] = state.output
+        levels[output] = state.output
         if node:
             levels[node] = gate.state_node(state.vector, state.output)
         unknown = sorted({gate_net for _, _, gate_net, _ in netlist.fets} - set(levels))
         if unknown:
             raise SwitchError(f"{netlist.cell} {words(gate, state)}: no level on gate net {' '.join(unknown)}")
-        for net, name in ((node, "Z"), ("Y", "Y")):
+        for net, name in ((node, "Z"), (output, output)):
             if net:
                 finding = judge(netlist, levels, net, name)
                 if finding:
