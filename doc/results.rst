@@ -197,3 +197,53 @@ arcs and is left out.
      -
      - 439
      - 46228
+
+Against the kit's cells
+-----------------------
+
+The specification sets our ``yolt_inv_1``, ``yolt_th12_1`` and ``yolt_th23_1`` beside the kit's ``inv_1``, ``or2_1``
+and ``maj3_1`` from ``sky130_fd_sc_hd`` in delay, energy per cycle and area. Since the design review (Design review
+findings, Our own reading, case 2), each of our cells must beat its kit counterpart in all three figures at both
+corners, and every figure in which it does not stands as a ``compare:`` row in ``signoff/pending``.
+
+We simulate our extracted netlists against the kit's SPICE netlists, read where the kit installs them, on the kit's
+combined models with the options of our characterisation, at tt 25 C and ss -40 C and 0.5 V. One ngspice session per
+corner holds every pair and drives both cells of a pair from the same input sources, at the input slew and load of the
+index point of our delays above, with the same capacitor on each output. The inverters and the TH12 pair see A rise and
+then fall, with B low. The TH23 pair starts in NULL, A and B rise together for DATA and fall together for NULL, and C
+stays low. ``maj3_1`` sees the same sequence.
+
+Delay runs from the 50% point of the input ramp to the 50% point of the output, and the table gives the slower of the
+two output edges with its direction. Energy per cycle is what VPWR and VPB deliver over the rising and the falling
+output edge, less the standing leakage at the end of each edge and less the C V\ :sup:`2` of the load, which both cells
+pay alike. It is thus the sum of the rise and fall internal energies in the sense of our Liberty files. Area is the
+width times the height of the SIZE in each cell's LEF.
+
+At 0.5 V the kit's hvt pfets pull up hundreds of times more slowly than ours, so each session runs seven transients
+whose windows grow threefold from our characterisation window, and each edge is read from the shortest window in which
+the output settled within 0.2% of the supply.
+
+``python -m yolt.compare``
+
+.. table:: Our cells against the kit's
+
+   ===============  ==========  ========  ============  ============  ===========  ==========  =========  =========  =============
+   our cell         kit cell    corner    delay ours    delay kit     energy ours  energy kit  area ours  area kit   ours loses in
+   ===============  ==========  ========  ============  ============  ===========  ==========  =========  =========  =============
+   ``yolt_inv_1``   ``inv_1``   tt 25 C   47.0 ns fall  604 ns rise   0.396 fJ     0.217 fJ    3.20 um2   3.75 um2   energy
+   ``yolt_inv_1``   ``inv_1``   ss -40 C  5.21 us rise  1.81 ms rise  0.395 fJ     0.207 fJ    3.20 um2   3.75 um2   energy
+   ``yolt_th12_1``  ``or2_1``   tt 25 C   176 ns fall   2.03 us fall  1.59 fJ      0.755 fJ    6.39 um2   6.26 um2   energy, area
+   ``yolt_th12_1``  ``or2_1``   ss -40 C  20.0 us fall  5.86 ms fall  1.52 fJ      0.406 fJ    6.39 um2   6.26 um2   energy, area
+   ``yolt_th23_1``  ``maj3_1``  tt 25 C   377 ns fall   1.40 us rise  3.43 fJ      0.931 fJ    19.18 um2  10.01 um2  energy, area
+   ``yolt_th23_1``  ``maj3_1``  ss -40 C  43.6 us fall  2.61 ms fall  3.25 fJ      0.826 fJ    19.18 um2  10.01 um2  energy, area
+   ===============  ==========  ========  ============  ============  ===========  ==========  =========  =========  =============
+
+Our cells are faster at both corners, and by far the most at ss -40 C, where every pull-up in the kit's cells runs
+through hvt pfets. They lose in energy at both corners. The kit's netlists carry neither parasitic capacitors nor
+junction areas while ours are extracted, which favours the kit in that figure. Our 3.33 um template against the kit's
+2.72 um rows costs ``yolt_th12_1`` its area, although it is narrower than ``or2_1``. ``yolt_th23_1`` has 20 transistors
+against the 14 of ``maj3_1`` and loses in area by a wide margin.
+
+``tests/test_compare.py`` fails when a loss is missing from ``signoff/pending``, when a listed row is no longer a loss,
+and when the table here differs from what the command prints now. It also holds our inverter's delays and energy to
+its Liberty tables at the same point.

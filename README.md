@@ -6,8 +6,8 @@ YOLT is a row library of NULL Convention Logic threshold gates with hysteresis (
 
 | command | what it does |
 |---|---|
-| `make` | draws every cell into `build/gds/`, extracts it with `signoff extract` into `build/extracted/`, writes the LEF views into `build/lef/`, characterises the cells into `build/lib/`, writes their Verilog models into `build/verilog/`, and places, routes, times and streams the central block into `build/central/` |
-| `make test` | runs the build stages, the switch-level check of every extracted cell, the Icarus testbench, pytest and `signoff run signoff/central.toml`, prints each stage's wall time beside its budget and then the open items in `signoff/pending` |
+| `make` | draws every cell into `build/gds/`, extracts it with `signoff extract` into `build/extracted/`, writes the LEF views into `build/lef/`, characterises the cells into `build/lib/` (and the central cells alone into `build/lib/central/`), writes their Verilog models into `build/verilog/`, and places, routes, times and streams the central block into `build/central/` |
+| `make test` | runs the build stages, the switch-level check of every extracted cell, the Icarus testbench, pytest, `signoff run signoff/central.toml` for the central cells and block and `signoff run signoff/yolt.toml` for the whole library, prints each stage's wall time beside its budget and then the open items in `signoff/pending` |
 
 `make views` copies the rebuilt LEF, Liberty and Verilog files and the block netlist into `lef/`, `lib/`, `verilog/` and `macro/`, which is what we commit after a change. `make paths` simulates the central block's slowest path in ngspice at tt and ss beside its timing report, and `python -m yolt.results counts` and `python -m yolt.results delays` print the tables of `doc/results.rst`. `doc/characterisation.rst` describes the timing views and the switch-level check, `doc/benches.rst` our benches, `doc/macro.rst` the central block, its flow and the path comparison, `doc/results.rst` our cells beside the neuron-MOS paper's transistor counts and delays, and `doc/ci.rst` the time that CI may take. The first run of either command makes a Python venv in `build/venv` over the kit's Python and installs the packages pinned in `requirements.txt`.
 
@@ -20,9 +20,14 @@ YOLT is a row library of NULL Convention Logic threshold gates with hysteresis (
 | `yolt_th22n_1` | TH22 whose RST forces NULL | 8 |
 | `yolt_th23_1` | TH23 on A, B and C, with hysteresis | 12 |
 | `yolt_th34w2_1` | TH34w2 on A (weighted 2), B, C and D, with hysteresis | 15 |
+| `yolt_th12_1` | TH12, A or B, the completion gate | 4 |
+| `yolt_inv_4` | Y = !A, four times INV_1's drive | 5 |
+| `yolt_buf_2` | X = A, an INV_1 into a stage of twice its drive | 4 |
+| `yolt_tie_1` | HI at VPWR and LO at VGND, each through a device | 2 |
+| `yolt_fill_1`, `_2`, `_4`, `_8` | no devices, keeps wells, implants and rails across a row gap | 1, 2, 4, 8 |
 | `yolt_tap_1` | ties VPB to VPWR and VNB to VGND, and fills gaps in the central block | 1 |
 
-`yolt_inv_1`, `yolt_th22_1`, `yolt_th22n_1` and `yolt_tap_1` have hand-placed layout modules. `yolt_th23_1` and `yolt_th34w2_1` are drawn by `yolt/stack.py` from their transistor networks: it finds a gate order that both strips can follow and wires the nets on li1 and met1, and refuses a network after 320 routing tries. `yolt_th34w2_1` uses 0.74 um pfets, which leaves room for a fourth li1 row between the strips. The cells still to come are listed under `brief:` in `signoff/pending`. `doc/template.rst` gives the template and `doc/design_review.rst` the findings of the design review and how each is covered.
+`yolt_inv_1`, `yolt_th22_1`, `yolt_th22n_1`, `yolt_tie_1`, the FILL cells and `yolt_tap_1` have hand-placed layout modules. `yolt_th23_1`, `yolt_th34w2_1`, `yolt_th12_1`, `yolt_inv_4` and `yolt_buf_2` are drawn by `yolt/stack.py` from their transistor networks: it finds a gate order that both strips can follow and wires the nets on li1 and met1, and refuses a network after 320 routing tries. `yolt_th34w2_1` uses 0.74 um pfets, which leaves room for a fourth li1 row between the strips. The cells still to come are listed under `brief:` in `signoff/pending`. `doc/template.rst` gives the template and `doc/design_review.rst` the findings of the design review and how each is covered.
 
 ## Tools
 
