@@ -295,8 +295,8 @@ Case 2: no pass limit on the comparison with the kit
    kit's ``maj3_1`` is 3.68 um by 2.72 um, 10.0 um2, from its LEF. TH23 therefore loses on area by a wide margin, since
    its hysteresis costs eight more transistors than a majority gate. The same count for TH12 gives 4 sites, 6.39 um2,
    against 6.26 um2 for ``or2_1``. ``yolt_inv_1`` as drawn is 3.20 um2 against 3.75 um2 for ``inv_1``. The case
-   holds, and the drawn ``yolt_th23_1`` came out at 12 sites, 19.2 um2. The comparison study and its rows are not built
-   yet (``brief:study:kit_comparison``, ``brief:compare:yolt_th23_1``, ``brief:compare:yolt_th12_1``).
+   holds, and the drawn ``yolt_th23_1`` came out at 12 sites, 19.2 um2. ``python -m yolt.compare`` now runs the
+   comparison, and ``doc/results.rst`` gives its table.
 
 Case 3: the least RST pulse of TH22N
    ``benches/review/th22n_reset.sp`` builds TH22N as a schematic with the sizes of our TH22 and a 5 fF load. It sets
@@ -338,7 +338,9 @@ Resolution of our own cases
    * - 1
      - not built yet, listed as ``brief:macro:output_load``, with the rule above
    * - 2
-     - not built yet, listed as ``brief:study:kit_comparison`` and ``brief:compare:yolt_th23_1``, with the rule above
+     - built: ``yolt/compare.py`` runs the three pairs at tt and ss, and each loss stands as a ``compare:`` row in
+       ``signoff/pending``, which ``tests/test_compare.py`` keeps in step with the figures. Our cells win on delay at
+       both corners and lose on energy at both, and TH12 and TH23 lose on area
    * - 3
      - fixed: ``yolt_th22n_1`` publishes the least RST pulse from its held states at each corner and slew as
        ``min_pulse_width`` in Liberty and ``$width`` in Verilog, and signoff ``arcs`` checks it

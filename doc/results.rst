@@ -2,9 +2,10 @@ Results
 =======
 
 This document sets our cells beside the transistor counts and delays of the neuron-MOS paper, "Design and Evaluation
-of Hysterical Threshold Gate based on Neuron MOS" (Tables III and IV). Our threshold gates are the block-type gate of
-its Section III.C, drawn with plain MOS networks at 0.5 V, while the paper's figures come from a 0.35 um process at
-3.3 V. We give them as context only, never as pass marks.
+of Hysterical Threshold Gate based on Neuron MOS" (Tables III and IV), and beside the kit's own cells at 0.5 V. Our
+threshold gates are the block-type gate of its Section III.C, drawn with plain MOS networks at 0.5 V, while the
+paper's figures come from a 0.35 um process at 3.3 V. We give the paper's figures as context only, never as pass
+marks. A loss against the kit's cells stands as a row in ``signoff/pending``.
 
 Each table below is printed by the command named above it, run in the work tree with the project's Python.
 ``tests/test_results.py`` compares the tables in this document with what ``yolt/results.py`` prints now, so a change
