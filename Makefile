@@ -42,7 +42,7 @@ stage = @start=$$(date +%s); $(1); status=$$?; spent=$$(( $$(date +%s) - start )
 	[ $$spent -le $(BUDGET_$(subst $(space),_,$(2))) ] || echo "stage $(2): over budget"; exit $$status
 space := $(subst ,, )
 
-.PHONY: all gds extract switch lef lib verilog macro block paths icarus views test pytest signoff signoff-library pending clean
+.PHONY: all gds extract switch lef lib verilog macro block paths compare-extracted icarus views test pytest signoff signoff-library pending clean
 .DELETE_ON_ERROR:
 
 all: gds extract lef lib verilog macro block
@@ -118,6 +118,13 @@ build/central/yolt_central.gds: build/central/yolt_central.odb flow/stream.py fl
 # slowest path of the central block in ngspice at both corners, against the block's timing report
 paths: build/central/yolt_central.odb $(EXTRACTED) | $(VENV)/stamp
 	$(PYTHON) -m yolt.paths --run-dir build/paths
+
+# our cells against the kit's cells extracted from its own layout, reported only and outside make test
+KIT_COMPARED := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__or2_1 sky130_fd_sc_hd__maj3_1
+
+compare-extracted: $(EXTRACTED) | $(VENV)/stamp
+	$(SIGNOFF) extract signoff/yolt.toml $(KIT_COMPARED) --to build/compare/kit_extracted --out build/compare/kit_extracted/signoff
+	$(PYTHON) -m yolt.compare --extracted-kit build/compare/kit_extracted
 
 # Icarus testbench of the central block's adder on the committed cell models
 # The result line decides, since vvp also ends with status 0 when the bench runs out of events without one.

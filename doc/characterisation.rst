@@ -270,6 +270,26 @@ from ``make lib`` as run by ``make test``.
      - 439 ns
      - 40.1 us
      - 46.7 us
+   * - ``yolt_inv_4``, A to Y
+     - 31.1 ns
+     - 33.0 ns
+     - 3.48 us
+     - 3.30 us
+   * - ``yolt_buf_2``, A to X
+     - 99.9 ns
+     - 110 ns
+     - 10.3 us
+     - 12.4 us
+   * - ``yolt_th12_1``, A to Y
+     - 104 ns
+     - 176 ns
+     - 10.7 us
+     - 20.0 us
+   * - ``yolt_th12_1``, B to Y
+     - 96.9 ns
+     - 159 ns
+     - 10.2 us
+     - 18.4 us
 
 .. list-table::
    :header-rows: 1
@@ -304,6 +324,26 @@ from ``make lib`` as run by ``make test``.
      - A 4.10 fF, B 4.86 fF, C 4.65 fF, D 4.50 fF
      - 4.10 pW
      - 0.30 fW
+   * - ``yolt_inv_4``
+     - 7.99 um2
+     - A 6.60 fF
+     - 8.57 pW
+     - 0.37 fW
+   * - ``yolt_buf_2``
+     - 6.39 um2
+     - A 1.95 fF
+     - 6.43 pW
+     - 0.28 fW
+   * - ``yolt_th12_1``
+     - 6.39 um2
+     - A 1.75 fF, B 1.63 fF
+     - 3.12 pW
+     - 0.15 fW
+   * - ``yolt_tie_1``
+     - 3.20 um2
+     -
+     - 0.000002 pW
+     - 0.0059 fW
 
 The cells use 1.11 um pfets against 0.42 um lvt nfets, as wide as the row allows above the three poly contact rows.
 ``yolt_th34w2_1`` needs a fourth row for its 26 fets, so its pfets are 0.74 um. The NULL to DATA delay ratio at tt, from
@@ -365,17 +405,28 @@ State node drive
 
 A floating Z that leakage happens to hold in place passes every timed check, and at -40 C a floating Z does not move
 at all. ``make switch`` runs ``python -m yolt.switch`` on the extracted netlist of every cell with logic and needs no
-simulation. For each settled state of ``yolt/logic.py`` it sets the inputs, the held Y and the level of Z, takes each
-nfet as on when its gate is high and each pfet as on when its gate is low, and follows on channels from Z and from Y.
-A state fails when the node reaches no rail, both rails, the wrong rail or another driven net. Z is found as the one
-internal net that gates the output stage, and any other internal gate net has no level, so the check fails on it.
+simulation. For each settled state of ``yolt/logic.py`` it sets the inputs, the output and the level of Z, takes each
+nfet as on when its gate is high and each pfet as on when its gate is low, and follows on channels from Z and from the
+output. A state fails when the node reaches no rail, both rails, the wrong rail or another driven net. Z is found as
+the one internal net that gates the output stage, in a cell that holds and in a combinational cell with an output
+inverter, such as TH12 and BUF_2. Any other internal gate net has no level, so the check fails on it.
 Where RST drives Y, as in TH22N, Z keeps the level that the threshold networks give it, so a reset state with A = B =
 1 has Z low under a low Y. Resistors of an RC extraction join the pieces of a net, and a device model that the check
 does not know fails it.
 
-All 52 settled states of the five cells with logic pass, in well under a second for the whole library in CI runs V and
-W. The review's surviving TH34w2 mutant fails in A = 1, B = C = D = 0 with Y low, and the HOLD DATA cut of TH22 fails
+All 60 settled states of the eight cells with logic pass, in well under a second. The five central cells had 52 of
+them in CI runs V and W. The review's surviving TH34w2 mutant fails in A = 1, B = C = D = 0 with Y low, and the HOLD DATA cut of TH22 fails
 in both states with one input high and Y high, each with Z reported as floating (design review M1 and R2).
+
+Drive strengths
+---------------
+
+INV_4 has four nfet fingers of 0.42 um and four pfet fingers of 1.11 um, and the output stage of BUF_2 two of each,
+against one of each in INV_1. Their output resistance is therefore a quarter and a half of INV_1's, so the delay that
+each femtofarad of load adds should be a quarter and a half of INV_1's. ``tests/test_drive.py`` takes that slope from
+the Liberty tables between the two heaviest loads at the second slew, for both edges at both corners, and holds the
+ratio to INV_1's within 25% of 4 and 2. The committed tables give 4.00 and 2.00 at both corners, against INV_1's
+6.53 ns/fF rising and 6.13 ns/fF falling at tt, and 769 ns/fF and 563 ns/fF at ss.
 
 Reset cells
 -----------

@@ -92,6 +92,54 @@ paper's Table III. Cells that the table does not have follow without a paper fig
      -
      -
      - 26
+   * -
+     - ``yolt_inv_4``
+     -
+     -
+     -
+     - 8
+   * -
+     - ``yolt_buf_2``
+     -
+     -
+     -
+     - 6
+   * -
+     - ``yolt_th12_1``
+     -
+     -
+     -
+     - 6
+   * -
+     - ``yolt_tie_1``
+     -
+     -
+     -
+     - 2
+   * -
+     - ``yolt_fill_1``
+     -
+     -
+     -
+     - 0
+   * -
+     - ``yolt_fill_2``
+     -
+     -
+     -
+     - 0
+   * -
+     - ``yolt_fill_4``
+     -
+     -
+     -
+     - 0
+   * -
+     - ``yolt_fill_8``
+     -
+     -
+     -
+     - 0
 
 Each of our four networks is a plain MOS network, so our counts grow with the number of inputs. The tap cell has no
 devices.
@@ -198,6 +246,27 @@ arcs and is left out.
      -
      - 439
      - 46228
+   * -
+     - ``yolt_inv_4``
+     -
+     -
+     -
+     - 32
+     - 3390
+   * -
+     - ``yolt_buf_2``
+     -
+     -
+     -
+     - 105
+     - 11330
+   * -
+     - ``yolt_th12_1``
+     -
+     -
+     -
+     - 140
+     - 15320
 
 Against the kit's cells
 -----------------------
@@ -246,5 +315,49 @@ junction areas while ours are extracted, which favours the kit in that figure. O
 against the 14 of ``maj3_1`` and loses in area by a wide margin.
 
 ``tests/test_compare.py`` fails when a loss is missing from ``signoff/pending``, when a listed row is no longer a loss,
-and when the table here differs from what the command prints now. It also holds our inverter's delays and energy to
+and when the table above differs from what the command prints now. It also holds our inverter's delays and energy to
 its Liberty tables at the same point.
+
+Against the kit's extracted cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan also sets our cells beside the kit's cells as extracted from the kit's own layout, and we only report that
+study. ``signoff extract`` takes the kit's cells by name, reads them from the kit's GDS and extracts them with the
+settings it uses for ours, so that both sides carry wiring capacitance and junction areas. We write them into
+``build/compare/kit_extracted/``, outside the repository, with
+
+::
+
+   signoff extract signoff/yolt.toml sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__or2_1 sky130_fd_sc_hd__maj3_1 \
+       --to build/compare/kit_extracted --out build/compare/kit_extracted/signoff
+
+The study then runs as above, one ngspice session per corner with the same input sequences, index point and
+definitions, and only the kit's netlists change. The areas are the same LEF sizes.
+
+``python -m yolt.compare --extracted-kit build/compare/kit_extracted``
+
+.. table:: Our cells against the kit's extracted cells
+
+   ===============  ==========  ========  ============  ============  ===========  ==========  =========  =========  =============
+   our cell         kit cell    corner    delay ours    delay kit     energy ours  energy kit  area ours  area kit   ours loses in
+   ===============  ==========  ========  ============  ============  ===========  ==========  =========  =========  =============
+   ``yolt_inv_1``   ``inv_1``   tt 25 C   47.0 ns fall  772 ns rise   0.396 fJ     0.464 fJ    3.20 um2   3.75 um2   none
+   ``yolt_inv_1``   ``inv_1``   ss -40 C  5.20 us rise  2.36 ms rise  0.395 fJ     0.463 fJ    3.20 um2   3.75 um2   none
+   ``yolt_th12_1``  ``or2_1``   tt 25 C   176 ns fall   3.28 us fall  1.59 fJ      1.37 fJ     6.39 um2   6.26 um2   energy, area
+   ``yolt_th12_1``  ``or2_1``   ss -40 C  20.0 us fall  9.90 ms fall  1.52 fJ      1.37 fJ     6.39 um2   6.26 um2   energy, area
+   ``yolt_th23_1``  ``maj3_1``  tt 25 C   377 ns fall   2.25 us rise  3.43 fJ      1.80 fJ     19.18 um2  10.01 um2  energy, area
+   ``yolt_th23_1``  ``maj3_1``  ss -40 C  43.6 us fall  5.30 ms fall  3.25 fJ      1.50 fJ     19.18 um2  10.01 um2  energy, area
+   ===============  ==========  ========  ============  ============  ===========  ==========  =========  =========  =============
+
+The kit's SPICE netlists give each transistor only its width and length, and the kit's models then take zero drain and
+source junction area. Extraction adds those junctions and the wiring capacitance to every node, which makes each kit
+cell 1.3 to 2.0 times as slow and raises its energy per cycle 1.8 to 3.4 times. Our inverter then uses less energy
+than ``inv_1`` at both corners, while ``yolt_th12_1`` and ``yolt_th23_1`` still lose in energy. Our own figures come
+from the same netlists as above, and only the session's shared time steps move them, so that the inverter's ss delay
+rounds to 5.20 us here against 5.21 us above.
+
+These figures gate nothing. The ``compare:`` rows of ``signoff/pending`` come from the first table alone, and a loss in
+this one sets no row. The kit's extraction is not part of ``make test``, so CI does not run this study. Its test in
+``tests/test_compare.py`` only checks that the command fails, with the extraction command in its message, when a kit
+netlist is missing. No test compares this table with the command's output, so after a change to our cells we run the
+extraction and the command again and replace the table.

@@ -122,6 +122,13 @@ def test_command_fails_without_the_kit(tmp_path, capsys):
     assert "there is no kit netlist" in capsys.readouterr().err
 
 
+def test_command_fails_without_the_kit_extraction(tmp_path, capsys):
+    assert compare.main(["--extracted-kit", str(tmp_path), "yolt_inv_1"]) == 1
+    error = capsys.readouterr().err
+    assert f"there is no extracted kit netlist {tmp_path}/sky130_fd_sc_hd__inv_1.spice" in error
+    assert f"signoff extract signoff/yolt.toml sky130_fd_sc_hd__inv_1 --to {tmp_path} --out {tmp_path}/signoff" in error
+
+
 # hand calculations
 
 @pytest.mark.parametrize("corner", CORNERS)

@@ -15,7 +15,8 @@ TT = (ROOT / "lib/yolt_tt_0p50v_25c.lib").read_text()
 SS = (ROOT / "lib/yolt_ss_0p50v_n40c.lib").read_text()
 
 # MOS cards counted in cells/CELL.cdl, which is written by hand
-HAND_COUNTS = {"yolt_inv_1": 2, "yolt_th22_1": 12, "yolt_th22n_1": 14, "yolt_tap_1": 0}
+HAND_COUNTS = {"yolt_inv_1": 2, "yolt_th22_1": 12, "yolt_th22n_1": 14, "yolt_tap_1": 0, "yolt_tie_1": 2,
+               "yolt_fill_1": 0, "yolt_fill_2": 0, "yolt_fill_4": 0, "yolt_fill_8": 0}
 
 
 @pytest.fixture(scope="module")
@@ -73,6 +74,18 @@ def test_adder_core_is_two_carries_and_two_sums():
 def test_other_cards_fail(case, message):
     with pytest.raises(results.ResultsError, match=message):
         results.device_count(CASES / case, "yolt_th22_1")
+
+
+@pytest.mark.parametrize("card, counted", [("Rfloat0 vnb_ 0 1e15", True), ("Rfloat0 vnb_ 0 1e12", False),
+                                           ("Rfloat0 vnb_ VGND 1e15", False)])
+def test_only_the_extractors_floating_tie_is_passed_over(tmp_path, card, counted):
+    netlist = tmp_path / "yolt_fill_1.spice"
+    netlist.write_text(f".subckt yolt_fill_1 VGND VNB VPB VPWR\nCw0 VGND vnb_ 1e-16\n{card}\n.ends yolt_fill_1\n")
+    if counted:
+        assert results.device_count(netlist, "yolt_fill_1") == 0
+    else:
+        with pytest.raises(results.ResultsError, match="neither a MOS device nor a parasitic capacitor"):
+            results.device_count(netlist, "yolt_fill_1")
 
 
 def test_missing_netlist_fails(tmp_path):

@@ -99,8 +99,9 @@ def test_card_outside_the_subcircuit_fails():
         switch.read(CASES / "switch_th22_top_level.spice", "yolt_th22_1")
 
 
+# n2 gates the output stage and so is taken as Z, while n1 has no level of its own.
 def test_inner_gate_net_without_a_level_fails():
-    with pytest.raises(switch.SwitchError, match="no level on gate net n1 n2"):
+    with pytest.raises(switch.SwitchError, match="no level on gate net n1$"):
         findings(CASES / "switch_inv_three_stages.spice", "yolt_inv_1")
 
 

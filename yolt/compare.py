@@ -1,6 +1,6 @@
 """Our INV_1, TH12 and TH23 against the kit's inv_1, or2_1 and maj3_1 in delay, energy per cycle and area.
 
-python -m yolt.compare [--pending] [--kit FOLDER] [CELL ...]
+python -m yolt.compare [--pending | --extracted-kit FOLDER] [--kit FOLDER] [CELL ...]
 """
 
 import argparse
@@ -110,10 +110,24 @@ def area(path, name):
     return width * height
 
 
-def sides(pair, root=ROOT, kit=KIT):
-    """(ours, the kit's) for one pair, each checked before any simulation."""
+def extracted_netlist(folder, name):
+    path = Path(folder) / f"{name}.spice"
+    if not path.is_file():
+        raise CompareError(f"there is no extracted kit netlist {path}; write it with "
+                           f"signoff extract signoff/yolt.toml {name} --to {folder} --out {Path(folder) / 'signoff'}")
+    return path
+
+
+def sides(pair, root=ROOT, kit=KIT, extracted=None):
+    """(ours, the kit's) for one pair, each checked before any simulation.
+
+    The kit's cell is its SPICE netlist, or when extracted names a folder, the netlist that signoff extract wrote there.
+    """
     name = KIT_PREFIX + pair.kit
-    kit_netlist = Path(kit) / "spice/sky130_fd_sc_hd.spice"
+    if extracted is None:
+        kit_netlist = Path(kit) / "spice/sky130_fd_sc_hd.spice"
+    else:
+        kit_netlist = extracted_netlist(extracted, name)
     theirs = Side(name, kit_netlist, kit_ports(kit_netlist, name), pair.kit_output,
                   area(Path(kit) / "lef/sky130_fd_sc_hd.lef", name))
     netlist = Path(root) / "build/extracted" / f"{pair.cell}.spice"
@@ -146,12 +160,13 @@ def rung_windows(corner):
     return [(window * 3 ** k, step * 3 ** k) for k in range(RUNGS)]
 
 
-def deck(corner, checked, kit, folder):
+def deck(corner, checked, folder):
     """The session of one corner: every pair's two cells driven by the same input sources."""
     slew, load = point(corner)
+    kit_files = sorted({str(theirs.netlist.resolve()) for _, theirs in checked.values()})
     ours_files = sorted({str(ours.netlist.resolve()) for ours, _ in checked.values()})
     lines = [f"* yolt kit comparison at {corner.name}", f".lib {MODELS} {corner.process}",
-             f".include {(Path(kit) / 'spice/sky130_fd_sc_hd.spice').resolve()}", *(f".include {file}" for file in ours_files),
+             *(f".include {file}" for file in kit_files + ours_files),
              f".option seed=1 {OPTIONS}", f".temp {corner.temp:g}",
              f".param vdd={corner.vdd:g} ramp={slew / (UPPER - LOWER):.6g} window=1u"]
     pulse = "pwl(0 0 {window-ramp/2} 0 {window+ramp/2} {vdd} {2*window-ramp/2} {vdd} {2*window+ramp/2} 0)"
@@ -202,10 +217,10 @@ def events(corner, window, time, output, supplies):
     return level, found
 
 
-def run_corner(corner, checked, kit, folder, minutes=20):
+def run_corner(corner, checked, folder, minutes=20):
     """{cell: {"ours": figures, "kit": figures}} at one corner, from one ngspice session."""
     folder.mkdir(parents=True, exist_ok=True)
-    duts = deck(corner, checked, kit, folder)
+    duts = deck(corner, checked, folder)
     try:
         ngspice(folder, minutes)
     except CharacteriseError as error:
@@ -248,16 +263,16 @@ def run_corner(corner, checked, kit, folder, minutes=20):
     return figures
 
 
-def study(pairs, root=ROOT, kit=KIT, folder=None, corners=tuple(CORNERS)):
+def study(pairs, root=ROOT, kit=KIT, folder=None, corners=tuple(CORNERS), extracted=None):
     """{cell: {corner: {"ours": figures, "kit": figures}}}, one ngspice session per corner, two at a time."""
     # The pairs of a session share its time steps, so a figure moves by up to 0.4% with the pairs run beside it.
-    # The table in the results document and the rows of signoff/pending come from a run of every pair.
-    checked = {pair.cell: sides(pair, root, kit) for pair in pairs}
+    # The tables in the results document and the rows of signoff/pending come from a run of every pair.
+    checked = {pair.cell: sides(pair, root, kit, extracted) for pair in pairs}
     if not checked:
         raise CompareError("no cells to compare")
-    folder = Path(folder or Path(root) / "build/compare")
+    folder = Path(folder or Path(root) / ("build/compare" if extracted is None else "build/compare/extracted"))
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {name: pool.submit(run_corner, CORNERS[name], checked, kit, folder / name) for name in corners}
+        jobs = {name: pool.submit(run_corner, CORNERS[name], checked, folder / name) for name in corners}
         found = {name: job.result() for name, job in jobs.items()}
     return {cell: {name: found[name][cell] for name in corners} for cell in checked}
 
@@ -309,7 +324,7 @@ def simple_table(title, header, rows):
     return "\n".join([f".. table:: {title}", "", rule, text(header), rule, *map(text, rows), rule])
 
 
-def table(results):
+def table(results, title="Our cells against the kit's"):
     header = ["our cell", "kit cell", "corner", "delay ours", "delay kit", "energy ours", "energy kit", "area ours",
               "area kit", "ours loses in"]
     rows = []
@@ -323,24 +338,32 @@ def table(results):
                          f"{duration(ours['delay'])} {ours['edge']}", f"{duration(theirs['delay'])} {theirs['edge']}",
                          energy(ours["energy"]), energy(theirs["energy"]), f"{ours['area']:.2f} um2", f"{theirs['area']:.2f} um2",
                          ", ".join(worse) or "none"])
-    return simple_table("Our cells against the kit's", header, rows)
+    return simple_table(title, header, rows)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m yolt.compare")
     parser.add_argument("cells", nargs="*", default=list(PAIRS))
     parser.add_argument("--kit", type=Path, default=KIT, help="the kit library folder, with spice/ and lef/")
-    parser.add_argument("--pending", action="store_true", help="print the rows of signoff/pending instead of the table")
+    output = parser.add_mutually_exclusive_group()
+    output.add_argument("--pending", action="store_true", help="print the rows of signoff/pending instead of the table")
+    output.add_argument("--extracted-kit", type=Path, metavar="FOLDER",
+                        help="compare with the kit's cells that signoff extract wrote into FOLDER, reported only")
     args = parser.parse_args(argv)
     try:
         unknown = [cell for cell in args.cells if cell not in PAIRS]
         if unknown:
             raise CompareError(f"no kit counterpart for {' '.join(unknown)}")
-        results = study([PAIRS[cell] for cell in args.cells], kit=args.kit)
+        results = study([PAIRS[cell] for cell in args.cells], kit=args.kit, extracted=args.extracted_kit)
     except (CompareError, OSError, ValueError) as error:
         print(f"compare: {error}", file=sys.stderr)
         return 1
-    print("\n".join(pending_rows(results)) if args.pending else table(results))
+    if args.pending:
+        print("\n".join(pending_rows(results)))
+    elif args.extracted_kit is not None:
+        print(table(results, "Our cells against the kit's extracted cells"))
+    else:
+        print(table(results))
     return 0
 
 

@@ -15,6 +15,8 @@ from .flip import cards
 
 ROOT = Path(__file__).resolve().parent.parent
 MOS_MODELS = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8")
+# signoff extract ties a net that nothing drives, such as the wells of a cell with no devices, to ground through 1e15
+FLOATING_TIE = re.compile(r"Rfloat\d+\s+\S+\s+0\s+1e15", re.I)
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?(meg|[tgkmunpfa])?", re.I)
 
 # The neuron-MOS paper's figures, 0.35 um at 3.3 V: ordinary, THmn with C-nuMOS, blocked THmn with nuMOS
@@ -65,6 +67,8 @@ def device_count(path, cell):
                 raise ResultsError(f"{cell}: line {at}: {words[0]} is a {words[5]}, not one of our MOS models")
             count += 1
         elif current is not None and head[0] == "c" and len(words) == 4 and NUMBER.fullmatch(words[3]):
+            continue
+        elif current is not None and FLOATING_TIE.fullmatch(line):
             continue
         else:
             raise ResultsError(f"{cell}: line {at}: neither a MOS device nor a parasitic capacitor: {line!r}")

@@ -1,4 +1,4 @@
-* An inverter of three stages, whose inner gate nets n1 and n2 the switch-level check gives no level
+* An inverter of three stages: n2 gates the output stage and is taken as Z, and n1 gets no level
 .subckt yolt_inv_1 A VGND VNB VPB VPWR Y
 Xn1 n1 A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 Xp1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.11 l=0.15
