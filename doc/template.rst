@@ -260,3 +260,11 @@ either side, and a gap filled with them no longer splits the N-well (design revi
 With ``yolt_inv_1`` and ``yolt_tap_1`` beside them, the five cells pass signoff's drc, abutment, lvs, pex and lef
 checks in a configuration that includes ``signoff/yolt.limits.toml``, and the abutment check also passes with all six
 central cells. Original compares the TIE only, because the fills have no device.
+
+The fill cells' LEF gives them the class CORE SPACER, as placers expect of fill cells, and every other row cell CORE.
+``signoff/yolt.toml`` judges the TIE by ``benches/tie.sp`` in place of logic and arcs. The bench ramps VPWR up in 1 us
+with 97.656 fF, the heaviest load of the grid, on each output, waits 2 ms, and prints the largest distance of HI from
+VPWR and of LO from VGND over the next 1 ms. The rows ``tie_hi_held`` and ``tie_lo_held`` hold both under 1 mV at tt
+and ss and at -40, 25 and 125 C. In a scratch run of the same deck with the lightest load of the grid, 1 fF, LO rose
+to about 187 mV at the end of the supply ramp before the nfet pulled it back, at tt 25 C and at ss -40 C. A TIE that
+holds an RST low should therefore see some load, or RST should be held by its driver until the supply has settled.
