@@ -34,7 +34,7 @@ BUDGET_block := 8
 BUDGET_icarus := 1
 BUDGET_pytest := 109
 BUDGET_signoff_central := 489
-BUDGET_signoff_library := 600
+BUDGET_signoff_library := 75
 
 # Each stage prints its wall time beside its budget.
 stage = @start=$$(date +%s); $(1); status=$$?; spent=$$(( $$(date +%s) - start )); \

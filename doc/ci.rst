@@ -3,9 +3,9 @@ Continuous integration
 
 CI runs ``bash .ci/run`` on a fresh clone. It checks that the chip machine's tools and the sky130A kit are in place,
 makes the Python venv of ``requirements.txt``, and then runs ``make test``. It rebuilds every view from source, places
-and routes the central block, runs the Icarus testbench and pytest, and signs off the central cells and block with
-``signoff run signoff/central.toml``. Each stage prints its wall time beside its budget, and the run closes with its
-total against the budget of the central stage.
+and routes the central block, runs the Icarus testbench and pytest, signs off the central cells and block with
+``signoff run signoff/central.toml`` and then the whole library with ``signoff run signoff/yolt.toml``. Each stage
+prints its wall time beside its budget, and the run closes with its total against the plan's 45 minutes.
 
 Budget
 ------
@@ -17,9 +17,11 @@ planted faults, have 15 minutes. The remaining cells, the full macro and ``signo
 have 17, and phase 2 has 13. A stage over its budget prints so, and an overrun in the slower run is a ``miss:`` row in
 ``signoff/pending``.
 
-The stage budgets below live in the ``Makefile`` and in ``.ci/run``. They still add up to the 25 minutes that an
-earlier plan gave the central stage, and the central stage takes longer than its 15 minutes today
-(``miss:ci_budget_central``). They are split again once the characteriser is faster and every check runs only once.
+The stage budgets below live in the ``Makefile`` and in ``.ci/run``. Apart from the library stage they still add up
+to the 25 minutes that an earlier plan gave the central stage, while the central stage takes longer than its 15
+minutes today (``miss:ci_budget_central``). They are split again once the characteriser is faster and every check
+runs only once. The remaining cells of build step 3 share the build stages with the central cells, so their cost shows
+in those stages, and ``signoff/yolt.toml`` has a stage of its own.
 
 .. list-table:: Central stage on 2 cores
    :header-rows: 1
@@ -30,12 +32,14 @@ earlier plan gave the central stage, and the central stage takes longer than its
      - runs J to M
      - runs V, W
      - runs at review
+     - runs Z3, Z4
      - main cost
    * - setup
      - 11 s
      - 8 to 10 s
      - 9 to 10 s
      - 8 s
+     - 13 s
      - 13 s
      - the venv and its pinned packages
    * - layout
@@ -44,6 +48,7 @@ earlier plan gave the central stage, and the central stage takes longer than its
      - 49 to 56 s
      - 18 to 19 s
      - 32, 36 s
+     - 14, 15 s
      - the routing tries of ``yolt_th34w2_1``
    * - extraction
      - 5 s
@@ -51,34 +56,39 @@ earlier plan gave the central stage, and the central stage takes longer than its
      - 2 to 4 s
      - 3 s
      -
-     - ``signoff extract`` of six cells
+     - 7 s
+     - ``signoff extract`` of 14 cells
    * - switch
      - 1 s
      -
      -
      - 0 s
      -
-     - the switch-level check of five cells, well under a second
+     - 0 s
+     - the switch-level check of eight cells, well under a second
    * - abstracts
      - 3 s
      - 2 to 3 s
      - 2 s
      - 2 s
      -
-     - LEF of six cells
+     - 5 s
+     - LEF of 14 cells
    * - characterisation
      - 842 s
      - 708 to 785 s
      - 745 to 837 s
      - 707 to 711 s
      - 912 s
-     - 40 ngspice sessions, 1400 to 1547 s of CPU in runs A to F
+     - 1209, 1217 s
+     - 54 ngspice sessions, 2387 to 2415 s of CPU in runs Z3 and Z4
    * - verilog
      - 1 s
      - 0 to 1 s
      - 0 s
      - 0 s
      -
+     - 0, 1 s
      -
    * - block
      - 8 s
@@ -86,6 +96,7 @@ earlier plan gave the central stage, and the central stage takes longer than its
      - 5 to 6 s
      - 4 to 5 s
      -
+     - 9, 10 s
      - detailed routing of the central block, about 4 s
    * - icarus
      - 1 s
@@ -93,6 +104,7 @@ earlier plan gave the central stage, and the central stage takes longer than its
      - 0 s
      - 0 s
      -
+     - 0 s
      - the adder testbench, well under a second
    * - pytest
      - 109 s
@@ -100,21 +112,34 @@ earlier plan gave the central stage, and the central stage takes longer than its
      - 72 to 77 s
      - 81 to 83 s
      - 114, 122 s
-     - the noise bench runs of ``tests/test_noise_hold.py``, two settling runs of the characteriser, and the network
-       that ``yolt.stack`` cannot wire in ``tests/test_stack.py``
+     - 170, 158 s
+     - the noise bench runs of ``tests/test_noise_hold.py``, two settling runs of the characteriser, the tt path of
+       ``tests/test_paths.py`` and the kit comparison of ``tests/test_compare.py`` (about 22 s each), and the three
+       networks that ``yolt.stack`` cannot wire in ``tests/test_stack.py`` (about 40 s together)
    * - signoff central
      - 489 s
      - 419 to 479 s
      - 439 to 481 s
      - 413 to 421 s
      - 700 s
+     - 773, 779 s
      - ``faults`` 259 to 314 s, ``arcs`` and ``spec`` 136 to 189 s each, ``logic`` 92 to 168 s, ``routed`` 9 to 73 s
+   * - signoff library
+     - 75 s
+     -
+     -
+     -
+     -
+     - 67, 68 s
+     - ``signoff run signoff/yolt.toml`` on all 14 cells. Its ``logic`` and ``arcs`` took 49 and 65 s in run Z3,
+       against 286 and 302 s in signoff central just before on the same cells
    * - total
-     - 1500 s
+     - 2700 s
      - 1297 to 1350 s
      - 1338 to 1460 s
      - 1244 to 1245 s
      - 1653 s
+     - 2268, 2272 s
      -
 
 Runs A to F are three pairs of runs of ``bash .ci/run`` on clean clones of main, each with an empty ``HOME`` and
@@ -157,6 +182,12 @@ other under ``taskset -c 4,5``, so each had two cores of its own and shared the 
    * - at review
      - main at the review of the switch-level check
      - 1653 s, and a second run that failed in pytest
+   * - Z1, Z2
+     - 3528438, which mends the review's findings
+     - 2183 s, 2199 s, with other work on the machine's other cores
+   * - Z3, Z4
+     - 042d922, which adds INV_4, BUF_2, TH12, TIE, the FILL cells and ``signoff/yolt.toml``
+     - 2268 s, 2272 s
 
 Runs J to W ran in the same way. The commits between A and F left every simulation as it was, and so did those between
 J and W. Signoff central ran past its first budget of 465 s in runs E and F, so 30 s moved from characterisation to
@@ -177,6 +208,15 @@ green in 1653 s, with layout, pytest and signoff central over their budgets. The
 that then bounded the CPU time of a refusal in ``tests/test_stack.py``, after setup, layout, characterisation (with 1793
 s of CPU) and pytest had each run past its budget. That test now bounds the count of routing tries alone. Each stage
 over its budget in these runs is a ``miss:ci_stage_*`` row in ``signoff/pending`` with its figure, and so is the total.
+
+Runs Z1 and Z2 ran as the earlier pairs, while other builds and simulations used the machine's other four cores,
+so their times are not comparable and only their verdicts count. Runs Z3 and Z4 ran alone. Both were green, at 37.8
+and 37.9 minutes, inside the plan's 45. The layout stage fell to 14 and 15 s with the faster refusals of
+``yolt.stack``, while setup, extraction, abstracts, characterisation, block, pytest and signoff central ran over their
+budgets, and the central cells' own characterisation took 2176 s of CPU
+in run Z3 against 1400 to 1547 s in runs A to F. The new cells add 213 s of CPU to characterisation and 67 to 68 s
+for ``signoff/yolt.toml``. Each stage over its budget in run Z4, the slower, is a ``miss:ci_stage_*`` row in
+``signoff/pending`` with its figure.
 
 Where the time goes
 -------------------

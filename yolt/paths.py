@@ -188,7 +188,7 @@ def deck(corner, phase, block, capacitance, extracted, probes):
     lines += [f"v{port.lower()} {port.lower()} 0 {vdd * level:g}" for port, level in SUPPLIES.items()]
     supply = {port: port.lower() for port in SUPPLIES}
 
-    # sources through the timing's driver; each source is the inverse of its port
+    # sources, each through the timing's driver and so the inverse of its port
     # The operands stand from the start under reset, and drop while ki still holds the input register in DATA.
     launch = {"data": phase, "null": 2.5 * phase}
     for port in inputs:
