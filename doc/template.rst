@@ -161,8 +161,8 @@ names X, as the kit's buffers do.
      - 6.394 um2
      - 1
 
-The areas are the lvs figures of ``signoff run`` with the checks drc, abutment, lvs, pex, lef and original, on a
-configuration that lists these three cells with ``yolt_inv_1`` and ``yolt_tap_1``. All six checks pass.
+The areas are the lvs figures of ``signoff run signoff/yolt.toml``, in which drc, abutment, lvs, pex, lef and
+original pass on all three, in CI runs Z3 and Z4 of ``doc/ci.rst``.
 
 A pin normally takes the router's mcon on a contact column that lies on a vertical track. A one-gate cell has no such
 column, because its end contacts lie 25 nm off the tracks. In such a placement each pin runs along a row on a met1
@@ -257,9 +257,9 @@ either side, and a gap filled with them no longer splits the N-well (design revi
      - 8
      - 12.787 um2
 
-With ``yolt_inv_1`` and ``yolt_tap_1`` beside them, the five cells pass signoff's drc, abutment, lvs, pex and lef
-checks in a configuration that includes ``signoff/yolt.limits.toml``, and the abutment check also passes with all six
-central cells. Original compares the TIE only, because the fills have no device.
+The five cells pass signoff's drc, abutment, lvs, pex and lef checks in ``signoff run signoff/yolt.toml``, beside
+every other cell of the library, in CI runs Z3 and Z4. Original compares the TIE only, because the fills have no
+device.
 
 The fill cells' LEF gives them the class CORE SPACER, as placers expect of fill cells, and every other row cell CORE.
 ``signoff/yolt.toml`` judges the TIE by ``benches/tie.sp`` in place of logic and arcs. The bench ramps VPWR up in 1 us
