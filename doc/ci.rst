@@ -188,6 +188,9 @@ other under ``taskset -c 4,5``, so each had two cores of its own and shared the 
    * - Z3, Z4
      - 042d922, which adds INV_4, BUF_2, TH12, TIE, the FILL cells and ``signoff/yolt.toml``
      - 2268 s, 2272 s
+   * - Z5
+     - e938cbe, which changes only documents and budgets
+     - 2298 s
 
 Runs J to W ran in the same way. The commits between A and F left every simulation as it was, and so did those between
 J and W. Signoff central ran past its first budget of 465 s in runs E and F, so 30 s moved from characterisation to
@@ -215,8 +218,10 @@ and 37.9 minutes, inside the plan's 45. The layout stage fell to 14 and 15 s wit
 ``yolt.stack``, while setup, extraction, abstracts, characterisation, block, pytest and signoff central ran over their
 budgets, and the central cells' own characterisation took 2176 s of CPU
 in run Z3 against 1400 to 1547 s in runs A to F. The new cells add 213 s of CPU to characterisation and 67 to 68 s
-for ``signoff/yolt.toml``. Each stage over its budget in run Z4, the slower, is a ``miss:ci_stage_*`` row in
-``signoff/pending`` with its figure.
+for ``signoff/yolt.toml``. Run Z5 ran alone under ``taskset -c 0,1`` on the commit that recorded runs Z3 and Z4, and was
+green in 2298 s, with 12 s of setup, 7 s of abstracts, 1192 s of characterisation, 188 s of pytest, 818 s of signoff
+central and 49 s of signoff library. Each stage over its budget in runs Z3 to Z5 is a ``miss:ci_stage_*`` row in
+``signoff/pending`` with its slowest figure.
 
 Where the time goes
 -------------------
