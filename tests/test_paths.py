@@ -192,6 +192,12 @@ def test_report_that_stops_after_a_startpoint_fails(tmp_path):
         paths.read_report(report)
 
 
+def test_missing_extracted_cell_fails(block, tmp_path):
+    report, netlist, capacitance = block
+    with pytest.raises(PathError, match="there is no extracted netlist"):
+        paths.deck("tt", 1e-6, netlist, capacitance, tmp_path, ["s1"])
+
+
 def test_missing_waves_fail(tmp_path):
     with pytest.raises(PathError, match="there is no simulation output"):
         paths.read_waves(tmp_path / "waves.txt", ["ack"])

@@ -4,16 +4,14 @@ python -m yolt.paths [--corners tt ss] [--run-dir DIR]
 """
 
 import argparse
-import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from .characterise import CORNERS, GMIN, MODELS, SUPPLIES
+from .characterise import CORNERS, GMIN, MODELS, SUPPLIES, CharacteriseError, netlist_ports, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCK = "yolt_central"
@@ -163,11 +161,10 @@ def read_spef(path):
 
 
 def subcircuit_ports(path, cell):
-    text = Path(path).read_text() if Path(path).is_file() else ""
-    found = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
-    if not found:
-        raise PathError(f"there is no .subckt {cell} in {path}; run make extract")
-    return found[1].split()
+    try:
+        return netlist_ports(Path(path), cell)
+    except CharacteriseError as error:
+        raise PathError(str(error)) from None
 
 
 # deck
@@ -285,12 +282,11 @@ def run(corner, paths, block, capacitance, extracted, folder):
     text, launch = deck(corner, phase, block, capacitance, extracted, probes)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error|could not find a valid modelname|aborted", result.stdout + result.stderr,
-                                           re.M | re.I):
-        raise PathError(f"ngspice failed in {folder}; see {folder / 'ngspice.log'}")
+    # The whole block at ss runs about 20 s, so ten minutes only bounds a hung run.
+    try:
+        ngspice(folder, minutes=10)
+    except CharacteriseError as error:
+        raise PathError(str(error)) from None
     time, waves = read_waves(folder / "waves.txt", probes)
     level = CORNERS[corner].vdd / 2
     return {wave: compare(nodes[wave], time, waves, launch[wave], phase, level) for wave in WAVES.values()}
