@@ -84,6 +84,14 @@ rising arc, makes the measured edge, walks to the side state of the falling arc 
 the rise and the fall of an arc share a transient. Where an input has several side states, the table holds the slowest
 at each grid point.
 
+In a reset cell some side states of RST hold nothing, since RST alone sets the output. Such an arc comes first in
+its transient, which then starts from that state's operating point. In ``yolt_th22d_1`` the net t above the pull-ups
+floats while RST is high and keeps the charge of the walk that led there. With A = B = 0 at tt, a 270 ns RST slew
+and 1 fF, Y fell 493 ns after RST when RST had been high for 0.86 us, one window of the walk, 512 ns after 5 us, 526
+ns after 50 us and 527 ns from the operating point, in hand decks beside the failed ``arcs`` item of ``signoff run
+signoff/yolt.toml`` that found the walked figure 6.7% fast. A combinational cell drives every node in every state and
+keeps its order.
+
 .. list-table:: Measurements
    :header-rows: 1
 
@@ -246,10 +254,20 @@ from ``make lib`` as run by ``make test``.
      - 28.9 us
      - 24.0 us
    * - ``yolt_th22n_1``, RST to Y
-     - 126 ns
+     - 128 ns
      - 64.7 ns
-     - 14.6 us
+     - 15.1 us
      - 6.02 us
+   * - ``yolt_th22d_1``, A to Y
+     - 245 ns
+     - 345 ns
+     - 26.7 us
+     - 39.8 us
+   * - ``yolt_th22d_1``, RST to Y
+     - 160 ns
+     - 400 ns
+     - 16.0 us
+     - 47.3 us
    * - ``yolt_th23_1``, A to Y
      - 301 ns
      - 373 ns
@@ -260,6 +278,16 @@ from ``make lib`` as run by ``make test``.
      - 328 ns
      - 28.1 us
      - 38.5 us
+   * - ``yolt_th33_1``, A to Y
+     - 368 ns
+     - 390 ns
+     - 41.7 us
+     - 45.0 us
+   * - ``yolt_th33_1``, C to Y
+     - 383 ns
+     - 346 ns
+     - 42.6 us
+     - 40.9 us
    * - ``yolt_th34w2_1``, A to Y
      - 318 ns
      - 511 ns
@@ -319,6 +347,16 @@ from ``make lib`` as run by ``make test``.
      - A 5.62 fF, B 5.34 fF, C 3.27 fF
      - 4.37 pW
      - 0.21 fW
+   * - ``yolt_th22d_1``
+     - 15.98 um2
+     - A 3.21 fF, B 3.51 fF, RST 1.66 fF
+     - 3.66 pW
+     - 0.17 fW
+   * - ``yolt_th33_1``
+     - 15.98 um2
+     - A 3.64 fF, B 3.53 fF, C 3.26 fF
+     - 5.01 pW
+     - 0.22 fW
    * - ``yolt_th34w2_1``
      - 23.98 um2
      - A 4.10 fF, B 4.86 fF, C 4.65 fF, D 4.50 fF
@@ -348,7 +386,8 @@ from ``make lib`` as run by ``make test``.
 The cells use 1.11 um pfets against 0.42 um lvt nfets, as wide as the row allows above the three poly contact rows.
 ``yolt_th34w2_1`` needs a fourth row for its 26 fets, so its pfets are 0.74 um. The NULL to DATA delay ratio at tt, from
 the table above, is 0.99 for TH22 on A, 0.83 for TH22N on A, 1.24 for TH23 on A, whose GOTO NULL stack is three pfets
-deep, and 1.61 for TH34w2 on A, whose stack is four deep of the narrower pfets. Wider pfets would need a taller row or
+deep, and 1.61 for TH34w2 on A, whose stack is four deep of the narrower pfets. TH22D's ratio is 1.41 on A, since its
+reset pfet makes GOTO NULL three deep, and TH33's is 1.06 on A, with three-deep stacks on both sides. Wider pfets would need a taller row or
 pfets split into fingers, which the width of the cell does not allow for TH34w2. In ``signoff run signoff/central.toml`` every delay, slew,
 capacitance, energy and leakage item of ``arcs`` passes at both corners.
 
@@ -357,6 +396,11 @@ the held states A = 1, B = 0 and A = 0, B = 1. That is 1.3 times the assert dela
 column above) at both corners, so a pulse no longer than the published assert delay would leave the cell back in DATA,
 as review case 3 found on the schematic. The least pulse grows with the slew of RST, to 2.81 us at tt and 320 us at ss
 at the last slew, so Liberty gives it as a table over the slew.
+
+The least RST pulse of ``yolt_th22d_1`` at the first slew is 96.3 ns at tt and 9.09 us at ss, set by the held state
+A = 1, B = 0, and it grows to 2.96 us and 338 us at the last slew. That is 0.71 and 0.68 times the assert delay at the
+first slew and lightest load (136 ns and 13.4 us), so unlike TH22N a pulse that ends before Y has risen already leaves
+the cell in DATA.
 
 Hold time of the state node
 ---------------------------
@@ -395,10 +439,23 @@ then every input but the fewest that still hold DATA falls, and we time Y from t
      -
      -
      - 700 us
+   * - ``yolt_th22d_1``
+     - 164.5 us
+     - none in 2 ms
+     - none in 2 ms
+     - 500 us
+   * - ``yolt_th33_1``
+     - 178 us
+     - 0.483 us
+     - none in 2 ms
+     - 600 us
 
 ``step_ns`` is at least three times the 25 C flip, rounded up to the next 100 us. The intact cells held in every run.
 The extracted TH22 flips about twice as late as the plan's schematic figure of 66 us, so the plan's 300 us start would
-have been too short. At -40 C no cut cell flipped within the window, as design review R2 expects.
+have been too short. At -40 C no cut cell flipped within the window, as design review R2 expects. The cut TH22D does
+not flip at 125 C either, because the off nfet of its reset also leaks Z toward VGND. With that nfet also removed from
+a copy of the extracted netlist, ``python -m yolt.flip yolt_th22d_1 --temp 125 --netlist COPY`` timed the flip at
+0.396 us.
 
 State node drive
 ----------------
@@ -436,3 +493,14 @@ that a pulse must change for good, one ngspice session walks the slews of the gr
 the pulse width eight times for each. RST is the sum of a rising and a falling ramp, so that a pulse shorter than its
 edges keeps their shape. The widest over the held states is published as the ``min_pulse_width`` of RST in Liberty,
 indexed by its slew, and the entry at the second slew as ``$width`` in the Verilog model (review case 3).
+
+``yolt_th22n_1`` resets to NULL, so its pulse search starts from the states that hold DATA with one input high and
+counts a width as enough when Y ends low. ``yolt_th22d_1`` resets to DATA, so its search starts from the states that
+hold NULL with one input high and counts a width as enough when Y ends high. Each session first raises every input to
+the level that the held output needs, then sets the held vector. A search fails when even the widest pulse leaves the
+cell where it was, when the narrowest already holds, when it is given no slews, and when the netlist has no RST pin.
+
+``tests/test_pulse.py`` checks the published width of ``yolt_th22d_1`` at tt and the first slew against two runs of
+a deck written by hand, ``tests/cases/th22d_pulse.sp``, which holds one copy of the cell on A alone and one on B
+alone. A pulse 5% narrower than the published width, below the search's lower bound, must leave at least one copy in
+NULL, and a pulse 2% wider must leave both in DATA.

@@ -55,7 +55,7 @@ paper's Table III. Cells that the table does not have follow without a paper fig
      - 16
      - 6
      - 8
-     - not built yet
+     - 16
    * - TH44
      - ``yolt_th44_1``
      - 20
@@ -140,8 +140,14 @@ paper's Table III. Cells that the table does not have follow without a paper fig
      -
      -
      - 0
+   * -
+     - ``yolt_th22d_1``
+     -
+     -
+     -
+     - 14
 
-Each of our four networks is a plain MOS network, so our counts grow with the number of inputs. The tap cell has no
+Each of our threshold networks is a plain MOS network, so our counts grow with the number of inputs. The tap cell has no
 devices.
 
 Delays
@@ -209,8 +215,8 @@ arcs and is left out.
      - 400
      - 197
      - 348
-     - not built yet
-     - not built yet
+     - 387
+     - 43828
    * - TH44
      - ``yolt_th44_1``
      - 535
@@ -267,6 +273,13 @@ arcs and is left out.
      -
      - 140
      - 15320
+   * -
+     - ``yolt_th22d_1``
+     -
+     -
+     -
+     - 299
+     - 33614
 
 Against the kit's cells
 -----------------------

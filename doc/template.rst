@@ -131,6 +131,14 @@ Each time is ``time.process_time`` around one ``stack.build`` call, run by ``bui
 its own on an 8-core machine, three runs per network with up to two networks at a time. Without the shortcuts and the
 filed shapes the same networks took 70 to 81 s, 170 to 190 s and 235 to 247 s of CPU.
 
+TH33 and TH22D
+~~~~~~~~~~~~~~
+
+``yolt_th33_1`` and ``yolt_th22d_1`` are drawn the same way, each in 10 sites (15.984 um2). TH33 routes at its 49th
+try. TH22D puts RST at the left end of its gate order, because with Z there none of the first 60 orders routes within
+the 320 tries, while with RST there the 39th try does. Its RST gates an nfet from Z to VGND and a pfet from VPWR to the
+net t, the common top of GOTO NULL and HOLD NULL, so that GOTO NULL is three pfets deep.
+
 Inverter, buffer and completion gate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

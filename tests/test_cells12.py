@@ -4,17 +4,19 @@ import klayout.db as db
 import pytest
 
 from yolt import template as t
-from yolt.cells import yolt_buf_2, yolt_inv_4, yolt_th12_1
+from yolt.cells import yolt_buf_2, yolt_inv_4, yolt_th12_1, yolt_th22d_1, yolt_th33_1
 from yolt.pcells import LAYERS
 
 ROOT = Path(__file__).resolve().parent.parent
 LI_AREA = 56100     # li.6, in nm2
 
-# Sites, signal pins and the (nfet, pfet) counts of each device list in the issue, counted by hand.
+# Sites as drawn when each cell landed, its signal pins, and the (nfet, pfet) counts of its networks counted by hand
 CELLS = {
     "yolt_th12_1": (yolt_th12_1, 4, {"A", "B", "Y"}, (3, 3)),
     "yolt_inv_4": (yolt_inv_4, 5, {"A", "Y"}, (4, 4)),
     "yolt_buf_2": (yolt_buf_2, 4, {"A", "X"}, (3, 3)),
+    "yolt_th22d_1": (yolt_th22d_1, 10, {"A", "B", "RST", "Y"}, (7, 7)),
+    "yolt_th33_1": (yolt_th33_1, 10, {"A", "B", "C", "Y"}, (8, 8)),
 }
 
 

@@ -100,7 +100,7 @@ module yolt_th22n_1 (Y, A, B, RST);
   specify
     (A => Y) = (257.5800, 213.1600);
     (B => Y) = (260.0200, 223.7000);
-    (RST => Y) = (125.9800, 64.7300);
+    (RST => Y) = (127.9500, 64.7180);
     $width(posedge RST, 104.3800);
   endspecify
 endmodule

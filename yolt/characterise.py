@@ -382,7 +382,7 @@ def pulse_states(gate):
             and gate.next(state.vector, gate.reset_level) == gate.reset_level]
 
 
-def reset_pulse(name, corner, root=ROOT, minutes=30):
+def reset_pulse(name, corner, root=ROOT, minutes=30, cases=None):
     """The shortest RST pulse, 50% to 50%, that leaves the cell in its reset state from each held state, at each slew.
 
     One ngspice session per held state walks the slews of the grid at the lightest load and, for each, bisects the
@@ -392,12 +392,16 @@ def reset_pulse(name, corner, root=ROOT, minutes=30):
     gate = logic.GATES[name]
     netlist = root / "build/extracted" / f"{name}.spice"
     ports = netlist_ports(netlist, name)
+    if not gate.reset or gate.reset not in ports:
+        raise CharacteriseError(f"{netlist} has no reset pin {gate.reset or 'at all'} on {name}")
+    if not corner.slews:
+        raise CharacteriseError(f"the pulse search of {name} has no slews at {corner.name}")
     load = corner.loads[0]
     longest = max(corner.slews) / (UPPER - LOWER)
     settle, scale = corner.window(max(corner.slews), load), corner.base + corner.per_farad * load
     high_bound = 40 * scale + 2 * longest
     at = gate.inputs.index(gate.reset)
-    cases = pulse_states(gate)
+    cases = pulse_states(gate) if cases is None else cases
     if not cases:
         raise CharacteriseError(f"{name} has no held state that a reset pulse changes")
     widths = {slew: [] for slew in corner.slews}
@@ -405,7 +409,8 @@ def reset_pulse(name, corner, root=ROOT, minutes=30):
         folder = root / "build/characterise" / corner.name / f"{name}.pulse{k}"
         folder.mkdir(parents=True, exist_ok=True)
 
-        # DATA, then the held vector, then the pulse, then a long look for the output coming back
+        # every input at the held output's level, then the held vector, then the pulse, then a long look for the
+        # output coming back
         data, held, pulse = settle, 2 * settle, 3 * settle
         stop = pulse + high_bound + 20 * scale + longest
         lines = [f"* yolt least RST pulse of {name} at {corner.name} from {state.vector}", f".lib {MODELS} {corner.process}",
@@ -418,8 +423,9 @@ def reset_pulse(name, corner, root=ROOT, minutes=30):
                 lines.append(f"v{pin.lower()}_down {node(pin)}_down 0 pwl(0 0 {{{pulse:.6g}+width-ramp/2}} 0 "
                              f"{{{pulse:.6g}+width+ramp/2}} {{-vdd}})")
             else:
-                points = ["0 0", f"{data - longest / 2:.6g} 0", f"{data + longest / 2:.6g} {{vdd}}",
-                          f"{held - longest / 2:.6g} {{vdd}}", f"{held + longest / 2:.6g} {{vdd*{state.vector[n]}}}"]
+                points = ["0 0", f"{data - longest / 2:.6g} 0", f"{data + longest / 2:.6g} {{vdd*{state.output}}}",
+                          f"{held - longest / 2:.6g} {{vdd*{state.output}}}",
+                          f"{held + longest / 2:.6g} {{vdd*{state.vector[n]}}}"]
                 lines.append(f"v{pin.lower()} {node(pin)} 0 pwl({' '.join(points)})")
         lines += [f"cload y 0 {load:g}", f"xdut {' '.join(node(port) for port in ports)} {name}"]
 
@@ -433,7 +439,7 @@ def reset_pulse(name, corner, root=ROOT, minutes=30):
                         "alterparam width = $&middle", "reset", f"tran {step:.6g} {stop:.6g} 0 {step * 4:.6g}",
                         f"meas tran before find v(y) at={pulse - longest:.6g}", f"meas tran after find v(y) at={stop:.6g}",
                         "set held = $&before", "set result = $&after", "setplot const",
-                        f"if $result lt {corner.vdd / 2:g}", "let high = middle", "else", "let low = middle", "end", "end",
+                        f"if $result {'gt' if gate.reset_level else 'lt'} {corner.vdd / 2:g}", "let high = middle", "else", "let low = middle", "end", "end",
                         f"let low{n} = low", f"let high{n} = high", f"print low{n} high{n}", "echo before = $held"]
         control += ["quit", ".endc", ".end"]
         (folder / "deck.sp").write_text("\n".join(lines + control) + "\n")
@@ -445,6 +451,8 @@ def reset_pulse(name, corner, root=ROOT, minutes=30):
             low, high = float(low[-1]), float(high[-1])
             if high >= high_bound * 0.999 or high / low > 1.05:
                 raise CharacteriseError(f"the pulse search of {name} did not close in on a width ({low:g} to {high:g} s)")
+            if low <= high_bound / 1000 * 1.001:
+                raise CharacteriseError(f"the least pulse of {name} is below the search's span ({high:g} s)")
             widths[slew].append({"vector": list(state.vector), "low": low, "high": high})
         befores = [float(value) for value in re.findall(r"^before = (\S+)", log, re.M)]
         if len(befores) != len(corner.slews) or any(abs(value - corner.vdd * state.output) > 0.1 * corner.vdd for value in befores):

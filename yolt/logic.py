@@ -16,6 +16,7 @@ class Gate:
     expression: str = ""              # Liberty function of a combinational cell
     reset: str = ""                   # an active-high input that forces the output to reset_level
     reset_level: int = 0
+    reset_node: str = "Y"              # the node that the reset pulls, Y (TH22N) or the state node Z (TH22D)
     output: str = "Y"
 
     @property
@@ -39,6 +40,8 @@ class Gate:
     def state_node(self, vector, output):
         """The level of the state node Z, the output inverter's input, in a settled state."""
         levels = dict(zip(self.inputs, vector))
+        if self.reset and levels[self.reset] and self.reset_node == "Z":
+            return 1 - self.reset_level
         if self.reset and levels[self.reset]:
             # TH22N's reset drives Y and leaves Z to the threshold networks, which see the held Y.
             vector = tuple(0 if pin == self.reset else level for pin, level in levels.items())
@@ -90,6 +93,8 @@ GATES = {
     "yolt_buf_2": Gate("yolt_buf_2", ("A",), combinational=lambda vector: vector[0], expression="A", output="X"),
     # TH12 needs no hold, since one high input is both its threshold and its release.
     "yolt_th12_1": Gate("yolt_th12_1", ("A", "B"), combinational=lambda vector: max(vector), expression="A | B"),
+    "yolt_th22d_1": Gate("yolt_th22d_1", ("A", "B", "RST"), threshold=2, reset="RST", reset_level=1, reset_node="Z"),
+    "yolt_th33_1": Gate("yolt_th33_1", ("A", "B", "C"), threshold=3),
 }
 
 # Cells with outputs and no inputs: each output's constant level
@@ -170,26 +175,43 @@ def quiet_toggles(gate, pin):
 
 
 def sequences(gate):
-    """One sequence per input and per pair of side states: a quiet toggle, then the rise case, then the fall case."""
+    """One sequence per input and per pair of side states: a quiet toggle, then the rise case, then the fall case.
+
+    In a cell that holds, a case whose side state is forced goes first instead, from that state's operating point. A
+    node that floats in such a state keeps the charge of the walk that led there for microseconds, as the top of
+    TH22D's pull-ups does in reset, and its edge is slowest from the operating point. A combinational cell drives every
+    node in every state, so its order is left as it is.
+    """
     table, found = arcs(gate), []
-    start = forced(gate)[0]
+    start, settled = forced(gate)[0], set(forced(gate)) if gate.holds else set()
     for pin in gate.inputs:
         rises, falls = table.get((pin, 1), []), table.get((pin, 0), [])
         quiet = quiet_toggles(gate, pin)
+        at = gate.inputs.index(pin)
         for n in range(max(len(rises), len(falls))):
-            vectors, marks, hushed, state = [start.vector], {}, {}, start
+            cases = [case[n % len(case)] for case in (rises, falls) if case]
+            head = next((arc for arc in cases if arc.start in settled), None)
+            if head is not None:
+                cases.remove(head)
+            state = start if head is None else head.start
+            vectors, marks, hushed = [state.vector], {}, {}
+
+            def measure(arc):
+                vectors.extend(path(gate, state, arc.start))
+                vectors.append(flip(arc.start.vector, at))
+                marks[len(vectors) - 1] = arc
+                return State(vectors[-1], arc.output_edge)
+
+            if head is not None:
+                state = measure(head)
             if quiet and n == 0:
-                vectors += path(gate, state, quiet)
-                at = gate.inputs.index(pin)
+                vectors.extend(path(gate, state, quiet))
                 for edge in (1 - quiet.vector[at], quiet.vector[at]):
                     vectors.append(flip(vectors[-1], at))
                     hushed[len(vectors) - 1] = (pin, edge)
                 state = quiet
-            for arc in [case[n % len(case)] for case in (rises, falls) if case]:
-                vectors += path(gate, state, arc.start)
-                vectors.append(flip(arc.start.vector, gate.inputs.index(pin)))
-                marks[len(vectors) - 1] = arc
-                state = State(vectors[-1], arc.output_edge)
+            for arc in cases:
+                state = measure(arc)
             found.append(Sequence(vectors, marks, hushed))
     return found
 

@@ -18,7 +18,9 @@ YOLT is a row library of NULL Convention Logic threshold gates with hysteresis (
 | `yolt_inv_1` | Y = !A | 2 |
 | `yolt_th22_1` | TH22 on A and B, with hysteresis | 7 |
 | `yolt_th22n_1` | TH22 whose RST forces NULL | 8 |
+| `yolt_th22d_1` | TH22 whose RST forces DATA | 10 |
 | `yolt_th23_1` | TH23 on A, B and C, with hysteresis | 12 |
+| `yolt_th33_1` | TH33 on A, B and C, with hysteresis | 10 |
 | `yolt_th34w2_1` | TH34w2 on A (weighted 2), B, C and D, with hysteresis | 15 |
 | `yolt_th12_1` | TH12, A or B, the completion gate | 4 |
 | `yolt_inv_4` | Y = !A, four times INV_1's drive | 5 |
@@ -27,7 +29,7 @@ YOLT is a row library of NULL Convention Logic threshold gates with hysteresis (
 | `yolt_fill_1`, `_2`, `_4`, `_8` | no devices, keeps wells, implants and rails across a row gap | 1, 2, 4, 8 |
 | `yolt_tap_1` | ties VPB to VPWR and VNB to VGND, and fills gaps in the central block | 1 |
 
-`yolt_inv_1`, `yolt_th22_1`, `yolt_th22n_1`, `yolt_tie_1`, the FILL cells and `yolt_tap_1` have hand-placed layout modules. `yolt_th23_1`, `yolt_th34w2_1`, `yolt_th12_1`, `yolt_inv_4` and `yolt_buf_2` are drawn by `yolt/stack.py` from their transistor networks: it finds a gate order that both strips can follow and wires the nets on li1 and met1, and refuses a network after 320 routing tries. `yolt_th34w2_1` uses 0.74 um pfets, which leaves room for a fourth li1 row between the strips. The cells still to come are listed under `brief:` in `signoff/pending`. `doc/template.rst` gives the template and `doc/design_review.rst` the findings of the design review and how each is covered.
+`yolt_inv_1`, `yolt_th22_1`, `yolt_th22n_1`, `yolt_tie_1`, the FILL cells and `yolt_tap_1` have hand-placed layout modules. `yolt_th23_1`, `yolt_th33_1`, `yolt_th34w2_1`, `yolt_th22d_1`, `yolt_th12_1`, `yolt_inv_4` and `yolt_buf_2` are drawn by `yolt/stack.py` from their transistor networks: it finds a gate order that both strips can follow and wires the nets on li1 and met1, and refuses a network after 320 routing tries. `yolt_th34w2_1` uses 0.74 um pfets, which leaves room for a fourth li1 row between the strips. The cells still to come are listed under `brief:` in `signoff/pending`. `doc/template.rst` gives the template and `doc/design_review.rst` the findings of the design review and how each is covered.
 
 ## Tools
 
