@@ -33,9 +33,11 @@ BUDGET_characterisation := 842
 BUDGET_verilog := 1
 BUDGET_block := 8
 BUDGET_icarus := 1
+BUDGET_datasheets := 30
 BUDGET_pytest := 109
 BUDGET_signoff_central := 489
 BUDGET_signoff_library := 75
+BUDGET_status_check := 2
 
 # Each stage prints its wall time beside its budget.
 stage = @start=$$(date +%s); $(1); status=$$?; spent=$$(( $$(date +%s) - start )); \
@@ -43,10 +45,11 @@ stage = @start=$$(date +%s); $(1); status=$$?; spent=$$(( $$(date +%s) - start )
 	[ $$spent -le $(BUDGET_$(subst $(space),_,$(2))) ] || echo "stage $(2): over budget"; exit $$status
 space := $(subst ,, )
 
-.PHONY: all gds extract switch lef lib verilog macro block paths compare-extracted icarus views test pytest signoff signoff-library pending clean
+.PHONY: all gds extract switch lef lib verilog macro block datasheets status status-check paths compare-extracted icarus views test \
+	pytest signoff signoff-library pending clean
 .DELETE_ON_ERROR:
 
-all: gds extract lef lib verilog macro block
+all: gds extract lef lib verilog macro block datasheets
 
 $(VENV)/stamp: requirements.txt
 	$(PYTHON_BASE) -m venv --system-site-packages $(VENV)
@@ -89,6 +92,23 @@ verilog: $(VERILOG)
 
 $(VERILOG) &: build/lib/yolt_tt_0p50v_25c.lib yolt/verilog.py yolt/logic.py | $(VENV)/stamp
 	$(PYTHON) -m yolt.verilog $< build/verilog $(MODELS)
+
+# datasheet pages from the committed views, compared with doc/cells/ by signoff's rebuilt check
+DATASHEETS := $(CELLS:%=build/datasheets/%.rst) build/datasheets/index.rst
+
+datasheets: $(DATASHEETS)
+
+$(DATASHEETS) &: $(GDS) $(EXTRACTED) $(wildcard lib/*.lib lef/*.lef) doc/cells/status.csv signoff/pending yolt/datasheet.py \
+		| $(VENV)/stamp
+	$(PYTHON) -m yolt.datasheet pages --out build/datasheets $(CELLS)
+
+# The pages' sign-off status comes from the reports that signoff run leaves, so it is written after a run and checked
+# after the runs of make test.
+status:
+	$(PYTHON) -m yolt.datasheet status --out doc/cells/status.csv $(CELLS)
+
+status-check:
+	$(PYTHON) -m yolt.datasheet status --check doc/cells/status.csv $(CELLS)
 
 # central block: netlist, place and route, timing and stream
 macro: build/macro/yolt_central.v
@@ -136,11 +156,12 @@ icarus:
 	grep -qx 'adder bench: 8 handshakes, PASS' build/icarus/adder.log
 
 # copy the rebuilt views into the committed ones
-views: lef lib verilog macro
+views: lef lib verilog macro datasheets
 	cp $(LEF) lef/
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
 	cp build/macro/yolt_central.v macro/
+	cp $(DATASHEETS) $(wildcard build/datasheets/*.png) doc/cells/
 
 test:
 	$(call stage,$(MAKE) --no-print-directory gds,layout)
@@ -151,9 +172,11 @@ test:
 	$(call stage,$(MAKE) --no-print-directory verilog,verilog)
 	$(call stage,$(MAKE) --no-print-directory block,block)
 	$(call stage,$(MAKE) --no-print-directory icarus,icarus)
+	$(call stage,$(MAKE) --no-print-directory datasheets,datasheets)
 	$(call stage,$(MAKE) --no-print-directory pytest,pytest)
 	$(call stage,$(MAKE) --no-print-directory signoff,signoff central)
 	$(call stage,$(MAKE) --no-print-directory signoff-library,signoff library)
+	$(call stage,$(MAKE) --no-print-directory status-check,status check)
 	@$(MAKE) --no-print-directory pending
 
 # Workers take whole files, so that the signoff runs of one file never share a folder.

@@ -4,8 +4,10 @@ Continuous integration
 CI runs ``bash .ci/run`` on a fresh clone. It checks that the chip machine's tools and the sky130A kit are in place,
 makes the Python venv of ``requirements.txt``, and then runs ``make test``. It rebuilds every view from source, places
 and routes the central block, runs the Icarus testbench and pytest, signs off the central cells and block with
-``signoff run signoff/central.toml`` and then the whole library with ``signoff run signoff/yolt.toml``. Each stage
-prints its wall time beside its budget, and the run closes with its total against the plan's 45 minutes.
+``signoff run signoff/central.toml`` and then the whole library with ``signoff run signoff/yolt.toml``, whose
+``rebuilt`` check also compares the datasheet pages. It ends by checking the pages' sign-off status against the reports
+of both runs. Each stage prints its wall time beside its budget, and the run closes with its total against the plan's
+45 minutes.
 
 Budget
 ------
@@ -106,6 +108,14 @@ in those stages, and ``signoff/yolt.toml`` has a stage of its own.
      -
      - 0 s
      - the adder testbench, well under a second
+   * - datasheets
+     - 30 s
+     -
+     -
+     -
+     -
+     -
+     - 16 pages, drawn by KLayout and plotted by matplotlib, 15.7 s on one core of the 8-core machine
    * - pytest
      - 109 s
      - 58 to 64 s
@@ -133,6 +143,14 @@ in those stages, and ``signoff/yolt.toml`` has a stage of its own.
      - 67, 68 s
      - ``signoff run signoff/yolt.toml`` on all 14 cells. Its ``logic`` and ``arcs`` took 49 and 65 s in run Z3,
        against 286 and 302 s in signoff central just before on the same cells
+   * - status check
+     - 2 s
+     -
+     -
+     -
+     -
+     -
+     - the pages' sign-off status against the reports of both runs, 0.7 s on one core of the 8-core machine
    * - total
      - 2700 s
      - 1297 to 1350 s
@@ -191,6 +209,9 @@ other under ``taskset -c 4,5``, so each had two cores of its own and shared the 
    * - Z5
      - e938cbe, which changes only documents and budgets
      - 2298 s
+   * - Z8
+     - 9c9829d, which adds TH22D and TH33
+     - 2231 s
 
 Runs J to W ran in the same way. The commits between A and F left every simulation as it was, and so did those between
 J and W. Signoff central ran past its first budget of 465 s in runs E and F, so 30 s moved from characterisation to
@@ -222,6 +243,12 @@ for ``signoff/yolt.toml``. Run Z5 ran alone under ``taskset -c 0,1`` on the comm
 green in 2298 s, with 12 s of setup, 7 s of abstracts, 1192 s of characterisation, 188 s of pytest, 818 s of signoff
 central and 49 s of signoff library. Each stage over its budget in runs Z3 to Z5 is a ``miss:ci_stage_*`` row in
 ``signoff/pending`` with its slowest figure.
+
+TH22D and TH33 add 16 sessions to characterisation. In a ``make lib`` of all 16 cells with 8 jobs on the 8-core
+machine, which took 3180 s of CPU, ``yolt_th22d_1`` took 468 s of CPU, 163 s of it in its two pulse searches, and
+``yolt_th33_1`` 259 s. Run Z8 ran alone under ``taskset -c 0,1`` on the commit that added them and was green in 2231
+s, with 14 s of setup, 1346 s of characterisation (2680 s of CPU), 143 s of pytest, 619 s of signoff central and 69 s
+of signoff library.
 
 Where the time goes
 -------------------
