@@ -13,40 +13,56 @@ CELLS := $(CENTRAL) yolt_inv_4 yolt_buf_2 yolt_th12_1 yolt_tie_1 $(FILLS) yolt_t
 LOGIC := yolt_inv_1 yolt_th22_1 yolt_th22n_1 yolt_th23_1 yolt_th34w2_1 yolt_inv_4 yolt_buf_2 yolt_th12_1 yolt_th22d_1 \
 	yolt_th33_1
 MODELS := $(LOGIC) yolt_tie_1 $(FILLS)
+OTHERS := $(filter-out $(CENTRAL),$(CELLS))
 JOBS ?= $(shell nproc)
 LAYOUT := yolt/pcells.py yolt/row.py yolt/stack.py yolt/wiring.py yolt/template.py yolt/gds.py yolt/cells/__init__.py
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/yolt_site.lef
-EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+CENTRAL_LEF := $(CENTRAL:%=build/lef/%.lef) build/lef/yolt_site.lef
+CENTRAL_EXTRACTED := $(CENTRAL:%=build/extracted/%.spice)
+OTHER_EXTRACTED := $(OTHERS:%=build/extracted/%.spice)
+EXTRACTED := $(CENTRAL_EXTRACTED) $(OTHER_EXTRACTED)
 LIBS := build/lib/yolt_tt_0p50v_25c.lib build/lib/yolt_ss_0p50v_n40c.lib
 CENTRAL_LIBS := $(LIBS:build/lib/%=build/lib/central/%)
 VERILOG := $(MODELS:%=build/verilog/%.v)
 TECH_LEF := $(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef
 FLOW := flow/block.tcl flow/timing.tcl
 
-# Stage budgets in seconds on 2 cores, from doc/ci.rst
-BUDGET_layout := 30
-BUDGET_extraction := 5
-BUDGET_switch := 1
-BUDGET_abstracts := 3
-BUDGET_characterisation := 842
-BUDGET_verilog := 1
-BUDGET_block := 8
+# Budgets in seconds on 2 cores, from doc/ci.rst: the plan's three stages and the steps inside them
+BUDGET_central_stage := 900
+BUDGET_library_stage := 1020
+BUDGET_phase_2_stage := 780
+BUDGET_central_layout := 10
+BUDGET_central_extraction := 5
+BUDGET_central_switch := 1
+BUDGET_central_abstracts := 3
+BUDGET_central_characterisation := 330
+BUDGET_block := 10
 BUDGET_icarus := 1
-BUDGET_datasheets := 30
-BUDGET_pytest := 109
-BUDGET_signoff_central := 489
-BUDGET_signoff_library := 75
+BUDGET_signoff_central := 510
+BUDGET_library_layout := 15
+BUDGET_library_extraction := 5
+BUDGET_library_switch := 1
+BUDGET_library_abstracts := 3
+BUDGET_library_characterisation := 300
+BUDGET_verilog := 1
+BUDGET_datasheets := 25
+BUDGET_pytest := 150
+BUDGET_signoff_library := 100
 BUDGET_status_check := 2
 
-# Each stage prints its wall time beside its budget.
+# Each step prints its wall time beside its budget, and each of the plan's stages its total. The central stage counts
+# from CI_START where .ci/run sets it, so that it holds the venv's setup too.
 stage = @start=$$(date +%s); $(1); status=$$?; spent=$$(( $$(date +%s) - start )); \
 	echo "stage $(2): $$spent s, budget $(BUDGET_$(subst $(space),_,$(2))) s"; \
 	[ $$spent -le $(BUDGET_$(subst $(space),_,$(2))) ] || echo "stage $(2): over budget"; exit $$status
+plan_stage = @start=$${$(or $(3),STAGE_START):-$$(date +%s)}; $(MAKE) --no-print-directory $(1); status=$$?; \
+	spent=$$(( $$(date +%s) - start )); echo "$(2) stage: $$spent s, budget $(BUDGET_$(subst $(space),_,$(2))_stage) s"; \
+	[ $$spent -le $(BUDGET_$(subst $(space),_,$(2))_stage) ] || echo "$(2) stage: over budget"; exit $$status
 space := $(subst ,, )
 
-.PHONY: all gds extract switch lef lib verilog macro block datasheets status status-check paths compare-extracted icarus views test \
-	pytest signoff signoff-library pending clean
+.PHONY: all gds extract switch switch-central switch-library lef lib verilog macro block datasheets status status-check paths compare-extracted icarus views test \
+	central-stage library-stage phase-2-stage pytest signoff signoff-library pending clean
 .DELETE_ON_ERROR:
 
 all: gds extract lef lib verilog macro block datasheets
@@ -62,15 +78,24 @@ gds: $(GDS)
 build/gds/%.gds: yolt/cells/%.py $(LAYOUT) | $(VENV)/stamp
 	$(PYTHON) -m yolt.gds $* $@
 
-# extraction by signoff, for characterisation and benches
+# extraction by signoff, for characterisation and benches, the central cells first
 extract: $(EXTRACTED)
 
-$(EXTRACTED) &: $(GDS) $(CELLS:%=cells/%.cdl)
-	$(SIGNOFF) extract signoff/yolt.toml $(CELLS)
+$(CENTRAL_EXTRACTED) &: $(CENTRAL:%=build/gds/%.gds) $(CENTRAL:%=cells/%.cdl)
+	$(SIGNOFF) extract signoff/yolt.toml $(CENTRAL)
+
+$(OTHER_EXTRACTED) &: $(OTHERS:%=build/gds/%.gds) $(OTHERS:%=cells/%.cdl)
+	$(SIGNOFF) extract signoff/yolt.toml $(OTHERS)
 
 # switch-level check: every state node and output driven to one rail in every settled state
 switch: $(EXTRACTED) | $(VENV)/stamp
 	$(PYTHON) -m yolt.switch $(LOGIC)
+
+switch-central: $(CENTRAL_EXTRACTED) | $(VENV)/stamp
+	$(PYTHON) -m yolt.switch $(filter $(CENTRAL),$(LOGIC))
+
+switch-library: $(OTHER_EXTRACTED) | $(VENV)/stamp
+	$(PYTHON) -m yolt.switch $(filter-out $(CENTRAL),$(LOGIC))
 
 # abstracts, compared with the committed lef/ by signoff's rebuilt check
 lef: $(LEF)
@@ -82,11 +107,15 @@ build/lef/%.lef: build/gds/%.gds cells/%.cdl yolt/lef.py | $(VENV)/stamp
 	$(PYTHON) -m yolt.lef cell $* $< cells/$*.cdl $@
 
 # timing views, compared with the committed lib/ and verilog/ by signoff's rebuilt check
-# The central cells also get a library of their own, which signoff/central.toml judges.
+# The central cells get a library of their own first, which signoff/central.toml judges, and the whole library then
+# takes their results as that run left them.
 lib: $(LIBS)
 
-$(LIBS) $(CENTRAL_LIBS) &: $(EXTRACTED) $(LEF) yolt/characterise.py yolt/liberty.py yolt/logic.py | $(VENV)/stamp
-	$(PYTHON) -m yolt.characterise --jobs $(JOBS) --lib build/lib --central $(CENTRAL) -- $(CELLS)
+$(CENTRAL_LIBS) &: $(CENTRAL_EXTRACTED) $(CENTRAL_LEF) yolt/characterise.py yolt/liberty.py yolt/logic.py | $(VENV)/stamp
+	$(PYTHON) -m yolt.characterise --jobs $(JOBS) --lib build/lib/central $(CENTRAL)
+
+$(LIBS) &: $(CENTRAL_LIBS) $(EXTRACTED) $(LEF) | $(VENV)/stamp
+	$(PYTHON) -m yolt.characterise --jobs $(JOBS) --lib build/lib --stored $(CENTRAL) -- $(CELLS)
 
 verilog: $(VERILOG)
 
@@ -122,10 +151,10 @@ build/flow/template.tcl: yolt/template.py | $(VENV)/stamp
 	mkdir -p build/flow
 	$(PYTHON) -m yolt.template > $@
 
-build/central/yolt_central.odb &: flow/central.tcl $(FLOW) build/flow/template.tcl build/macro/yolt_central.v $(LEF) \
-		$(LIBS) yolt/taps.py
+build/central/yolt_central.odb &: flow/central.tcl $(FLOW) build/flow/template.tcl build/macro/yolt_central.v $(CENTRAL_LEF) \
+		$(CENTRAL_LIBS) yolt/taps.py
 	mkdir -p build/central
-	OUT=build/central MACRO_DIR=build/macro LEF_DIR=build/lef LIB_DIR=build/lib JOBS=$(JOBS) \
+	OUT=build/central MACRO_DIR=build/macro LEF_DIR=build/lef LIB_DIR=build/lib/central JOBS=$(JOBS) \
 		TEMPLATE=build/flow/template.tcl openroad -no_init -exit flow/central.tcl > build/central/flow.log 2>&1 \
 		|| { tail -30 build/central/flow.log; exit 1; }
 	grep -E '^(flow |taps:)' build/central/flow.log
@@ -133,8 +162,8 @@ build/central/yolt_central.odb &: flow/central.tcl $(FLOW) build/flow/template.t
 	$(PYTHON) -m yolt.taps build/central/placed.def --lef-dir build/lef
 	$(PYTHON) -m yolt.taps build/central/yolt_central.def --lef-dir build/lef
 
-build/central/yolt_central.gds: build/central/yolt_central.odb flow/stream.py flow/layers.map $(GDS)
-	$(PYTHON) flow/stream.py build/central/yolt_central.def build/gds $@ $(TECH_LEF) $(LEF)
+build/central/yolt_central.gds: build/central/yolt_central.odb flow/stream.py flow/layers.map $(CENTRAL:%=build/gds/%.gds)
+	$(PYTHON) flow/stream.py build/central/yolt_central.def build/gds $@ $(TECH_LEF) $(CENTRAL_LEF)
 
 # slowest path of the central block in ngspice at both corners, against the block's timing report
 paths: build/central/yolt_central.odb $(EXTRACTED) | $(VENV)/stamp
@@ -164,20 +193,36 @@ views: lef lib verilog macro datasheets
 	cp $(DATASHEETS) $(wildcard build/datasheets/*.png) doc/cells/
 
 test:
-	$(call stage,$(MAKE) --no-print-directory gds,layout)
-	$(call stage,$(MAKE) --no-print-directory extract,extraction)
-	$(call stage,$(MAKE) --no-print-directory switch,switch)
-	$(call stage,$(MAKE) --no-print-directory lef,abstracts)
-	$(call stage,$(MAKE) --no-print-directory lib,characterisation)
-	$(call stage,$(MAKE) --no-print-directory verilog,verilog)
+	$(call plan_stage,central-stage,central,CI_START)
+	$(call plan_stage,library-stage,library)
+	$(call plan_stage,phase-2-stage,phase 2)
+	@$(MAKE) --no-print-directory pending
+
+central-stage:
+	$(call stage,$(MAKE) --no-print-directory $(CENTRAL:%=build/gds/%.gds),central layout)
+	$(call stage,$(MAKE) --no-print-directory $(CENTRAL_EXTRACTED),central extraction)
+	$(call stage,$(MAKE) --no-print-directory switch-central,central switch)
+	$(call stage,$(MAKE) --no-print-directory $(CENTRAL_LEF),central abstracts)
+	$(call stage,$(MAKE) --no-print-directory $(CENTRAL_LIBS),central characterisation)
 	$(call stage,$(MAKE) --no-print-directory block,block)
 	$(call stage,$(MAKE) --no-print-directory icarus,icarus)
+	$(call stage,$(MAKE) --no-print-directory signoff,signoff central)
+
+library-stage:
+	$(call stage,$(MAKE) --no-print-directory gds,library layout)
+	$(call stage,$(MAKE) --no-print-directory $(OTHER_EXTRACTED),library extraction)
+	$(call stage,$(MAKE) --no-print-directory switch-library,library switch)
+	$(call stage,$(MAKE) --no-print-directory lef,library abstracts)
+	$(call stage,$(MAKE) --no-print-directory lib,library characterisation)
+	$(call stage,$(MAKE) --no-print-directory verilog,verilog)
 	$(call stage,$(MAKE) --no-print-directory datasheets,datasheets)
 	$(call stage,$(MAKE) --no-print-directory pytest,pytest)
-	$(call stage,$(MAKE) --no-print-directory signoff,signoff central)
 	$(call stage,$(MAKE) --no-print-directory signoff-library,signoff library)
 	$(call stage,$(MAKE) --no-print-directory status-check,status check)
-	@$(MAKE) --no-print-directory pending
+
+# Phase 2 has nothing built yet; its parts are the brief:phase2 rows of signoff/pending.
+phase-2-stage:
+	@echo "phase 2: nothing built yet"
 
 # Workers take whole files, so that the signoff runs of one file never share a folder.
 pytest: $(GDS) $(EXTRACTED) | $(VENV)/stamp

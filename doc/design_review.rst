@@ -237,7 +237,7 @@ and four were stopped after 15 CPU minutes of searching for a gate order.
      - A switch-level check of every extracted cell in every settled state of ``yolt/logic.py``, with no simulation and
        so at any temperature. It fails a state in which Z or Y has no on path to a rail, paths to both, or a path to the
        wrong one.
-     - ``make switch`` in ``make test``, and the ``[[fault]]`` entry ``th34w2_hold_null_switch`` with the patch
+     - ``make switch-central`` and ``make switch-library`` in ``make test``, and the ``[[fault]]`` entry ``th34w2_hold_null_switch`` with the patch
        ``tests/cases/th34w2_hold_null.patch``, which signoff's ``faults`` check finds caught. The entry
        ``th22_hold_cut_switch`` plants the HOLD DATA cut of R2 and is caught too.
    * - M2

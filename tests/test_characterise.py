@@ -1,3 +1,4 @@
+import functools
 import json
 import re
 import shutil
@@ -322,12 +323,21 @@ def arc_id(case):
     return f"{name}-{corner}-{pin}-{'rise' if edge else 'fall'}-{side}-{figure}"
 
 
+@functools.cache
+def compared(name, corner):
+    measured = baseline.measured(ROOT / "build/characterise", (name,), (corner,))
+    return baseline.compare(stored_baseline(), measured, (name,), (corner,))
+
+
+@functools.cache
+def stored_baseline():
+    return baseline.read(BASELINE)
+
+
 @pytest.mark.parametrize("case", ARCS, ids=arc_id)
 def test_points_against_baseline(case):
     name, corner, pin, edge, side, figure = case
-    stored = baseline.read(BASELINE)
-    measured = baseline.measured(ROOT / "build/characterise", (name,), (corner,))
-    result = baseline.compare(stored, measured, (name,), (corner,))
+    result = compared(name, corner)
     worst, where = result[name, corner, pin, edge, side, figure]
     assert not baseline.over(figure, worst), f"{figure} off by {100 * worst:.3g}% at slew {where[5]}, load {where[6]}"
 
@@ -400,7 +410,8 @@ def test_baseline_round_trip(tmp_path):
 
 def test_stored_baseline_is_whole():
     stored = baseline.read(BASELINE)
-    assert BASELINE.stat().st_size < 100_000
+    # every arc of the ten cells with logic, at both corners
+    assert BASELINE.stat().st_size < 400_000
     for name in baseline.CELLS:
         arcs = sum(len(found) for found in logic.arcs(logic.GATES[name]).values())
         for corner in characterise.CORNERS.values():
@@ -442,3 +453,69 @@ def test_garbled_points(tmp_path, text):
     (folder / "points.json").write_text(text)
     with pytest.raises(baseline.BaselineError):
         baseline.measured(tmp_path, ("yolt_inv_1",), ("tt",))
+
+
+# models: the kit's corner section less the families that no extracted cell uses
+
+def test_model_lines_hold_the_corner_parameters_and_fet_models():
+    lines = characterise.model_lines("ss")
+    assert any(line.endswith("continuous/parameters_fet_ss.spice") for line in lines)
+    assert any(line.endswith("continuous/models_fet.spice") for line in lines)
+    assert not any("models_bjt" in line or "corners/" in line for line in lines)
+
+
+def test_model_lines_of_a_missing_section(tmp_path):
+    library = tmp_path / "models.lib.spice"
+    library.write_text(".lib tt\n.include continuous/models_fet.spice\n.endl tt\n")
+    with pytest.raises(characterise.CharacteriseError, match="no section nokit"):
+        characterise.model_lines("nokit", library)
+    library.write_text(".lib tt\n.include continuous/models_bjt.spice\n.endl tt\n")
+    with pytest.raises(characterise.CharacteriseError, match="no continuous FET models"):
+        characterise.model_lines("tt", library)
+    with pytest.raises(characterise.CharacteriseError, match="cannot read"):
+        characterise.model_lines("tt", tmp_path / "missing.spice")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_fet_models_alone_against_the_whole_section(tmp_path, corner):
+    # The same operating point of the extracted TH22 with the kit's whole section and with the FET models alone
+    process = characterise.CORNERS[corner]
+    currents = {}
+    for name, models in (("whole", [f".lib {characterise.MODELS} {process.process}"]), ("fets", characterise.model_lines(process.process))):
+        folder = tmp_path / name
+        folder.mkdir()
+        lines = ["* one operating point", *models, f".include {EXTRACTED / 'yolt_th22_1.spice'}",
+                 f".option {characterise.OPTIONS}", f".temp {process.temp:g}", "vpwr vpwr 0 0.5", "vpb vpb 0 0.5",
+                 "vgnd vgnd 0 0", "vnb vnb 0 0", "va a 0 0.5", "vb b 0 0", "xdut a b vgnd vnb vpb vpwr y yolt_th22_1",
+                 ".nodeset v(y)=0.5 v(xdut.z)=0", ".control", "op", "print i(vpwr) v(y)", "quit", ".endc", ".end"]
+        (folder / "deck.sp").write_text("\n".join(lines) + "\n")
+        log = characterise.ngspice(folder, 2).read_text()
+        currents[name] = float(re.search(r"^i\(vpwr\)\s*=\s*(\S+)", log, re.M)[1])
+    assert currents["fets"] != 0
+    assert currents["fets"] == pytest.approx(currents["whole"], rel=1e-9)
+
+
+# stored results of an earlier run
+
+def test_stored_results_of_a_missing_cell(tmp_path):
+    with pytest.raises(characterise.CharacteriseError, match="no stored points"):
+        characterise.stored("yolt_th22_1", TT, root=tmp_path)
+
+
+def test_stored_results_of_another_cell(tmp_path):
+    folder = tmp_path / "build/characterise/tt"
+    (folder / "yolt_th22_1").mkdir(parents=True)
+    (folder / "yolt_th22_1/points.json").write_text(json.dumps({"cell": "yolt_th23_1", "corner": "tt", "points": []}))
+    with pytest.raises(characterise.CharacteriseError, match="holds no points of yolt_th22_1"):
+        characterise.stored("yolt_th22_1", TT, root=tmp_path)
+    (folder / "yolt_th22_1/points.json").write_text("{garbled")
+    with pytest.raises(characterise.CharacteriseError, match="no stored points"):
+        characterise.stored("yolt_th22_1", TT, root=tmp_path)
+
+
+def test_stored_results_need_every_kind(tmp_path):
+    folder = tmp_path / "build/characterise/tt"
+    (folder / "yolt_th22n_1").mkdir(parents=True)
+    (folder / "yolt_th22n_1/points.json").write_text(json.dumps({"cell": "yolt_th22n_1", "corner": "tt", "points": []}))
+    with pytest.raises(characterise.CharacteriseError, match="no stored pulse"):
+        characterise.stored("yolt_th22n_1", TT, root=tmp_path)

@@ -14,7 +14,7 @@ from . import logic
 from .characterise import CORNERS
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("yolt_inv_1", "yolt_th22_1")
+CELLS = tuple(logic.GATES)
 COLUMNS = ("corner", "cell", "pin", "output_edge", "side", "slew", "load", "delay", "output_slew", "energy")
 FIGURES = {"delay": "delay", "slew": "output_slew", "energy": "energy"}
 LIMITS = {"delay": 0.01, "slew": 0.01, "energy": 0.05}
@@ -33,7 +33,7 @@ def grid_index(values, value, what):
 
 def measured(folder, cells=CELLS, corners=tuple(CORNERS)):
     """{(corner, cell, pin, output edge, side, slew index, load index): {figure: value}} from points.json files."""
-    found = {}
+    found, repeats = {}, {}
     for corner in corners:
         for cell in cells:
             path = Path(folder) / corner / cell / "points.json"
@@ -47,15 +47,19 @@ def measured(folder, cells=CELLS, corners=tuple(CORNERS)):
                     for arc in point["arcs"]:
                         side = "".join(str(bit) for bit in arc["side"])
                         key = (corner, cell, arc["pin"], int(arc["output_edge"]), side, slew, load)
-                        if key in found:
-                            raise BaselineError(f"{path} holds {key} twice")
-                        found[key] = {figure: float(arc[figure]) for figure in FIGURES}
+                        repeats.setdefault(key, []).append({figure: float(arc[figure]) for figure in FIGURES})
             except BaselineError:
                 raise
             except (KeyError, TypeError, ValueError) as error:
                 raise BaselineError(f"cannot read {path}: {error}") from None
-            if not any(key[:2] == (corner, cell) for key in found):
+            if not any(key[:2] == (corner, cell) for key in repeats):
                 raise BaselineError(f"{path} holds no arc")
+    # An arc measured in several sequences keeps, as in Liberty, the delay and slew of its slowest measurement and
+    # the mean energy.
+    for key, cases in repeats.items():
+        _, slowest = logic.slowest((case["delay"], case) for case in cases)
+        found[key] = {"delay": slowest["delay"], "slew": slowest["slew"],
+                      "energy": sum(case["energy"] for case in cases) / len(cases)}
     return found
 
 

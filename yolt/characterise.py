@@ -77,6 +77,32 @@ CORNERS = {
 }
 
 
+# Of the kit's corner section we load only the parameters and the continuous FET models, which hold every device of an
+# extracted cell. The section's other families and legacy models take some 7 s of each session's load and none is used.
+MODEL_FILES = re.compile(r"continuous/(parameters_\w+|models_global|models_fet)\.spice$")
+
+
+def model_lines(process, library=MODELS):
+    """The kit's section for the process, as .param and .include cards of the parameters and FET models alone."""
+    try:
+        text = Path(library).read_text()
+    except OSError:
+        raise CharacteriseError(f"cannot read the kit's model library {library}") from None
+    section = re.search(rf"^\.lib {re.escape(process)}\s*$(.*?)^\.endl {re.escape(process)}\s*$", text, re.M | re.S)
+    if not section:
+        raise CharacteriseError(f"{library} has no section {process}")
+    lines, includes = [], []
+    for line in section[1].splitlines():
+        words = line.split()
+        if words[:1] == [".param"]:
+            lines.append(line.strip())
+        elif words[:1] == [".include"] and len(words) == 2 and MODEL_FILES.search(words[1]):
+            includes.append(f".include {Path(library).parent / words[1]}")
+    if not any(line.endswith("models_fet.spice") for line in includes):
+        raise CharacteriseError(f"the section {process} of {library} includes no continuous FET models")
+    return lines + includes
+
+
 def netlist_ports(path: Path, cell: str):
     if not path.is_file():
         raise CharacteriseError(f"there is no extracted netlist {path}; run make extract")
@@ -109,7 +135,7 @@ def sources(gate, steps):
 def deck(gate, corner, netlist, ports, plan, folder, points):
     steps = max(len(sequence.vectors) for sequence in plan)
     levels = {f"{pin.lower()}{k}": 0 for pin in gate.inputs for k in range(steps)}
-    lines = [f"* yolt characterisation of {gate.name} at {corner.name}", f".lib {MODELS} {corner.process}",
+    lines = [f"* yolt characterisation of {gate.name} at {corner.name}", *model_lines(corner.process),
              f".include {netlist}", f".option seed=1 {OPTIONS}", f".temp {corner.temp:g}",
              f".param vdd={corner.vdd:g} ramp=1n window=1u load=1f " + " ".join(f"{key}=0" for key in levels)]
     lines += [f"v{port.lower()} {node(port)} 0 {corner.vdd * SUPPLIES[port]:g}" for port in ports if port in SUPPLIES]
@@ -326,7 +352,7 @@ def leakage(names, corner, root=ROOT, minutes=10):
     """
     folder = root / "build/characterise" / corner.name / ("leakage" if len(names) > 1 else f"{names[0]}.leakage")
     folder.mkdir(parents=True, exist_ok=True)
-    lines = [f"* yolt leakage at {corner.name}", f".lib {MODELS} {corner.process}",
+    lines = [f"* yolt leakage at {corner.name}", *model_lines(corner.process),
              f".option seed=1 {OPTIONS} abstol=1e-17 vntol=1e-7 itl1=1000 reltol=1e-6", f".temp {corner.temp:g}"]
     lines += [f".include {(root / 'build/extracted' / f'{name}.spice').resolve()}" for name in names]
     prints, cases = [], []
@@ -413,7 +439,7 @@ def reset_pulse(name, corner, root=ROOT, minutes=30, cases=None):
         # output coming back
         data, held, pulse = settle, 2 * settle, 3 * settle
         stop = pulse + high_bound + 20 * scale + longest
-        lines = [f"* yolt least RST pulse of {name} at {corner.name} from {state.vector}", f".lib {MODELS} {corner.process}",
+        lines = [f"* yolt least RST pulse of {name} at {corner.name} from {state.vector}", *model_lines(corner.process),
                  f".include {netlist.resolve()}", f".option seed=1 {OPTIONS}", f".temp {corner.temp:g}",
                  f".param vdd={corner.vdd:g} width={settle:.6g} ramp={longest:.6g}"]
         lines += [f"v{port.lower()} {node(port)} 0 {corner.vdd * SUPPLIES[port]:g}" for port in ports if port in SUPPLIES]
@@ -463,6 +489,29 @@ def reset_pulse(name, corner, root=ROOT, minutes=30, cases=None):
     return record
 
 
+def stored(name, corner, root=ROOT):
+    """{"points", "pulse", "leakage"} of a cell as an earlier run left them in build/characterise, where it has them."""
+    folder = root / "build/characterise" / corner.name
+    files = {}
+    if name in logic.GATES:
+        files["points"] = folder / name / "points.json"
+        if logic.GATES[name].reset:
+            files["pulse"] = folder / f"{name}.pulse.json"
+    if name in logic.GATES or name in logic.CONSTANTS:
+        files["leakage"] = folder / f"{name}.leakage" / "leakage.json"
+    found = {}
+    for kind, path in files.items():
+        try:
+            record = json.loads(path.read_text())
+        except (OSError, ValueError):
+            raise CharacteriseError(f"{name} at {corner.name}: no stored {kind} in {path}") from None
+        cells = {case.get("cell") for case in record} if kind == "leakage" else {record.get("cell")}
+        if cells != {name} or (kind != "leakage" and record.get("corner") != corner.name):
+            raise CharacteriseError(f"{path} holds no {kind} of {name} at {corner.name}")
+        found[kind] = record
+    return found
+
+
 def cpu_seconds():
     return sum(usage.ru_utime + usage.ru_stime for usage in map(resource.getrusage, (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)))
 
@@ -485,18 +534,18 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--lib", type=Path, default=ROOT / "build/lib")
-    parser.add_argument("--central", nargs="*", default=[], help="cells of a second library in LIB/central")
+    parser.add_argument("--stored", nargs="*", default=[], help="cells whose results an earlier run left in build/characterise")
     args = parser.parse_args(argv)
     from . import liberty
     started = time.time()
     try:
         known = set(logic.GATES) | set(logic.CONSTANTS) | set(logic.PHYSICAL)
         unknown = [name for name in args.corners if name not in CORNERS] + [name for name in args.cells if name not in known]
-        unknown += [name for name in args.central if name not in args.cells]
+        unknown += [name for name in args.stored if name not in args.cells]
         if unknown:
             raise CharacteriseError(f"unknown corner or cell: {' '.join(unknown)}")
-        timed = [name for name in args.cells if name in logic.GATES]
-        leaking = timed + [name for name in args.cells if name in logic.CONSTANTS]
+        timed = [name for name in args.cells if name in logic.GATES and name not in args.stored]
+        leaking = timed + [name for name in args.cells if name in logic.CONSTANTS and name not in args.stored]
         plans = {name: logic.sequences(logic.GATES[name]) for name in timed}
         parts = {(name, corner): session_slews(CORNERS[corner], plans[name]) for corner in args.corners for name in timed}
 
@@ -527,10 +576,12 @@ def main(argv=None):
                       for name in timed}
             pulses = {name: results[name, corner, "pulse"] for name in timed if logic.GATES[name].reset}
             leaks = [case for name in leaking for case in results[name, corner, "leakage"]]
+            for name in args.stored:
+                found = stored(name, CORNERS[corner])
+                points.update({name: found["points"]} if "points" in found else {})
+                pulses.update({name: found["pulse"]} if "pulse" in found else {})
+                leaks += found.get("leakage", [])
             liberty.write(args.lib / liberty.file_name(CORNERS[corner]), CORNERS[corner], args.cells, points, leaks, pulses)
-            if args.central:
-                liberty.write(args.lib / "central" / liberty.file_name(CORNERS[corner]), CORNERS[corner], args.central,
-                              points, leaks, pulses)
     except (CharacteriseError, OSError, ValueError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

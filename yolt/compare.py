@@ -14,8 +14,8 @@ from pathlib import Path
 import numpy as np
 
 from . import lef, logic, verilog
-from .characterise import (CORNERS, LOWER, MIDDLE, MODELS, OPTIONS, SETTLED, SUPPLIES, UPPER, CharacteriseError, charge,
-                           crossings, netlist_ports, ngspice)
+from .characterise import (CORNERS, LOWER, MIDDLE, OPTIONS, SETTLED, SUPPLIES, UPPER, CharacteriseError, charge,
+                           crossings, model_lines, netlist_ports, ngspice)
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd"
@@ -165,7 +165,7 @@ def deck(corner, checked, folder):
     slew, load = point(corner)
     kit_files = sorted({str(theirs.netlist.resolve()) for _, theirs in checked.values()})
     ours_files = sorted({str(ours.netlist.resolve()) for ours, _ in checked.values()})
-    lines = [f"* yolt kit comparison at {corner.name}", f".lib {MODELS} {corner.process}",
+    lines = [f"* yolt kit comparison at {corner.name}", *model_lines(corner.process),
              *(f".include {file}" for file in kit_files + ours_files),
              f".option seed=1 {OPTIONS}", f".temp {corner.temp:g}",
              f".param vdd={corner.vdd:g} ramp={slew / (UPPER - LOWER):.6g} window=1u"]

@@ -13,10 +13,9 @@ import time
 from pathlib import Path
 
 from . import logic
-from .characterise import GMIN
+from .characterise import GMIN, model_lines
 
 ROOT = Path(__file__).resolve().parent.parent
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 OPTIONS = f"seed=1 gmin={GMIN:g} klu method=gear reltol=1e-3"
 SUPPLIES = {"VPWR": 0.5, "VPB": 0.5, "VGND": 0.0, "VNB": 0.0}
 VDD = 0.5
@@ -121,7 +120,7 @@ def deck(cell, names, temp, window_us):
     first = held(cell)[1][0].lower()
     probes = f"v({first}_cut) v(y_cut) v(y_intact)"
     lines = [f"* {cell} with HOLD DATA cut beside the intact cell, tt {temp:g} C",
-             f".lib {MODELS} tt", ".include cut.spice", ".include intact.spice",
+             *model_lines("tt"), ".include cut.spice", ".include intact.spice",
              f".option {OPTIONS}", f".temp {temp:g}", ""]
     lines += instance("cut", f"{cell}_cut", names, cell) + [""]
     lines += instance("intact", cell, names, cell) + [""]

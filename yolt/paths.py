@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .characterise import CORNERS, GMIN, MODELS, SUPPLIES, CharacteriseError, netlist_ports, ngspice
+from .characterise import CORNERS, GMIN, SUPPLIES, CharacteriseError, model_lines, netlist_ports, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCK = "yolt_central"
@@ -178,7 +178,7 @@ def deck(corner, phase, block, capacitance, extracted, probes):
     cells, connections, inputs, outputs = block
     settings = CORNERS[corner]
     vdd, ramp = settings.vdd, RAMP_SHARE * phase
-    lines = [f"* {BLOCK}: path from {START} to {END} at {corner}", f".lib {MODELS} {settings.process}"]
+    lines = [f"* {BLOCK}: path from {START} to {END} at {corner}", *model_lines(settings.process)]
     used = sorted(set(cells.values()) | {DRIVER})
     lines += [f".include {Path(extracted) / f'{cell}.spice'}" for cell in used if cell != "yolt_tap_1"]
     lines += [f".option seed=1 {OPTIONS}", f".temp {settings.temp:g}"]
