@@ -218,6 +218,18 @@ cores the stage now takes half its CPU time, so no session bounds it. Most of wh
 of ``yolt_th34w2_1`` at tt, where 30 and 27 of the 72 transients do not settle in the first window and run again with
 one three times as long.
 
+Each ngspice session loads the kit's corner section without its bipolar, diode, resistor and capacitor families and
+its legacy models, which no extracted cell uses: ``characterise.model_lines`` keeps the section's parameters and
+includes only the parameter files and the continuous FET models. Loading takes about 0.2 s in place of about 7 s, and
+the Liberty files that ``make test`` then wrote were byte for byte the committed ones. ``tests/test_characterise.py``
+holds one operating point of the extracted TH22 at both corners to the whole section's within a part in a billion.
+The flip, path and kit comparison decks load the models the same way.
+
+``make test`` characterises the six central cells first into their own library, which ``signoff/central.toml``
+judges, and then the remaining cells. The second run writes the whole library and takes the central cells' points,
+pulse widths and leakage as the first run left them in ``build/characterise`` (``--stored``), so that no cell is
+characterised twice.
+
 Results
 -------
 

@@ -19,13 +19,189 @@ planted faults, have 15 minutes. The remaining cells, the full macro and ``signo
 have 17, and phase 2 has 13. A stage over its budget prints so, and an overrun in the slower run is a ``miss:`` row in
 ``signoff/pending``.
 
-The stage budgets below live in the ``Makefile`` and in ``.ci/run``. Apart from the library stage they still add up
-to the 25 minutes that an earlier plan gave the central stage, while the central stage takes longer than its 15
-minutes today (``miss:ci_budget_central``). They are split again once the characteriser is faster and every check
-runs only once. The remaining cells of build step 3 share the build stages with the central cells, so their cost shows
-in those stages, and ``signoff/yolt.toml`` has a stage of its own.
+``make test`` runs the three stages in turn, and each prints its total beside its budget in the form ``central
+stage: 840 s, budget 900 s``. The central stage counts from the start of ``.ci/run``, so it holds the venv's setup.
+Inside a stage every step prints its own time beside its budget. The step budgets live in the ``Makefile`` and in
+``.ci/run`` and add up to their stage's, except in the library stage, whose remainder is held for the full macro and
+its benches. Runs Z10 and Z11 ran as a pair on clean clones of commit fac9880, one under ``taskset -c 0,1`` and the
+other under ``taskset -c 4,5`` of the 8-core machine, each with an empty ``HOME`` and ``CI=true``. Both were green.
 
-.. list-table:: Central stage on 2 cores
+.. list-table:: Stages on 2 cores
+   :header-rows: 1
+
+   * - step
+     - budget
+     - run Z10
+     - run Z11
+     - main cost
+   * - setup
+     - 30 s
+     - 19 s
+     - 21 s
+     - the venv and its pinned packages, matplotlib among them
+   * - central layout
+     - 10 s
+     - 9 s
+     - 8 s
+     - the routing tries of ``yolt_th34w2_1``
+   * - central extraction
+     - 5 s
+     - 5 s
+     - 3 s
+     - ``signoff extract`` of the six central cells
+   * - central switch
+     - 1 s
+     - 0 s
+     - 0 s
+     - the switch-level check of five cells
+   * - central abstracts
+     - 3 s
+     - 2 s
+     - 2 s
+     - LEF of the six central cells and the site
+   * - central characterisation
+     - 330 s
+     - 656 s
+     - 664 s
+     - 40 ngspice sessions, 1302 and 1322 s of CPU, of which ``yolt_th34w2_1`` at tt and the first slew took 176 and
+       183 s
+   * - block
+     - 10 s
+     - 6 s
+     - 6 s
+     - place and route of the central block
+   * - icarus
+     - 1 s
+     - 0 s
+     - 0 s
+     - the adder testbench
+   * - signoff central
+     - 510 s
+     - 524 s
+     - 522 s
+     - ``signoff run signoff/central.toml`` with its noise hold bench and eight planted faults
+   * - **central stage**
+     - **900 s**
+     - **1221 s**
+     - **1226 s**
+     -
+   * - library layout
+     - 15 s
+     - 4 s
+     - 4 s
+     - the ten other cells
+   * - library extraction
+     - 5 s
+     - 4 s
+     - 4 s
+     - ``signoff extract`` of the ten other cells
+   * - library switch
+     - 1 s
+     - 0 s
+     - 0 s
+     - the switch-level check of five cells
+   * - library abstracts
+     - 3 s
+     - 3 s
+     - 3 s
+     - LEF of the ten other cells
+   * - library characterisation
+     - 300 s
+     - 209 s
+     - 212 s
+     - 30 ngspice sessions, 414 and 420 s of CPU, and the whole library from them and the central cells' stored
+       results
+   * - verilog
+     - 1 s
+     - 0 s
+     - 1 s
+     - the models of 15 cells
+   * - datasheets
+     - 25 s
+     - 15 s
+     - 15 s
+     - 16 pages, drawn by KLayout and plotted by matplotlib
+   * - pytest
+     - 150 s
+     - 115 s
+     - 115 s
+     - 801 cases on two workers, the stored points of every arc among them
+   * - signoff library
+     - 100 s
+     - 64 s
+     - 66 s
+     - ``signoff run signoff/yolt.toml`` on all 16 cells
+   * - status check
+     - 2 s
+     - 1 s
+     - 0 s
+     - the pages' sign-off status against both reports
+   * - **library stage**
+     - **1020 s**
+     - **415 s**
+     - **420 s**
+     - the full macro and its benches are still to come
+   * - **phase 2 stage**
+     - **780 s**
+     - **0 s**
+     - **0 s**
+     - nothing built yet
+   * - **total**
+     - **2700 s**
+     - **1636 s**
+     - **1646 s**
+     -
+
+The whole CI took 27 minutes, against 37 to 41 minutes in runs Z8 and Z9 of the single sequence before it. The central
+stage still takes 20.5 minutes against its 15 (``miss:ci_budget_central``). Its characterisation took 1302 to 1322 s of
+CPU against 1898 s for the same five cells in run Z8, 1.44 to 1.46 times as fast per transient, and the whole library's
+1716 to 1742 s against 2680 s, 1.54 to 1.56 times as fast, where the plan asks for twice
+(``miss:characteriser_speed``). All of the gain came from loading the FET models alone, which left every figure as it
+was. The step rule is the remaining lever, and each change of it that we tried moved figures past the plan's bounds
+against the stored points of commit 9c9829d, as the table below shows for TH22, TH22N, INV_1 and TH34W2 at both
+corners. Retries were not worth it either: widening ``yolt_th34w2_1``'s first windows at tt by 1.6 so that none ran
+again took 473 s of CPU against 485 s.
+
+.. list-table:: Step rules tried, worst deviation from the stored points
+   :header-rows: 1
+
+   * - largest step
+     - CPU against the present rule
+     - delay
+     - slew
+     - energy
+   * - 1/400 of the transient
+     - 0.54
+     - 2.5%
+     - 20%
+     - 20%
+   * - half the present step
+     - 0.85
+     - 1.1%
+     - 5.1%
+     - 19%
+   * - half the present step, abstol 2e-15 as in signoff's decks
+     - 0.90
+     - 0.5%
+     - 2.0%
+     - 12%
+   * - 1/50 of a window, abstol 2e-15
+     - 0.48
+     - 0.5%
+     - 2.0%
+     - 12%
+
+Each trial ran the four cells with 6 jobs on the 8-core machine beside other work, and the present rule's CPU is those
+cells' share of a run of every cell with the FET models alone, so the ratios are rough. The plan's bounds are 1% on
+delay and slew and 5% on energy.
+
+Earlier runs
+------------
+
+Before the split into the plan's three stages, one sequence of steps built every cell, and its budgets were those of an
+earlier plan. The table and notes below keep those runs for comparison.
+
+.. list-table:: The single sequence on 2 cores, before the split
    :header-rows: 1
 
    * - stage
@@ -212,6 +388,9 @@ other under ``taskset -c 4,5``, so each had two cores of its own and shared the 
    * - Z8
      - 9c9829d, which adds TH22D and TH33
      - 2231 s
+   * - Z9
+     - 24a7550, which adds the datasheets
+     - 2472 s, with other work on the machine's other cores
 
 Runs J to W ran in the same way. The commits between A and F left every simulation as it was, and so did those between
 J and W. Signoff central ran past its first budget of 465 s in runs E and F, so 30 s moved from characterisation to
@@ -255,7 +434,8 @@ Where the time goes
 
 Characterisation is most of the stage. ``doc/characterisation.rst`` gives its step rule and session plan. Its
 sessions are split so that none bounds the stage on two cores: the longest, ``yolt_th34w2_1`` at tt and the first slew,
-took 147 to 161 s of CPU in each run. Loading the models costs about 6 s per session.
+took 176 and 183 s of CPU in runs Z10 and Z11. Each session now loads the FET models alone, in about 0.2 s where the kit's whole
+corner section took about 7 s (``doc/characterisation.rst``).
 
 The noise hold bench carries noise only in its hold windows (``doc/benches.rst``). One run takes 40 to 47 s of CPU, so
 the six points of the ``spec`` check and the six that the planted HOLD DATA cut runs one after another fit inside the
@@ -265,31 +445,33 @@ pytest runs with ``pytest-xdist``, one worker per core. Workers take whole files
 file never share a folder, and each test works in its own ``tmp_path``. The cell tests read the GDS of the layout
 stage rather than drawing the cells again.
 
-Planned share of the second stage
----------------------------------
+Planned shares of the library and phase 2 stages
+------------------------------------------------
 
-These figures are a plan, not a measurement. They scale from the stages above, and add up to the 20 minutes of the
-earlier plan, 3 more than the second stage now has.
+These figures are a plan, not a measurement. They scale from the stages above.
 
 .. list-table::
    :header-rows: 1
 
-   * - part
+   * - stage and part
      - planned
      - basis
-   * - layout, extraction and LEF of INV_4, BUF_2, TH12, TH22D, TH33, TIE and the four FILL cells
-     - 1 min
-     - the stack generator's search for TH33 as for TH23, the rest hand-placed
-   * - characterisation of INV_4, BUF_2, TH12, TH22D and TH33
-     - 6 min
-     - TH33 as TH23 (262 s of CPU in run A), TH22D as TH22N with its pulse search (335 s in run A), and the
-       three combinational cells at most as TH22 each (87 s in run A), on two cores
-   * - full macro flow in OpenROAD, streamed by KLayout
-     - 3 min
-     - a block of a few hundred cells, against 5 to 6 s for the 183 instances of the central block in runs J and K
-   * - ``signoff/yolt.toml``: cell checks of all cells, ``routed`` and the new faults
-     - 6 min
-     - the central signoff stage for six cells, with the logic and arcs of the new cells added
-   * - macro benches ``ring``, ``chain`` and ``adder`` at tt and ss on the extracted macro
-     - 4 min
+   * - library: the ten other cells, through ``signoff/yolt.toml``, pytest and the datasheets
+     - 7 min
+     - 415 and 420 s in runs Z10 and Z11
+   * - library: full macro flow in OpenROAD, streamed by KLayout
+     - 2 min
+     - a block of a few hundred cells, against 6 s for the 183 instances of the central block
+   * - library: macro benches ``ring``, ``chain`` and ``adder`` at tt and ss on the extracted macro, and ``routed``
+     - 8 min
      - three benches at two corners, each window sized from a measured TH22 delay
+   * - phase 2: TH24 and TH44 drawn, extracted and characterised
+     - 5 min
+     - TH24 as TH34w2 (776 s of CPU in run Z10) and TH44 as TH33 (131 s), on two cores
+   * - phase 2: the DUT array in the macro and the ``duts`` bench
+     - 4 min
+     - one deck of the decoder and 16 addresses, and 16 ring decks of 11.5 to 40 s each per corner (P3)
+   * - phase 2: ``signoff run signoff/fgth23.toml`` at five corners
+     - 4 min
+     - the floating-gate benches at five corners, whose 35 model loads took about 7 s each with the kit's whole corner
+       section

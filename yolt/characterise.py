@@ -548,6 +548,7 @@ def main(argv=None):
         leaking = timed + [name for name in args.cells if name in logic.CONSTANTS and name not in args.stored]
         plans = {name: logic.sequences(logic.GATES[name]) for name in timed}
         parts = {(name, corner): session_slews(CORNERS[corner], plans[name]) for corner in args.corners for name in timed}
+        kept = {(name, corner): stored(name, CORNERS[corner]) for corner in args.corners for name in args.stored}
 
         # no points from an earlier run
         for name, corner in parts:
@@ -577,7 +578,7 @@ def main(argv=None):
             pulses = {name: results[name, corner, "pulse"] for name in timed if logic.GATES[name].reset}
             leaks = [case for name in leaking for case in results[name, corner, "leakage"]]
             for name in args.stored:
-                found = stored(name, CORNERS[corner])
+                found = kept[name, corner]
                 points.update({name: found["points"]} if "points" in found else {})
                 pulses.update({name: found["pulse"]} if "pulse" in found else {})
                 leaks += found.get("leakage", [])
