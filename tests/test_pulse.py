@@ -9,22 +9,14 @@ import pytest
 from yolt import characterise, liberty, logic
 from yolt.logic import State
 
+from test_characterise import root_with
+
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build/extracted"
 TT = characterise.CORNERS["tt"]
 ONE_SLEW = replace(TT, slews=TT.slews[:1])
 HAND_DECK = ROOT / "tests/cases/th22d_pulse.sp"
 STANDIN = ROOT / "tests/cases/pulse_standin_th22d.spice"
-
-
-def root_with(tmp_path, name, change=None):
-    folder = tmp_path / "root/build/extracted"
-    folder.mkdir(parents=True)
-    text = (EXTRACTED / f"{name}.spice").read_text()
-    if change:
-        text = "\n".join(change(line) for line in text.splitlines()) + "\n"
-    (folder / f"{name}.spice").write_text(text)
-    return tmp_path / "root"
 
 
 def published_width(cell, corner):
