@@ -402,8 +402,9 @@ def page(cell, texts, status_path=STATUS, pending_path=PENDING, extracted=ROOT /
 
     gate = logic.GATES.get(cell)
     if gate is not None:
-        lines += timing_lines(cell, gate, texts, bodies, labels)
-        lines += energy_lines(gate, texts, bodies, labels)
+        found = {corner: arcs(body, gate.output) for corner, body in bodies.items()}
+        lines += timing_lines(cell, gate, texts, found, labels)
+        lines += energy_lines(gate, texts, found, labels)
     lines += leakage_lines(bodies, labels)
     if gate is not None and gate.reset:
         lines += pulse_lines(gate, texts, bodies, labels)
@@ -411,19 +412,18 @@ def page(cell, texts, status_path=STATUS, pending_path=PENDING, extracted=ROOT /
     return "\n".join(lines).rstrip() + "\n"
 
 
-def timing_lines(cell, gate, texts, bodies, labels):
+def timing_lines(cell, gate, texts, found, labels):
     lines = ["Delay and output slew", "---------------------", "",
              "Each entry is the Liberty delay and output slew at the second input slew of the grid against the load, "
              "from 50% to 50% and from 20% to 80% of the supply.", ""]
     for corner, text in texts.items():
         slews, loads = axis(text, "delay_grid", 1), axis(text, "delay_grid", 2)
-        found = arcs(bodies[corner], gate.output)
         rows, entries = [], {}
         for pin in gate.inputs:
             for edge in ("rise", "fall"):
-                if (pin, edge) not in found:
+                if (pin, edge) not in found[corner]:
                     raise DatasheetError(f"{cell} has no {edge} arc from {pin} at {corner}")
-                entries[pin, edge] = [found[pin, edge][kind][verilog.SLEW_INDEX] for kind in ("delay", "slew")]
+                entries[pin, edge] = [found[corner][pin, edge][kind][verilog.SLEW_INDEX] for kind in ("delay", "slew")]
         unit, scale = ("us", 1e-3) if max(max(delay) for delay, _ in entries.values()) > 10000 else ("ns", 1)
         for (pin, edge), (delay, slew) in entries.items():
             rows.append([f"{pin} to {gate.output} {edge}",
@@ -445,16 +445,13 @@ def delay_curves(cell, texts):
     return curves
 
 
-def energy_lines(gate, texts, bodies, labels):
+def energy_lines(gate, texts, found, labels):
     rows = []
     for pin in gate.inputs:
-        entries = []
-        for corner, text in texts.items():
-            found = arcs(bodies[corner], gate.output)
-            for edge in ("rise", "fall"):
-                entries.append(figure(found[pin, edge]["energy"][verilog.SLEW_INDEX][verilog.LOAD_INDEX]))
+        entries = [figure(found[corner][pin, edge]["energy"][verilog.SLEW_INDEX][verilog.LOAD_INDEX])
+                   for corner in texts for edge in ("rise", "fall")]
         rows.append([f"{pin} to {gate.output}", *entries])
-    slew, load = results.index_point(next(iter(texts.values())))
+    _, load = results.index_point(next(iter(texts.values())))
     header = ["arc", *(f"{edge} at {labels[corner]} (fJ)" for corner in texts for edge in ("rise", "fall"))]
     return ["Energy", "------", "",
             "Energy per output transition beyond the load's charge, at the second input slew and the second load of each "
