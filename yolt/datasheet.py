@@ -330,14 +330,8 @@ def figure(value):
     return f"{value:.3g}" if abs(value) < 1000 else f"{value:.0f}"
 
 
-def list_table(title, header, rows, widths=None):
-    lines = [f".. list-table:: {title}", "   :header-rows: 1"]
-    if widths:
-        lines.append(f"   :widths: {' '.join(str(width) for width in widths)}")
-    lines.append("")
-    for row in [header, *rows]:
-        lines += [f"   {'*' if n == 0 else ' '} - {entry}".rstrip() for n, entry in enumerate(row)]
-    return lines + [""]
+def list_table(title, header, rows):
+    return results.list_table(title, header, rows).splitlines() + [""]
 
 
 def function_text(cell):
