@@ -152,7 +152,13 @@ other under ``taskset -c 4,5`` of the 8-core machine, each with an empty ``HOME`
      - **1646 s**
      -
 
-The whole CI took 27 minutes, against 37 to 41 minutes in runs Z8 and Z9 of the single sequence before it. The central
+The whole CI took 27 minutes, against 37 to 41 minutes in runs Z8 and Z9 of the single sequence before it. Runs Z12
+and Z13 ran alone under ``taskset -c 0,1`` on the next commits, which changed documents, one test helper and how the
+datasheet pages read Liberty, and were green in 1769 and 1954 s. Their central stages took 1334 and 1517 s, with 677
+and 773 s of central characterisation and 616 and 695 s of signoff central, so the same steps varied by a fifth between
+runs. Run Z13 also ran its central layout in 12 s, its library extraction in 7 s and its library abstracts in 4 s,
+each over its budget. Its characterisation took 2021 s of CPU for the same sessions as Z10's 1716 s, so even the CPU
+figure of one commit varied by a sixth, and the speed-up per transient over run Z8 lies between 1.33 and 1.56. The central
 stage still takes 20.5 minutes against its 15 (``miss:ci_budget_central``). Its characterisation took 1302 to 1322 s of
 CPU against 1898 s for the same five cells in run Z8, 1.44 to 1.46 times as fast per transient, and the whole library's
 1716 to 1742 s against 2680 s, 1.54 to 1.56 times as fast, where the plan asks for twice
