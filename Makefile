@@ -142,8 +142,15 @@ status-check:
 # central block: netlist, place and route, timing and stream
 macro: build/macro/yolt_central.v
 
-build/macro/%.v: yolt/macro.py yolt/logic.py | $(VENV)/stamp
-	$(PYTHON) -m yolt.macro $(*:yolt_%=%) $@
+build/macro/yolt_central.v: yolt/macro.py yolt/logic.py | $(VENV)/stamp
+	$(PYTHON) -m yolt.macro central $@
+
+# The divider's length comes from simulated output edges and the ring's rail period, each on the extracted cells.
+build/macro/outputs.csv: $(EXTRACTED) yolt/outputs.py yolt/macro.py yolt/characterise.py | $(VENV)/stamp
+	$(PYTHON) -m yolt.outputs --jobs $(JOBS) --run-dir build/outputs --out $@
+
+build/macro/yolt_macro.v: build/macro/outputs.csv yolt/macro.py yolt/logic.py | $(VENV)/stamp
+	$(PYTHON) -m yolt.macro macro $@ --outputs $<
 
 block: build/central/yolt_central.gds
 
@@ -185,11 +192,11 @@ icarus:
 	grep -qx 'adder bench: 8 handshakes, PASS' build/icarus/adder.log
 
 # copy the rebuilt views into the committed ones
-views: lef lib verilog macro datasheets
+views: lef lib verilog macro build/macro/yolt_macro.v datasheets
 	cp $(LEF) lef/
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
-	cp build/macro/yolt_central.v macro/
+	cp build/macro/yolt_central.v build/macro/yolt_macro.v build/macro/outputs.csv macro/
 	cp $(DATASHEETS) $(wildcard build/datasheets/*.png) doc/cells/
 
 test:
