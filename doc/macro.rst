@@ -1,10 +1,193 @@
 Test blocks
 ===========
 
-The test macro of the specification is built in two steps. The central block ``yolt_central`` comes first and uses
-only the six central cells. It is a routing vehicle for the library: it must place, route, stream and pass signoff's
-``routed`` check before any other cell is drawn. The full macro ``yolt_macro`` with its ring, chain and adder stage
-follows with the remaining cells.
+The test macro ``yolt_macro`` is what the shuttle die carries. It holds a free-running register ring, a 32-stage TH23
+delay chain and the dual-rail full adder of the neuron-MOS paper (Fig. 17) as one pipeline stage, each with pins of its
+own, and uses every cell of the library. The central block ``yolt_central`` came first and uses only the six central
+cells. It was the routing vehicle for the library and still runs in the first stage of CI.
+
+Full macro
+----------
+
+``yolt/macro.py`` writes the structural Verilog into ``macro/yolt_macro.v``. The tester drives every input at 0.5 V
+levels, and every output pin swings between the macro's own rails, so the die's own level shifters translate them.
+
+.. list-table:: Parts
+   :header-rows: 1
+
+   * - part
+     - instances
+     - cells
+   * - ring
+     - ``ring_stage0_rail0`` to ``ring_stage2_rail1``, ``ring_stage0_complete`` to ``ring_stage2_complete``,
+       ``ring_stage0_request`` to ``ring_stage2_request``
+     - ``yolt_th22d_1`` on rail 1 of stage 0, ``yolt_th22n_1`` on the other five rails, ``yolt_th12_1`` and
+       ``yolt_inv_1`` for each stage's completion and request
+   * - divider
+     - ``ring_divide0_*`` to ``ring_divide5_*``, six toggles of ten cells
+     - ``yolt_th22n_1`` and ``yolt_inv_1``
+   * - chain
+     - ``chain_stage0`` to ``chain_stage31``, ``chain_tie0`` to ``chain_tie3``
+     - ``yolt_th23_1`` and one ``yolt_tie_1`` for every eight stages
+   * - adder stage
+     - ``adder_take_*``, ``adder_carry*``, ``adder_sum*``, ``adder_give_*`` and their completion
+     - ``yolt_th22n_1`` input register, ``yolt_th23_1`` carry and ``yolt_th34w2_1`` sum on each rail, ``yolt_th22_1``
+       output register, ``yolt_th12_1``, ``yolt_th33_1``, ``yolt_th22_1`` and ``yolt_inv_1`` for completion
+   * - drivers
+     - ``ring_driver``, ``chain_driver``, ``chain_copy_driver``, ``adder_*_driver``
+     - ``yolt_inv_4`` on the ring and chain pins, ``yolt_buf_2`` on the adder pins
+
+The flow adds ``yolt_tap_1`` and the four FILL cells, so the routed macro holds every cell of the library.
+
+.. list-table:: Pins
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - part
+     - function
+   * - ``ring_rst``
+     - input
+     - ring
+     - active high. Stage 0 resets to DATA on rail 1 and the other stages to NULL, and every divider toggle clears
+   * - ``ring_out``
+     - output
+     - ring
+     - the ring's stage 0 after the divider, inverted by ``yolt_inv_4``
+   * - ``chain_in``
+     - input
+     - chain
+     - the chain's input, both edges
+   * - ``chain_out``
+     - output
+     - chain
+     - the 32nd stage, inverted by ``yolt_inv_4``
+   * - ``chain_copy``
+     - output
+     - chain
+     - ``chain_in`` through an identical ``yolt_inv_4``, so that the drivers' delay cancels in the difference
+   * - ``adder_a0`` to ``adder_cin1``
+     - input
+     - adder stage
+     - the rails of the operands a, b and cin. Rail 1 high is a 1, rail 0 high is a 0, and both low is NULL
+   * - ``adder_ki``
+     - input
+     - adder stage
+     - the tester's request to the output register, high for DATA and low for NULL
+   * - ``adder_rst``
+     - input
+     - adder stage
+     - active high, forces the input register to NULL
+   * - ``adder_s0``, ``adder_s1``, ``adder_cout0``, ``adder_cout1``
+     - output
+     - adder stage
+     - the output register's rails of the sum and the carry out, through ``yolt_buf_2``
+   * - ``adder_done``
+     - output
+     - adder stage
+     - the input register's completion through ``yolt_buf_2``, high once it holds a whole DATA word and low once it
+       holds NULL
+   * - ``VPWR``, ``VGND``
+     - supply
+     -
+     - 0.5 V and ground, on the met4 straps
+
+Every output pin carries 5 pF, the pad and probe of design review case 1, and every bench of the macro puts the same
+load on it.
+
+Ring
+~~~~
+
+The ring is three dual-rail registers in a loop. Each rail is a TH22 whose second input is the next stage's request,
+which is that stage's TH12 completion inverted. The loop crosses the rails once, from stage 2 into stage 0, so the
+token's value turns over on every lap and both rails of every stage carry DATA on alternate laps. Under ``ring_rst``
+stage 0 holds a DATA 1 and stages 1 and 2 hold NULL. Once it falls, the DATA wave and the NULL wave behind it run round
+the loop without end. Each stage is DATA for half of a lap, and each rail rises once every two laps.
+
+Divider
+~~~~~~~
+
+A rail of the ring rises once every two laps, 0.88 ms at ss, while ``yolt_inv_4`` takes 2.0 ms for a 10% to 90% edge
+into the pad. The pin would never follow the ring, so stage 0 passes six toggles before it leaves.
+
+A toggle counts a pair of windows, two nets that are never high together and are both low for a while between their
+pulses. The two rails of a ring stage are such a pair. Each toggle has a master that moves in the first window and a
+slave that copies it in the second, and each of the two is set and cleared through a pair of TH22N gates. In each
+window only one gate has to switch before the window closes, and the rest of the toggle has until the other window
+opens. The master's set and clear gates are high in turn, once for every two pulses of the first window and with both
+low between, so they are the next toggle's windows. Every gate of the divider is a TH22N on ``ring_rst``, so the
+divider starts from a known state.
+
+A toggle of one master and slave on the input and its inverse would need six gates to switch in turn while the input is
+high, which the ring holds for only half a lap. A first version built that way still divided by two in ngspice, but
+with the master moving after its input had fallen, so we replaced it with the windowed toggle.
+
+``python -m yolt.outputs`` simulates each output driver from a ramp into 5 pF, and the ring with the divider's first
+toggle, on the extracted cells at tt and ss, and writes ``macro/outputs.csv``. The ring runs without wire capacitance,
+which only slows it in the routed macro and so widens the margin below. ``yolt/macro.py`` then takes the fewest
+toggles that make the output's half period at ss at least ten times the slower edge of ``yolt_inv_4``.
+
+.. list-table:: Output drivers into 5 pF and the counted rail
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+   * - ``yolt_inv_4``, rise and fall edge, 10% to 90%
+     - 17.0 us, 14.9 us
+     - 2.00 ms, 1.45 ms
+   * - ``yolt_inv_4``, rise and fall delay
+     - 8.2 us, 7.7 us
+     - 0.97 ms, 0.71 ms
+   * - ``yolt_buf_2``, rise and fall edge, 10% to 90%
+     - 34.0 us, 29.8 us
+     - 4.00 ms, 2.89 ms
+   * - ``yolt_buf_2``, rise and fall delay
+     - 16.4 us, 15.4 us
+     - 1.93 ms, 1.43 ms
+   * - period of a counted rail, two laps
+     - 7.79 us
+     - 0.877 ms
+   * - rail periods per period of the first toggle
+     - 2
+     - 2
+   * - ``ring_out`` half period after six toggles
+     - 249 us, 14.6 edges
+     - 28.1 ms, 14.0 edges
+
+The figures come from ``make build/macro/outputs.csv`` on two cores at the commit that brought the windowed toggle.
+Five toggles would give 14.0 ms at ss, under the 20.0 ms that ten edges need. The extracted inverter's edges lie within
+0.2% of the schematic inverter of design review case 1, which ``tests/test_outputs.py`` runs again beside them.
+
+The same ring deck with every node of the first toggle written out gives the toggle's margins. At tt the gate that
+answers a window switches 0.35 us into the 1.93 us that rail 1 is high, and the toggle has settled 1.0 us after the
+window opened, against 3.9 us until the other window opens. At ss the same figures are 40 us of 217 us, and 114 us
+against 440 us.
+
+Chain
+~~~~~
+
+Each of the 32 TH23 stages takes the previous output on A and B and a TIE low on C, so it rises and falls with its
+driver. ``chain_out`` and ``chain_copy`` leave through identical drivers into identical loads. The chain's delay at each
+edge is the difference between the two pins' crossings, and ``chain_out`` is inverted against ``chain_copy``.
+
+Adder stage
+~~~~~~~~~~~
+
+The adder sits between an input register of TH22N gates and an output register of TH22 gates. The output register's
+completion, a TH12 on each result and a TH22 of both, is inverted into ``adder_request``, which asks the input
+register for the next wave. The input register's completion, a TH12 on each operand and a TH33 of all three, leaves as
+``adder_done``. The tester is both the stage before and the stage after, and closes each handshake on the loaded pins.
+
+1. With ``adder_rst`` high, ``adder_ki`` low and every operand rail low, the whole stage falls to NULL. The tester then
+   releases ``adder_rst``.
+2. The tester raises ``adder_ki`` and presents a DATA word. The input register takes it and raises ``adder_done``, and
+   the output register takes the sum and carry.
+3. Once ``adder_done`` is high and one rail of each result is high, the tester reads the sum and carry, lowers
+   ``adder_ki`` and sets every operand rail low.
+4. Once ``adder_done`` and all four result rails are low, the stage holds NULL and the next word may follow.
+
+Each phase waits for ``yolt_buf_2`` to move a pin, which takes about 2 ms at ss.
 
 Central block
 -------------

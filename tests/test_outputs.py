@@ -26,10 +26,10 @@ def test_divider_length_against_the_hand_calculation():
     figures = macro.read_outputs(FIGURES)
     edge, half = figures["ss", "yolt_inv_4_edge"], figures["ss", "ring_rail_half_period"]
 
-    # By hand at ss from the committed figures: 10 x 1.999 ms over 434.2 us is 46.0, so five toggles give 32 half
-    # periods, 13.9 ms, too short, and six give 64, 27.8 ms.
+    # By hand at ss from the committed figures: 10 x 1.999 ms over 438.5 us is 45.6, so five toggles give 32 half
+    # periods, 14.0 ms, too short, and six give 64, 28.1 ms.
     assert edge == pytest.approx(1.999e-3, rel=1e-3)
-    assert half == pytest.approx(434.2e-6, rel=1e-3)
+    assert half == pytest.approx(438.5e-6, rel=1e-3)
     assert 2 ** 5 * half < 10 * edge <= 2 ** 6 * half
     assert macro.divider_stages(edge, half) == 6
     assert toggles(NETLIST.read_text()) == 6

@@ -124,7 +124,7 @@ def central():
 RING_STAGES = 3
 CHAIN_STAGES = 32
 CHAIN_STAGES_PER_TIE = 8
-DIVIDED_RAIL = (0, 0)                  # stage and rail of the ring that the divider counts
+DIVIDED_STAGE = 0                      # the ring stage whose rails the divider counts
 EDGES_PER_HALF_PERIOD = 10             # a divided pin's half period against its driver's edge at ss
 DIVIDER_DRIVER = "yolt_inv_4"
 CHAIN_DRIVER = "yolt_inv_4"
@@ -155,38 +155,36 @@ def ring(module):
         module.add(f"ring_stage{stage}_complete", "yolt_th12_1", A=rail(stage, 0), B=rail(stage, 1),
                    Y=f"ring{stage}_complete")
         module.add(f"ring_stage{stage}_request", "yolt_inv_1", A=f"ring{stage}_complete", Y=f"ring{stage}_request")
-    return rail(*DIVIDED_RAIL)
+    return rail(DIVIDED_STAGE, 1), rail(DIVIDED_STAGE, 0)
 
 
-def divider(module, prefix, source, stages, reset):
-    """Toggles of TH22 and TH33 gates, each halving the rate of its input. Returns the last toggle's output.
+def divider(module, prefix, windows, stages, reset):
+    """Toggles of TH22N gates, each halving the rate of a pair of windows. Returns the last toggle's master.
 
-    Each toggle is a master and a slave, each set and cleared through a pair of gates. The master moves while the
-    input is high and the slave while it is low. The master's set and clear gates wait for both the input and its
-    twice inverted copy, so that the master moves only once the slave's inverted input has fallen. Under reset the
-    input is low and every gate but the master's set is cleared; either level of that one gate is a state of the count.
+    windows are two nets that are never high together and pass through a spell with both low between their pulses,
+    as the two rails of a ring stage do. Each toggle is a master that moves in the first window and a slave that
+    copies it in the second, each set and cleared through a pair of gates. The master's set and clear gates are high in
+    turn, one pulse for each two of the first window with both low between, so they are the next toggle's windows.
     """
-    inverse = f"{prefix}0_input_n"
-    module.add(f"{prefix}0_input_n", "yolt_inv_1", A=source, Y=inverse)
+    first, second = windows
     for stage in range(stages):
         name = f"{prefix}{stage}"
-        module.add(f"{name}_late", "yolt_inv_1", A=inverse, Y=f"{name}_late")
-        module.add(f"{name}_set", "yolt_th33_1", A=source, B=f"{name}_late", C=f"{name}_slave_n", Y=f"{name}_set")
-        module.add(f"{name}_clear", "yolt_th33_1", A=source, B=f"{name}_late", C=f"{name}_slave", Y=f"{name}_clear")
+        module.add(f"{name}_set", "yolt_th22n_1", A=first, B=f"{name}_slave_n", RST=reset, Y=f"{name}_set")
+        module.add(f"{name}_clear", "yolt_th22n_1", A=first, B=f"{name}_slave", RST=reset, Y=f"{name}_clear")
         module.add(f"{name}_clear_n", "yolt_inv_1", A=f"{name}_clear", Y=f"{name}_clear_n")
         module.add(f"{name}_master", "yolt_th22n_1", A=f"{name}_set", B=f"{name}_clear_n", RST=reset,
                    Y=f"{name}_master")
         module.add(f"{name}_master_n", "yolt_inv_1", A=f"{name}_master", Y=f"{name}_master_n")
-        module.add(f"{name}_slave_set", "yolt_th22n_1", A=inverse, B=f"{name}_master", RST=reset,
+        module.add(f"{name}_slave_set", "yolt_th22n_1", A=second, B=f"{name}_master", RST=reset,
                    Y=f"{name}_slave_set")
-        module.add(f"{name}_slave_clear", "yolt_th22n_1", A=inverse, B=f"{name}_master_n", RST=reset,
+        module.add(f"{name}_slave_clear", "yolt_th22n_1", A=second, B=f"{name}_master_n", RST=reset,
                    Y=f"{name}_slave_clear")
         module.add(f"{name}_slave_clear_n", "yolt_inv_1", A=f"{name}_slave_clear", Y=f"{name}_slave_clear_n")
         module.add(f"{name}_slave", "yolt_th22n_1", A=f"{name}_slave_set", B=f"{name}_slave_clear_n", RST=reset,
                    Y=f"{name}_slave")
         module.add(f"{name}_slave_n", "yolt_inv_1", A=f"{name}_slave", Y=f"{name}_slave_n")
-        source, inverse = f"{name}_master", f"{name}_master_n"
-    return source
+        first, second = f"{name}_set", f"{name}_clear"
+    return f"{prefix}{stages - 1}_master"
 
 
 def drive(module, name, cell, source, pin):
@@ -272,7 +270,7 @@ def macro(outputs):
     """yolt_macro: the ring with its divided pin, the chain and the adder stage, each with its own pins.
 
     outputs holds the ss figures that size the divider: the divider driver's slower edge into the pad load and the
-    half period of the divided ring rail.
+    half period of a rail of the counted ring stage.
     """
     try:
         edge = outputs["ss", f"{DIVIDER_DRIVER}_edge"]
@@ -287,8 +285,8 @@ def macro(outputs):
         ["adder_done"]
     module = Module("yolt_macro", inputs, outputs_pins, [])
 
-    rail = ring(module)
-    divided = divider(module, "ring_divide", rail, stages, "ring_rst")
+    rails = ring(module)
+    divided = divider(module, "ring_divide", rails, stages, "ring_rst")
     drive(module, "ring_driver", DIVIDER_DRIVER, divided, "ring_out")
     chain(module)
     adder_stage(module)

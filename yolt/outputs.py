@@ -141,11 +141,11 @@ def driver(cell, corner, extracted, folder):
 # ring rail
 
 def ring_module():
-    """The macro's ring and the divider's first toggle, which loads the counted rail as in the macro."""
+    """The macro's ring and the divider's first toggle, which loads the counted rails as in the macro."""
     module = macro.Module("ring", [], [], [])
-    rail = macro.ring(module)
-    macro.divider(module, "ring_divide", rail, 1, "ring_rst")
-    return module, rail
+    rails = macro.ring(module)
+    macro.divider(module, "ring_divide", rails, 1, "ring_rst")
+    return module, rails[0]
 
 
 def ring_deck(corner, extracted, window):
@@ -167,7 +167,7 @@ def rising_edges(time, volts, level, after):
 
 
 def ring_figures(time, waves, corner, release):
-    """Period of the counted rail over whole periods after the first, and the toggle's input edges per period."""
+    """Period of a counted rail over whole periods after the first, and the rail's periods per period of the toggle."""
     level = CORNERS[corner].vdd / 2
     rail, toggle = (rising_edges(time, wave, level, release) for wave in waves)
     if len(rail) < RAIL_PERIODS + 2:
