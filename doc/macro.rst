@@ -159,10 +159,10 @@ The figures come from ``make build/macro/outputs.csv`` on two cores at commit 06
 Five toggles would give 14.0 ms at ss, under the 20.0 ms that ten edges need. The extracted inverter's edges lie within
 0.2% of the schematic inverter of design review case 1, which ``tests/test_outputs.py`` runs again beside them.
 
-The same ring deck at commit 06324a3, run by hand with every node of the first toggle written out, gives the toggle's margins. At tt the gate that
-answers a window switches 0.35 us into the 1.93 us that rail 1 is high, and the toggle has settled 1.0 us after the
-window opened, against 3.9 us until the other window opens. At ss the same figures are 40 us of 217 us, and 114 us
-against 440 us.
+The same ring deck at commit 06324a3, run by hand with every node of the first toggle written out, gives the toggle's
+margins. At tt the gate that answers a window switches 0.35 us into the 1.93 us that rail 1 is high, and the toggle
+has settled 1.0 us after the window opened, against 3.9 us until the other window opens. At ss the same figures are 40
+us of 217 us, and 114 us against 440 us.
 
 Chain
 ~~~~~
