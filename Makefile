@@ -46,6 +46,7 @@ BUDGET_library_switch := 1
 BUDGET_library_abstracts := 3
 BUDGET_library_characterisation := 300
 BUDGET_verilog := 1
+BUDGET_macro_netlist := 20
 BUDGET_datasheets := 25
 BUDGET_pytest := 150
 BUDGET_signoff_library := 100
@@ -222,6 +223,7 @@ library-stage:
 	$(call stage,$(MAKE) --no-print-directory lef,library abstracts)
 	$(call stage,$(MAKE) --no-print-directory lib,library characterisation)
 	$(call stage,$(MAKE) --no-print-directory verilog,verilog)
+	$(call stage,$(MAKE) --no-print-directory build/macro/yolt_macro.v,macro netlist)
 	$(call stage,$(MAKE) --no-print-directory datasheets,datasheets)
 	$(call stage,$(MAKE) --no-print-directory pytest,pytest)
 	$(call stage,$(MAKE) --no-print-directory signoff-library,signoff library)

@@ -119,7 +119,7 @@ Second review
      - medium
      - Only the free-running ring rails are divided. The tester paces the adder, its completion leaves undivided
        through its own driver, and its handshake closes on the loaded pins.
-     - the adder bench with the stated load, not built yet (``brief:bench:adder``, ``brief:macro:output_load``). The
+     - the adder bench with the stated load, not built yet (``brief:bench:adder``). The
        Icarus adder testbench in ``tests/icarus/`` runs the central block's adder, whose handshake closes on its
        output register rather than on loaded pins.
    * - R12
@@ -127,8 +127,10 @@ Second review
        divider sized from the plan's figure leaves 6.4 edges per half period rather than 10.
      - low
      - Each divider is sized from its own driver's simulated edge, and divided pins use INV_4.
-     - the divider's hand calculation test and the ring bench with the stated load, not built yet
-       (``brief:macro:output_load``, ``brief:bench:ring``)
+     - ``python -m yolt.outputs`` simulates ``yolt_inv_4`` into 5 pF on its extracted netlist, and ``yolt/macro.py``
+       sizes the divider from that edge (``doc/macro.rst``). ``test_divider_length_against_the_hand_calculation`` in
+       ``tests/test_outputs.py`` checks the length by hand. The ring bench with the stated load is not built yet
+       (``brief:bench:ring``).
    * - R13
      - Budgets of 35 and 25 minutes fill the whole 60, while the same CI varied about twofold between runs, so a commit
        would land or miss by chance.
@@ -282,8 +284,9 @@ Case 1: macro outputs against a pad load
    by setting ``corner_factor`` to 0, since ngspice 45 will not switch ``.lib`` sections inside one deck. The case holds:
    the pad never follows the ring. We add the rule that the pad and instrument load of every macro output is stated,
    that each output has a driver (tapered, or a level shifter toward a 1.8 V receiver) that follows the ring into that
-   load, and that the ring, chain and adder benches run with it. The output drivers and benches are not built yet
-   (``brief:macro:output_load`` and the bench rows).
+   load, and that the ring, chain and adder benches run with it. ``doc/macro.rst`` states the load, and the full macro
+   divides the ring before ``yolt_inv_4`` drives its pin. The benches with the load are not built yet (the
+   ``brief:bench`` rows).
 
 Case 2: no pass limit on the comparison with the kit
    The plan reports the comparison of INV_1, TH12 and TH23 with the kit's ``inv_1``, ``or2_1`` and ``maj3_1`` but
@@ -336,7 +339,9 @@ Resolution of our own cases
    * - case
      - resolution
    * - 1
-     - not built yet, listed as ``brief:macro:output_load``, with the rule above
+     - built in part: ``doc/macro.rst`` states 5 pF on every output pin, and the full macro divides the ring before
+       ``yolt_inv_4`` drives its pin, sized from the driver's edge simulated by ``python -m yolt.outputs``. The ring,
+       chain and adder benches with that load are listed as ``brief:bench`` rows
    * - 2
      - built: ``yolt/compare.py`` runs the three pairs at tt and ss, and each loss stands as a ``compare:`` row in
        ``signoff/pending``, which ``tests/test_compare.py`` keeps in step with the figures. Our cells win on delay at
