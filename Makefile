@@ -141,7 +141,7 @@ status-check:
 	$(PYTHON) -m yolt.datasheet status --check doc/cells/status.csv $(CELLS)
 
 # central block: netlist, place and route, timing and stream
-macro: build/macro/yolt_central.v
+macro: build/macro/yolt_central.v build/macro/yolt_macro.v
 
 build/macro/yolt_central.v: yolt/macro.py yolt/logic.py | $(VENV)/stamp
 	$(PYTHON) -m yolt.macro central $@
@@ -193,7 +193,7 @@ icarus:
 	grep -qx 'adder bench: 8 handshakes, PASS' build/icarus/adder.log
 
 # copy the rebuilt views into the committed ones
-views: lef lib verilog macro build/macro/yolt_macro.v datasheets
+views: lef lib verilog macro datasheets
 	cp $(LEF) lef/
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/

@@ -46,53 +46,65 @@ The flow adds ``yolt_tap_1`` and the four FILL cells, so the routed macro holds 
      - direction
      - part
      - function
+     - load
    * - ``ring_rst``
      - input
      - ring
      - active high. Stage 0 resets to DATA on rail 1 and the other stages to NULL, and every divider toggle clears
+     -
    * - ``ring_out``
      - output
      - ring
      - the ring's stage 0 after the divider, inverted by ``yolt_inv_4``
+     - 5 pF
    * - ``chain_in``
      - input
      - chain
      - the chain's input, both edges
+     -
    * - ``chain_out``
      - output
      - chain
      - the 32nd stage, inverted by ``yolt_inv_4``
+     - 5 pF
    * - ``chain_copy``
      - output
      - chain
      - ``chain_in`` through an identical ``yolt_inv_4``, so that the drivers' delay cancels in the difference
+     - 5 pF
    * - ``adder_a0`` to ``adder_cin1``
      - input
      - adder stage
      - the rails of the operands a, b and cin. Rail 1 high is a 1, rail 0 high is a 0, and both low is NULL
+     -
    * - ``adder_ki``
      - input
      - adder stage
      - the tester's request to the output register, high for DATA and low for NULL
+     -
    * - ``adder_rst``
      - input
      - adder stage
      - active high, forces the input register to NULL
+     -
    * - ``adder_s0``, ``adder_s1``, ``adder_cout0``, ``adder_cout1``
      - output
      - adder stage
      - the output register's rails of the sum and the carry out, through ``yolt_buf_2``
+     - 5 pF
    * - ``adder_done``
      - output
      - adder stage
      - the input register's completion through ``yolt_buf_2``, high once it holds a whole DATA word and low once it
        holds NULL
+     - 5 pF
    * - ``VPWR``, ``VGND``
      - supply
      -
      - 0.5 V and ground, on the met4 straps
+     -
 
-Every output pin carries 5 pF, the pad and probe of design review case 1, and every bench of the macro puts the same
+The 5 pF on every output pin is the pad and probe of design review case 1, and every bench of the macro puts the same
 load on it.
 
 Ring
