@@ -17,7 +17,7 @@ REVIEW_DECK = ROOT / "benches/review/pad_load.sp"
 
 
 def toggles(text):
-    return len(re.findall(r"^\s*yolt_th22n_1 ring_divide\d+_master ", text, re.M))
+    return len(re.findall(r"^\s*yolt_th22n_1 ring_divide_stage\d+_master ", text, re.M))
 
 
 # divider length
@@ -56,6 +56,20 @@ def test_every_library_cell_but_the_flow_fillers_is_in_the_macro():
     used = {instance.cell for instance in macro.macro(macro.read_outputs(FIGURES)).instances}
     assert used == {"yolt_inv_1", "yolt_inv_4", "yolt_buf_2", "yolt_th12_1", "yolt_th22_1", "yolt_th22n_1",
                     "yolt_th22d_1", "yolt_th23_1", "yolt_th33_1", "yolt_th34w2_1", "yolt_tie_1"}
+
+
+def test_divider_without_toggles_passes_the_rail():
+    module = macro.Module("probe", [], [], [])
+    assert macro.divider(module, "divide", ("high", "low"), 0, "rst") == "high"
+    assert module.instances == []
+    assert macro.divider(module, "divide", ("high", "low"), 2, "rst") == "divide1_master"
+
+
+def test_instance_named_as_a_net_is_refused():
+    module = macro.Module("probe", ["a"], ["y"], [])
+    module.add("y", "yolt_inv_1", A="a", Y="y")
+    with pytest.raises(ValueError, match="instances named as nets: y"):
+        module.verilog()
 
 
 # figure table
