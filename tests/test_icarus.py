@@ -1,6 +1,7 @@
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -14,7 +15,18 @@ VECTORS = 8
 
 # cells from ack to an output, one of each on the longest path
 PATH = ("yolt_inv_1", "yolt_th22n_1", "yolt_th23_1", "yolt_th34w2_1", "yolt_th22_1")
-ARC = re.compile(r"^\s*\((\w+) => Y\) = \(([\d.]+), ([\d.]+)\);", re.M)
+ARC = re.compile(r"^\s*\((\w+) => [XY]\) = \(([\d.]+), ([\d.]+)\);", re.M)
+
+# full macro
+MACRO_SOURCES = ROOT / "tests/icarus/macro.f"
+NETLIST = "macro/yolt_macro.v"
+RESETS_NULL = ROOT / "tests/cases/ring_resets_null.patch"
+TITLES = {"ring": "ring bench"}
+STAGES = 3
+HANDSHAKES = 12
+
+# the slowest register of each ring stage, its completion and its request, once round the loop
+LOOP = ("yolt_th22d_1", "yolt_th12_1", "yolt_inv_1") + ("yolt_th22n_1", "yolt_th12_1", "yolt_inv_1") * (STAGES - 1)
 
 
 def tool(name):
@@ -48,16 +60,21 @@ def simulate(root, folder, *plusargs, flags=("-gspecify",)):
     return run, *verdict(run.stdout)
 
 
-def planted(folder, patch):
+def planted(folder, patch, names=None):
     """A copy of the bench's sources with the patch applied to it."""
     copy = folder / "tree"
-    for name in files(SOURCES) + ["tests/icarus/adder.f"]:
+    for name in names or files(SOURCES) + ["tests/icarus/adder.f"]:
         (copy / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / name, copy / name)
     applied = subprocess.run([tool("patch"), "-p1", "--forward", "--batch", "-i", str(patch)], cwd=copy,
                              capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
     return copy
+
+
+def slowest(cell):
+    text = (ROOT / f"verilog/{cell}.v").read_text()
+    return max(max(float(rise), float(fall)) for pin, rise, fall in ARC.findall(text) if pin != "RST")
 
 
 # normal run
@@ -70,11 +87,7 @@ def test_every_vector_in_eight_handshakes(tmp_path):
 
 
 def test_watchdog_covers_the_slowest_path():
-    slowest = {}
-    for cell in PATH:
-        text = (ROOT / f"verilog/{cell}.v").read_text()
-        slowest[cell] = max(max(float(rise), float(fall)) for pin, rise, fall in ARC.findall(text) if pin != "RST")
-    path = sum(slowest.values())
+    path = sum(slowest(cell) for cell in PATH)
 
     text = BENCH.read_text()
     watchdog = int(re.search(r"^\s*watchdog = (\d+);", text, re.M)[1])
@@ -127,3 +140,99 @@ def test_without_specify_the_bench_fails(tmp_path):
 def test_unreadable_result_fails(log):
     with pytest.raises(AssertionError):
         verdict(log)
+
+
+# full macro: builds and runs
+
+def build_macro(root, folder, bench, sources=MACRO_SOURCES, flags=("-gspecify",)):
+    folder.mkdir(parents=True, exist_ok=True)
+    program = folder / f"{bench}.vvp"
+    command = [tool("iverilog"), *flags, "-o", str(program), "-c", str(sources), f"tests/icarus/{bench}.v"]
+    return subprocess.run(command, cwd=root, capture_output=True, text=True), program
+
+
+def macro_verdict(log, bench):
+    results = re.findall(rf"^{TITLES[bench]}: (\d+) (?:handshakes|edges), (PASS|FAIL)$", log, re.M)
+    assert len(results) == 1, f"expected one result line:\n{log}"
+    count, word = results[0]
+    return int(count), word
+
+
+def simulate_macro(root, folder, bench, *plusargs, flags=("-gspecify",)):
+    built, program = build_macro(root, folder, bench, flags=flags)
+    assert built.returncode == 0, built.stdout + built.stderr
+    run = subprocess.run([tool("vvp"), "-n", str(program), *plusargs], cwd=folder, capture_output=True, text=True)
+    return run, *macro_verdict(run.stdout, bench)
+
+
+def planted_macro(folder, patch):
+    names = files(MACRO_SOURCES) + [f"tests/icarus/{bench}.v" for bench in TITLES] + ["tests/icarus/macro.f"]
+    copy = planted(folder, patch, names)
+    assert (copy / NETLIST).read_text() != (ROOT / NETLIST).read_text()
+    return copy
+
+
+# ring
+
+def test_every_ring_stage_alternates_on_both_rails(tmp_path):
+    run, handshakes, word = simulate_macro(ROOT, tmp_path, "ring")
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert (handshakes, word) == (STAGES * HANDSHAKES, "PASS")
+    stages = re.findall(r"^stage (\d): (\d+) handshakes, DATA (\d+) times on rail 0 and (\d+) times on rail 1$",
+                        run.stdout, re.M)
+    assert [int(stage) for stage, *_ in stages] == list(range(STAGES))
+    for stage, count, rail0, rail1 in stages:
+        assert int(count) == HANDSHAKES
+        assert min(int(rail0), int(rail1)) >= HANDSHAKES // 2
+
+
+def test_ring_watchdog_covers_three_loops():
+    loop = sum(slowest(cell) for cell in LOOP)
+    text = (ROOT / "tests/icarus/ring.v").read_text()
+    watchdog = int(re.search(r"^\s*watchdog = (\d+);", text, re.M)[1])
+    stated = int(re.search(r"add up to (\d+) ns", text)[1])
+    assert stated == round(loop)
+    assert watchdog >= 3 * loop
+
+
+def test_ring_reset_to_null_stalls(tmp_path):
+    assert RESETS_NULL.read_text().startswith("Deliberate test bug:")
+    copy = planted_macro(tmp_path, RESETS_NULL)
+    assert " yolt_th22d_1 " not in (copy / NETLIST).read_text()
+
+    run, handshakes, word = simulate_macro(copy, tmp_path / "run", "ring")
+    assert run.returncode != 0
+    assert (handshakes, word) == (0, "FAIL")
+    assert "watchdog: no wave on the ring " in run.stdout, run.stdout
+
+
+# failures every macro bench must report
+
+@pytest.mark.parametrize("bench, cell", [("ring", "yolt_th22d_1")])
+def test_macro_bench_missing_cell_model_fails(tmp_path, bench, cell):
+    sources = tmp_path / "macro.f"
+    lines = MACRO_SOURCES.read_text().splitlines()
+    assert f"verilog/{cell}.v" in lines
+    sources.write_text("\n".join(line for line in lines if line != f"verilog/{cell}.v") + "\n")
+    built, program = build_macro(ROOT, tmp_path, bench, sources)
+    assert built.returncode != 0
+    assert f"Unknown module type: {cell}" in built.stderr, built.stderr
+    assert not program.exists()
+
+
+@pytest.mark.parametrize("bench", ["ring"])
+def test_macro_bench_without_specify_fails(tmp_path, bench):
+    # R4's hazard on purpose: without the cell delays each bench must end the run itself and fail, even where the
+    # ring loops at time zero.
+    run, count, word = simulate_macro(ROOT, tmp_path, bench, flags=())
+    assert run.returncode != 0
+    assert word == "FAIL"
+    assert "compile with -gspecify" in run.stdout, run.stdout
+
+
+@pytest.mark.parametrize("bench", ["ring"])
+@pytest.mark.parametrize("log", ["", "{title}: twelve handshakes, PASS\n", "{title}: 36 handshakes, PASS\n" * 2,
+                                 "{title}: 36 handshakes, PASS (late)\n"])
+def test_unreadable_macro_result_fails(bench, log):
+    with pytest.raises(AssertionError):
+        macro_verdict(log.format(title=TITLES[bench]), bench)
