@@ -176,8 +176,8 @@ compare-extracted: $(EXTRACTED) | $(VENV)/stamp
 	$(SIGNOFF) extract signoff/yolt.toml $(KIT_COMPARED) --to build/compare/kit_extracted --out build/compare/kit_extracted/signoff
 	$(PYTHON) -m yolt.compare --extracted-kit build/compare/kit_extracted
 
-# Icarus testbenches on the committed cell models: the central block's adder and the full macro's ring. The result line
-# decides, since vvp also ends with status 0 when a bench runs out of events without one.
+# Icarus testbenches on the committed cell models: the central block's adder, and the full macro's ring and adder
+# stage. The result line decides, since vvp also ends with status 0 when a bench runs out of events without one.
 icarus:
 	@mkdir -p build/icarus
 	iverilog -gspecify -o build/icarus/adder.vvp -c tests/icarus/adder.f
@@ -187,6 +187,11 @@ icarus:
 	iverilog -gspecify -o build/icarus/ring.vvp -c tests/icarus/macro.f tests/icarus/ring.v
 	vvp -n build/icarus/ring.vvp > build/icarus/ring.log; status=$$?; cat build/icarus/ring.log; exit $$status
 	grep -qx 'ring bench: 36 handshakes, PASS' build/icarus/ring.log
+
+	iverilog -gspecify -o build/icarus/adder_stage.vvp -c tests/icarus/macro.f tests/icarus/adder_stage.v
+	vvp -n build/icarus/adder_stage.vvp > build/icarus/adder_stage.log; status=$$?; cat build/icarus/adder_stage.log; \
+		exit $$status
+	grep -qx 'adder stage bench: 8 handshakes, PASS' build/icarus/adder_stage.log
 
 # copy the rebuilt views into the committed ones
 views: lef lib verilog macro datasheets

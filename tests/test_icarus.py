@@ -21,12 +21,15 @@ ARC = re.compile(r"^\s*\((\w+) => [XY]\) = \(([\d.]+), ([\d.]+)\);", re.M)
 MACRO_SOURCES = ROOT / "tests/icarus/macro.f"
 NETLIST = "macro/yolt_macro.v"
 RESETS_NULL = ROOT / "tests/cases/ring_resets_null.patch"
-TITLES = {"ring": "ring bench"}
+TITLES = {"ring": "ring bench", "adder_stage": "adder stage bench"}
 STAGES = 3
 HANDSHAKES = 12
 
 # the slowest register of each ring stage, its completion and its request, once round the loop
 LOOP = ("yolt_th22d_1", "yolt_th12_1", "yolt_inv_1") + ("yolt_th22n_1", "yolt_th12_1", "yolt_inv_1") * (STAGES - 1)
+# the adder stage's longest wait: the output register's completion and request, then a wave to a pin
+STAGE_PATH = ("yolt_th12_1", "yolt_th22_1", "yolt_inv_1", "yolt_th22n_1", "yolt_th23_1", "yolt_th34w2_1",
+              "yolt_th22_1", "yolt_buf_2")
 
 
 def tool(name):
@@ -206,9 +209,34 @@ def test_ring_reset_to_null_stalls(tmp_path):
     assert "watchdog: no wave on the ring " in run.stdout, run.stdout
 
 
+# adder stage
+
+def test_adder_stage_every_vector_in_eight_handshakes(tmp_path):
+    run, handshakes, word = simulate_macro(ROOT, tmp_path, "adder_stage")
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert (handshakes, word) == (VECTORS, "PASS")
+    assert len(re.findall(r"^a=\d b=\d cin=\d: s=\d cout=\d after \d+ ns$", run.stdout, re.M)) == VECTORS
+
+
+def test_adder_stage_watchdog_covers_the_slowest_path():
+    path = sum(slowest(cell) for cell in STAGE_PATH)
+    text = (ROOT / "tests/icarus/adder_stage.v").read_text()
+    watchdog = int(re.search(r"^\s*watchdog = (\d+);", text, re.M)[1])
+    stated = int(re.search(r"times (\d+) ns, the slowest arcs", text)[1])
+    assert stated == round(path)
+    assert watchdog >= 5 * path
+
+
+def test_adder_stage_watchdog_fires(tmp_path):
+    run, handshakes, word = simulate_macro(ROOT, tmp_path, "adder_stage", "+watchdog=500")
+    assert run.returncode != 0
+    assert word == "FAIL" and handshakes < VECTORS
+    assert "watchdog: no " in run.stdout, run.stdout
+
+
 # failures every macro bench must report
 
-@pytest.mark.parametrize("bench, cell", [("ring", "yolt_th22d_1")])
+@pytest.mark.parametrize("bench, cell", [("ring", "yolt_th22d_1"), ("adder_stage", "yolt_buf_2")])
 def test_macro_bench_missing_cell_model_fails(tmp_path, bench, cell):
     sources = tmp_path / "macro.f"
     lines = MACRO_SOURCES.read_text().splitlines()
@@ -220,7 +248,7 @@ def test_macro_bench_missing_cell_model_fails(tmp_path, bench, cell):
     assert not program.exists()
 
 
-@pytest.mark.parametrize("bench", ["ring"])
+@pytest.mark.parametrize("bench", ["ring", "adder_stage"])
 def test_macro_bench_without_specify_fails(tmp_path, bench):
     # R4's hazard on purpose: without the cell delays each bench must end the run itself and fail, even where the
     # ring loops at time zero.
@@ -230,7 +258,7 @@ def test_macro_bench_without_specify_fails(tmp_path, bench):
     assert "compile with -gspecify" in run.stdout, run.stdout
 
 
-@pytest.mark.parametrize("bench", ["ring"])
+@pytest.mark.parametrize("bench", ["ring", "adder_stage"])
 @pytest.mark.parametrize("log", ["", "{title}: twelve handshakes, PASS\n", "{title}: 36 handshakes, PASS\n" * 2,
                                  "{title}: 36 handshakes, PASS (late)\n"])
 def test_unreadable_macro_result_fails(bench, log):
