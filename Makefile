@@ -176,9 +176,10 @@ compare-extracted: $(EXTRACTED) | $(VENV)/stamp
 	$(SIGNOFF) extract signoff/yolt.toml $(KIT_COMPARED) --to build/compare/kit_extracted --out build/compare/kit_extracted/signoff
 	$(PYTHON) -m yolt.compare --extracted-kit build/compare/kit_extracted
 
-# Icarus testbenches on the committed cell models: the central block's adder, and the full macro's ring and adder
-# stage. The result line decides, since vvp also ends with status 0 when a bench runs out of events without one.
-icarus:
+# Icarus testbenches on the committed cell models: the central block's adder, and the full macro's ring, adder stage
+# and divider. The result line decides, since vvp also ends with status 0 when a bench runs out of events without
+# one. The divider bench reads its toggles from the netlist and runs at both power-up levels of their set gates.
+icarus: | $(VENV)/stamp
 	@mkdir -p build/icarus
 	iverilog -gspecify -o build/icarus/adder.vvp -c tests/icarus/adder.f
 	vvp -n build/icarus/adder.vvp > build/icarus/adder.log; status=$$?; cat build/icarus/adder.log; exit $$status
@@ -192,6 +193,14 @@ icarus:
 	vvp -n build/icarus/adder_stage.vvp > build/icarus/adder_stage.log; status=$$?; cat build/icarus/adder_stage.log; \
 		exit $$status
 	grep -qx 'adder stage bench: 8 handshakes, PASS' build/icarus/adder_stage.log
+
+	$(PYTHON) tests/icarus/power_up.py macro/yolt_macro.v build/icarus/power_up.vh
+	iverilog -gspecify -I build/icarus -o build/icarus/divider.vvp -c tests/icarus/macro.f tests/icarus/divider.v
+	for level in 0 1; do \
+		vvp -n build/icarus/divider.vvp +power_up=$$level > build/icarus/divider$$level.log; status=$$?; \
+		cat build/icarus/divider$$level.log; [ $$status -eq 0 ] || exit $$status; \
+		grep -qx 'divider bench: 6 edges, PASS' build/icarus/divider$$level.log || exit 1; \
+	done
 
 # copy the rebuilt views into the committed ones
 views: lef lib verilog macro datasheets

@@ -20,16 +20,21 @@ ARC = re.compile(r"^\s*\((\w+) => [XY]\) = \(([\d.]+), ([\d.]+)\);", re.M)
 # full macro
 MACRO_SOURCES = ROOT / "tests/icarus/macro.f"
 NETLIST = "macro/yolt_macro.v"
+POWER_UP = ROOT / "tests/icarus/power_up.py"
 RESETS_NULL = ROOT / "tests/cases/ring_resets_null.patch"
-TITLES = {"ring": "ring bench", "adder_stage": "adder stage bench"}
+BYPASS = ROOT / "tests/cases/divider_bypass.patch"
+TITLES = {"ring": "ring bench", "adder_stage": "adder stage bench", "divider": "divider bench"}
 STAGES = 3
 HANDSHAKES = 12
+STARTING_EDGES = 2
+PERIODS = 2
 
 # the slowest register of each ring stage, its completion and its request, once round the loop
 LOOP = ("yolt_th22d_1", "yolt_th12_1", "yolt_inv_1") + ("yolt_th22n_1", "yolt_th12_1", "yolt_inv_1") * (STAGES - 1)
 # the adder stage's longest wait: the output register's completion and request, then a wave to a pin
 STAGE_PATH = ("yolt_th12_1", "yolt_th22_1", "yolt_inv_1", "yolt_th22n_1", "yolt_th23_1", "yolt_th34w2_1",
               "yolt_th22_1", "yolt_buf_2")
+MASTER = re.compile(r"^\s*yolt_th22n_1 \w+ \(.*\.Y\(ring_divide\d+_master\)\);$", re.M)
 
 
 def tool(name):
@@ -147,9 +152,20 @@ def test_unreadable_result_fails(log):
 
 # full macro: builds and runs
 
-def build_macro(root, folder, bench, sources=MACRO_SOURCES, flags=("-gspecify",)):
+def power_up(root, folder):
+    """The divider bench's include, written from the netlist as make icarus writes it."""
+    written = subprocess.run([sys.executable, str(POWER_UP), str(root / NETLIST), str(folder / "power_up.vh")],
+                             capture_output=True, text=True)
+    assert written.returncode == 0, written.stdout + written.stderr
+    return folder
+
+
+def build_macro(root, folder, bench, sources=MACRO_SOURCES, flags=("-gspecify",), include=None):
     folder.mkdir(parents=True, exist_ok=True)
     program = folder / f"{bench}.vvp"
+    if bench == "divider":
+        include = include or power_up(root, folder)
+        flags = (*flags, "-I", str(include))
     command = [tool("iverilog"), *flags, "-o", str(program), "-c", str(sources), f"tests/icarus/{bench}.v"]
     return subprocess.run(command, cwd=root, capture_output=True, text=True), program
 
@@ -161,8 +177,8 @@ def macro_verdict(log, bench):
     return int(count), word
 
 
-def simulate_macro(root, folder, bench, *plusargs, flags=("-gspecify",)):
-    built, program = build_macro(root, folder, bench, flags=flags)
+def simulate_macro(root, folder, bench, *plusargs, flags=("-gspecify",), include=None):
+    built, program = build_macro(root, folder, bench, flags=flags, include=include)
     assert built.returncode == 0, built.stdout + built.stderr
     run = subprocess.run([tool("vvp"), "-n", str(program), *plusargs], cwd=folder, capture_output=True, text=True)
     return run, *macro_verdict(run.stdout, bench)
@@ -173,6 +189,10 @@ def planted_macro(folder, patch):
     copy = planted(folder, patch, names)
     assert (copy / NETLIST).read_text() != (ROOT / NETLIST).read_text()
     return copy
+
+
+def toggles():
+    return len(MASTER.findall((ROOT / NETLIST).read_text()))
 
 
 # ring
@@ -234,9 +254,63 @@ def test_adder_stage_watchdog_fires(tmp_path):
     assert "watchdog: no " in run.stdout, run.stdout
 
 
+# divider
+
+def test_divider_watchdog_takes_the_ring_loop():
+    ring = (ROOT / "tests/icarus/ring.v").read_text()
+    divider = (ROOT / "tests/icarus/divider.v").read_text()
+    stated = int(re.search(r"add up to (\d+) ns", ring)[1])
+    assert int(re.search(r"localparam LOOP = (\d+);", divider)[1]) == stated
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_divider_divides_by_two_to_the_toggles(tmp_path, level):
+    run, edges, word = simulate_macro(ROOT, tmp_path, "divider", f"+power_up={level}")
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert (edges, word) == (STARTING_EDGES + 2 * PERIODS, "PASS")
+    assert f"{toggles()} toggles, power-up level {level}," in run.stdout
+    periods = re.findall(r"^period \d of ring_out: (\d+) rises of ring0_rail0 \(2\^\d+\)$", run.stdout, re.M)
+    assert [int(rises) for rises in periods] == [2 ** toggles()] * PERIODS
+
+
+def test_divider_bypassing_a_toggle_fails(tmp_path):
+    assert BYPASS.read_text().startswith("Deliberate test bug:")
+    copy = planted_macro(tmp_path, BYPASS)
+
+    run, edges, word = simulate_macro(copy, tmp_path / "run", "divider")
+    assert run.returncode != 0
+    assert word == "FAIL" and edges < STARTING_EDGES + 2 * PERIODS
+    assert f"rises of ring0_rail0, want 2^{toggles() - 1}" in run.stdout, run.stdout
+
+
+def test_divider_without_a_power_up_level_fails(tmp_path):
+    # Icarus starts the set gates at x, which the bench must not take for a count.
+    include = tmp_path / "include"
+    include.mkdir()
+    (include / "power_up.vh").write_text(f"localparam TOGGLES = {toggles()};\n\n"
+                                         "task power_up;\n  input level;\n  begin\n  end\nendtask\n")
+    run, edges, word = simulate_macro(ROOT, tmp_path, "divider", include=include)
+    assert run.returncode != 0
+    assert word == "FAIL"
+    assert "ring_out went to x" in run.stdout, run.stdout
+
+
+@pytest.mark.parametrize("dropped", ["ring_divide0_set)", "ring_divide"])
+def test_power_up_refuses_a_divider_it_cannot_read(tmp_path, dropped):
+    netlist = tmp_path / "yolt_macro.v"
+    lines = (ROOT / NETLIST).read_text().splitlines()
+    netlist.write_text("\n".join(line for line in lines if dropped not in line) + "\n")
+    written = subprocess.run([sys.executable, str(POWER_UP), str(netlist), str(tmp_path / "power_up.vh")],
+                             capture_output=True, text=True)
+    assert written.returncode != 0
+    assert "not 0 upwards" in written.stderr, written.stderr
+    assert not (tmp_path / "power_up.vh").exists()
+
+
 # failures every macro bench must report
 
-@pytest.mark.parametrize("bench, cell", [("ring", "yolt_th22d_1"), ("adder_stage", "yolt_buf_2")])
+@pytest.mark.parametrize("bench, cell", [("ring", "yolt_th22d_1"), ("adder_stage", "yolt_buf_2"),
+                                         ("divider", "yolt_th33_1")])
 def test_macro_bench_missing_cell_model_fails(tmp_path, bench, cell):
     sources = tmp_path / "macro.f"
     lines = MACRO_SOURCES.read_text().splitlines()
@@ -248,7 +322,7 @@ def test_macro_bench_missing_cell_model_fails(tmp_path, bench, cell):
     assert not program.exists()
 
 
-@pytest.mark.parametrize("bench", ["ring", "adder_stage"])
+@pytest.mark.parametrize("bench", ["ring", "adder_stage", "divider"])
 def test_macro_bench_without_specify_fails(tmp_path, bench):
     # R4's hazard on purpose: without the cell delays each bench must end the run itself and fail, even where the
     # ring loops at time zero.
@@ -258,7 +332,7 @@ def test_macro_bench_without_specify_fails(tmp_path, bench):
     assert "compile with -gspecify" in run.stdout, run.stdout
 
 
-@pytest.mark.parametrize("bench", ["ring", "adder_stage"])
+@pytest.mark.parametrize("bench", ["ring", "adder_stage", "divider"])
 @pytest.mark.parametrize("log", ["", "{title}: twelve handshakes, PASS\n", "{title}: 36 handshakes, PASS\n" * 2,
                                  "{title}: 36 handshakes, PASS (late)\n"])
 def test_unreadable_macro_result_fails(bench, log):
