@@ -52,8 +52,9 @@ First review
      - Icarus ignores specify blocks without ``-gspecify``, so a UDP ring loops at time zero and hangs CI.
      - medium
      - ``-gspecify`` on every Icarus build, and each run ends on a handshake count with a simulated-time watchdog.
-     - the Icarus adder testbench in ``tests/icarus/``, built with ``-gspecify``. The ring testbench is not built yet
-       (``brief:icarus:ring``).
+     - the Icarus testbenches in ``tests/icarus/``, each built with ``-gspecify``: the central adder, and the full
+       macro's ring, adder stage and divider. Without ``-gspecify`` each fails rather than hangs, and the ring and
+       divider benches raise ``ring_rst`` to end a run that loops at time zero.
    * - R5
      - ngspice's default gmin puts 0.5 pA across every off device, 48 times the real ss leakage of TH22 at -40 C.
      - medium

@@ -283,19 +283,144 @@ fails a stage or the end to end figure that departs from the timing by more than
 swapped wave or edge fails it too, because every node must move in the sense that the report gives. It also fails on
 a missing or garbled report or simulation output.
 
-Icarus testbench
-----------------
+Icarus testbenches
+------------------
 
-``tests/icarus/adder.v`` drives ``macro/yolt_central.v`` on the committed cell models in ``verilog/`` as the tester
-does, over all eight values of a, b and cin. After each DATA word it compares both rails of s and cout with
-a + b + cin, and after each NULL it checks that all four outputs are low. The run ends on a count of handshakes, which
-must be 8, and a PASS or FAIL line, and a failure ends vvp with a nonzero status. It starts with the reset sequence
-above.
+We run four Icarus benches from ``tests/icarus/`` on the committed cell models in ``verilog/``, one on the central block
+and three on the full macro. ``make icarus`` compiles each with ``-gspecify``, because Icarus otherwise ignores the
+specify blocks (design review R4). Without the cell delays every wave completes in 0 ns and the ring loops at time
+zero, and each bench fails when it sees a wave take no time. Every wait has a watchdog in simulated time, sized from
+the slowest tt arcs of the cells on the path it waits for. Each run ends on a count and one PASS or FAIL line, which
+``make icarus`` requires, and a failure ends vvp with a nonzero status.
 
-``make icarus`` compiles it with ``-gspecify``, because Icarus otherwise ignores the specify blocks (design review R4).
-Without the cell delays every wave would complete in 0 ns, and the bench fails when it sees that. Each wait has a
-watchdog of 10 us in simulated time. The slowest arcs on the path from ``ack`` to an output add up to 1414 ns in the tt
-views, so the watchdog leaves a margin of about seven.
+.. list-table:: Benches
+   :header-rows: 1
 
-``tests/test_icarus.py`` runs the bench and checks that it fails on a wrong carry (``tests/cases/wrong_carry.patch``
-applied to a copy of the block), on a watchdog shortened to 500 ns, on a missing cell model and without ``-gspecify``.
+   * - bench
+     - netlist
+     - ends on
+     - watchdog on each wait
+   * - ``adder.v``
+     - ``macro/yolt_central.v``
+     - 8 handshakes
+     - 10 us, seven times the 1414 ns from ``ack`` to an output
+   * - ``ring.v``
+     - ``macro/yolt_macro.v``
+     - 12 handshakes on every ring stage, 36 in all
+     - 5 us, three times the 1533 ns of one loop of the ring
+   * - ``adder_stage.v``
+     - ``macro/yolt_macro.v``
+     - 8 handshakes
+     - 10 us, five times the 1922 ns of the stage's longest wait
+   * - ``divider.v``
+     - ``macro/yolt_macro.v``
+     - 6 edges of ``ring_out``
+     - twice the loops in a half period of ``ring_out`` and in the ripple through the toggles
+
+The three macro benches hold the parts they do not test in reset, with ``chain_in`` low. The ring and divider benches
+raise ``ring_rst`` before they end a failed run, because vvp does not finish while the ring loops at time zero.
+
+Central adder
+~~~~~~~~~~~~~
+
+``adder.v`` drives ``yolt_central`` as the tester does, over all eight values of a, b and cin. After each DATA word it
+compares both rails of s and cout with a + b + cin, and after each NULL it checks that all four outputs are low. It
+starts with the reset sequence above.
+
+Ring
+~~~~
+
+``ring.v`` releases ``ring_rst`` and watches both rails of every stage. A handshake is a DATA wave followed by a NULL
+wave. The loop crosses the rails once, so the token's value turns over on every lap and a stage must take DATA on the
+other rail each time. The bench fails on a stage at x, on both rails high, on a move from one rail to the other
+without NULL and on DATA on the wrong rail, so each rail of each stage carries DATA in half of the handshakes. Each
+wave follows the one before it through one register, one TH12 and one INV_1, so a loop of the ring bounds the wait for
+a wave.
+
+Adder stage
+~~~~~~~~~~~
+
+``adder_stage.v`` resets the stage with ``adder_rst`` high, ``adder_ki`` low and all operand rails low, and releases
+``adder_rst`` once ``adder_done`` and the four outputs are low. For each word it raises ``adder_ki`` and presents the
+DATA word, waits for ``adder_done`` and both result pairs, and checks the sum and the carry. It then sets every operand
+rail and ``adder_ki`` low and waits for ``adder_done`` and the four outputs to fall. The outputs change before
+``adder_request`` follows them, so each wave may reach the input register while it still waits for the request. The
+longest wait therefore runs from the output register's completion through the request, the input register, the adder
+and the output register to a pin.
+
+The tester cannot see ``adder_request``, and in silicon the input register simply waits for it. Icarus starts it at x,
+though, and a word presented while it is x spreads x through the input register and the completion. The bench
+therefore holds ``adder_rst`` until ``adder_request`` has risen.
+
+Divider
+~~~~~~~
+
+``divider.v`` counts the rises of ``ring0_rail0``, the divider's input, between edges of ``ring_out``. Each toggle's
+master set gate has no reset, and either level at power-up is a state of the count. Icarus starts it at x, which
+would spread through the divider, so the bench deposits a level on every set gate at time 0. ``make icarus`` runs the
+bench at both levels. ``tests/icarus/power_up.py`` writes the number of toggles N and the deposits from the netlist,
+so the bench follows the divider's length.
+
+At level 1 every master rises as ``ring_rst`` falls. The input of each toggle after the first is the master before
+it, which rises at the same moment, so its slave follows at once instead of waiting for the input to fall. Those
+toggles then take the next fall of their input as a count. This moves only the phase of ``ring_out`` after reset, so
+the bench starts counting at the second edge of ``ring_out``. It then requires 2^(N-1) rises in each of four half
+periods, which is two full periods of 2^N.
+
+Results
+~~~~~~~
+
+The figures come from the netlist of 7 toggles on the tt views.
+
+.. list-table:: Bench results
+   :header-rows: 1
+
+   * - bench
+     - result
+     - simulated time
+   * - ``ring.v``
+     - 36 handshakes, a lap of 2.55 us, longest wait 482 ns
+     - 30.6 us from release
+   * - ``adder_stage.v``
+     - 8 handshakes, longest wait 1669 ns
+     - 24.8 us
+   * - ``divider.v``, level 0
+     - 64 rises in each half period, a period of ``ring_out`` of 659.9 us
+     - 1.66 ms from release
+   * - ``divider.v``, level 1
+     - the same
+     - 1.33 ms from release
+
+``make icarus`` takes 0.3 s on two cores.
+
+Tests
+~~~~~
+
+``tests/test_icarus.py`` runs every bench, the divider at both levels, and checks that each fails on a missing cell
+model and without ``-gspecify``. It also checks the watchdog figures against the arcs in ``verilog/`` and plants these
+faults in a copy of the sources.
+
+.. list-table:: Faults
+   :header-rows: 1
+
+   * - fault
+     - bench
+     - must report
+   * - ``tests/cases/wrong_carry.patch``, the carry rails of ``yolt_central`` swapped
+     - ``adder.v``
+     - a wrong carry
+   * - ``tests/cases/ring_resets_null.patch``, a TH22N in place of stage 0's TH22D
+     - ``ring.v``
+     - the watchdog, since the ring never starts
+   * - ``tests/cases/divider_bypass.patch``, the second toggle fed from ``ring0_rail0``
+     - ``divider.v``
+     - a ratio of 2^(N-1)
+   * - a power-up task that deposits nothing
+     - ``divider.v``
+     - ``ring_out`` at x
+   * - a watchdog shortened to 500 ns
+     - ``adder.v``, ``adder_stage.v``
+     - the watchdog
+
+The ring and divider patches touch only lines that do not depend on the divider's length, so they apply to the
+netlist whatever the number of toggles.
