@@ -47,6 +47,7 @@ BUDGET_library_abstracts := 3
 BUDGET_library_characterisation := 300
 BUDGET_verilog := 1
 BUDGET_macro_netlist := 20
+BUDGET_icarus_macro := 2
 BUDGET_datasheets := 25
 BUDGET_pytest := 150
 BUDGET_signoff_library := 100
@@ -62,7 +63,7 @@ plan_stage = @start=$${$(or $(3),STAGE_START):-$$(date +%s)}; $(MAKE) --no-print
 	[ $$spent -le $(BUDGET_$(subst $(space),_,$(2))_stage) ] || echo "$(2) stage: over budget"; exit $$status
 space := $(subst ,, )
 
-.PHONY: all gds extract switch switch-central switch-library lef lib verilog macro block datasheets status status-check paths compare-extracted icarus views test \
+.PHONY: all gds extract switch switch-central switch-library lef lib verilog macro block datasheets status status-check paths compare-extracted icarus icarus-macro views test \
 	central-stage library-stage phase-2-stage pytest signoff signoff-library pending clean
 .DELETE_ON_ERROR:
 
@@ -184,13 +185,30 @@ compare-extracted: $(EXTRACTED) | $(VENV)/stamp
 	$(SIGNOFF) extract signoff/yolt.toml $(KIT_COMPARED) --to build/compare/kit_extracted --out build/compare/kit_extracted/signoff
 	$(PYTHON) -m yolt.compare --extracted-kit build/compare/kit_extracted
 
-# Icarus testbench of the central block's adder on the committed cell models
-# The result line decides, since vvp also ends with status 0 when the bench runs out of events without one.
+# Icarus testbenches on the committed cell models: the central block's adder, and the full macro's ring, adder stage
+# and divider. The result line decides, since vvp also ends with status 0 when a bench runs out of events without
+# one. The divider bench reads the number of toggles from the netlist.
 icarus:
 	@mkdir -p build/icarus
 	iverilog -gspecify -o build/icarus/adder.vvp -c tests/icarus/adder.f
 	vvp -n build/icarus/adder.vvp > build/icarus/adder.log; status=$$?; cat build/icarus/adder.log; exit $$status
 	grep -qx 'adder bench: 8 handshakes, PASS' build/icarus/adder.log
+
+icarus-macro: | $(VENV)/stamp
+	@mkdir -p build/icarus
+	iverilog -gspecify -o build/icarus/ring.vvp -c tests/icarus/macro.f tests/icarus/ring.v
+	vvp -n build/icarus/ring.vvp > build/icarus/ring.log; status=$$?; cat build/icarus/ring.log; exit $$status
+	grep -qx 'ring bench: 36 handshakes, PASS' build/icarus/ring.log
+
+	iverilog -gspecify -o build/icarus/adder_stage.vvp -c tests/icarus/macro.f tests/icarus/adder_stage.v
+	vvp -n build/icarus/adder_stage.vvp > build/icarus/adder_stage.log; status=$$?; cat build/icarus/adder_stage.log; \
+		exit $$status
+	grep -qx 'adder stage bench: 8 handshakes, PASS' build/icarus/adder_stage.log
+
+	$(PYTHON) tests/icarus/toggles.py macro/yolt_macro.v build/icarus/toggles.vh
+	iverilog -gspecify -I build/icarus -o build/icarus/divider.vvp -c tests/icarus/macro.f tests/icarus/divider.v
+	vvp -n build/icarus/divider.vvp > build/icarus/divider.log; status=$$?; cat build/icarus/divider.log; exit $$status
+	grep -qx 'divider bench: 6 edges, PASS' build/icarus/divider.log
 
 # copy the rebuilt views into the committed ones
 views: lef lib verilog macro datasheets
@@ -224,6 +242,7 @@ library-stage:
 	$(call stage,$(MAKE) --no-print-directory lib,library characterisation)
 	$(call stage,$(MAKE) --no-print-directory verilog,verilog)
 	$(call stage,$(MAKE) --no-print-directory build/macro/yolt_macro.v,macro netlist)
+	$(call stage,$(MAKE) --no-print-directory icarus-macro,icarus macro)
 	$(call stage,$(MAKE) --no-print-directory datasheets,datasheets)
 	$(call stage,$(MAKE) --no-print-directory pytest,pytest)
 	$(call stage,$(MAKE) --no-print-directory signoff-library,signoff library)

@@ -52,8 +52,9 @@ First review
      - Icarus ignores specify blocks without ``-gspecify``, so a UDP ring loops at time zero and hangs CI.
      - medium
      - ``-gspecify`` on every Icarus build, and each run ends on a handshake count with a simulated-time watchdog.
-     - the Icarus adder testbench in ``tests/icarus/``, built with ``-gspecify``. The ring testbench is not built yet
-       (``brief:icarus:ring``).
+     - the Icarus testbenches in ``tests/icarus/``, each built with ``-gspecify``: the central adder, and the full
+       macro's ring, adder stage and divider. Without ``-gspecify`` each fails rather than hangs, and the ring and
+       divider benches raise ``ring_rst`` to end a run that loops at time zero.
    * - R5
      - ngspice's default gmin puts 0.5 pA across every off device, 48 times the real ss leakage of TH22 at -40 C.
      - medium
@@ -119,9 +120,9 @@ Second review
      - medium
      - Only the free-running ring rails are divided. The tester paces the adder, its completion leaves undivided
        through its own driver, and its handshake closes on the loaded pins.
-     - the adder bench with the stated load, not built yet (``brief:bench:adder``). The
-       Icarus adder testbench in ``tests/icarus/`` runs the central block's adder, whose handshake closes on its
-       output register rather than on loaded pins.
+     - the adder bench with the stated load, not built yet (``brief:bench:adder``). The full macro's adder stage
+       sends its completion undivided through ``yolt_buf_2``, and the Icarus bench ``tests/icarus/adder_stage.v``
+       closes each handshake on the output pins and ``adder_done``.
    * - R12
      - The plan took INV_4's 50% delay into 5 pF as its edge. The simulated 10% to 90% edge is about twice that, so a
        divider sized from the plan's figure leaves 6.4 edges per half period rather than 10.
