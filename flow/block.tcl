@@ -137,7 +137,7 @@ stage_done parasitics
 
 # Timing
 source [file join [file dirname [info script]] timing.tcl]
-timing_report $out/timing.rpt
+timing_report $out/timing.rpt $output_load
 if {[info exists compared_path]} {
     path_report {*}$compared_path $out/path.rpt
 }

@@ -13,6 +13,9 @@ set margin_rows 2
 set strap_pitch 14.40
 set strap_offset 3.60
 
+# One TH22 input on every output, in fF
+set output_load 3.4
+
 # The slowest path, which yolt/paths.py simulates again
 set compared_path {ack s1}
 
