@@ -1,5 +1,6 @@
-# Place and route of one YOLT block. The block's own file sets block, netlist, rows, row_sites, margin_sites,
-# margin_rows, strap_pitch and strap_offset, and may set compared_path, then sources this one.
+# Place and route of one YOLT block. The block's own file sets block, netlist, margin_sites, margin_rows,
+# strap_pitch, strap_offset, fillers and output_load, either rows and row_sites or utilisation, and may set
+# compared_path, then sources this one.
 
 set out $::env(OUT)
 set lef_dir $::env(LEF_DIR)
@@ -38,6 +39,20 @@ read_verilog $netlist
 link_design $block
 stage_done read
 
+# Core size
+# A block that gives a utilisation rather than its rows gets a core near square, in whole rows and sites, that holds
+# its cells at that utilisation before the taps go in.
+set site_units [expr {round($site_width * [[ord::get_db_tech] getDbUnitsPerMicron])}]
+set cell_sites 0
+foreach inst [[ord::get_db_block] getInsts] {
+    incr cell_sites [expr {[[$inst getMaster] getWidth] / $site_units}]
+}
+if {![info exists rows]} {
+    set core_sites [expr {int(ceil($cell_sites / $utilisation))}]
+    set rows [expr {max(1, round(sqrt($core_sites * $site_width / $row_height)))}]
+    set row_sites [expr {int(ceil(double($core_sites) / $rows))}]
+}
+
 # Floorplan
 set core_left [expr {$margin_sites * $site_width}]
 set core_bottom [expr {$margin_rows * $row_height}]
@@ -48,6 +63,11 @@ set die_top [expr {$core_top + $core_bottom}]
 initialize_floorplan -site yolt_site \
     -die_area [list 0 0 [um $die_right] [um $die_top]] \
     -core_area [list [um $core_left] [um $core_bottom] [um $core_right] [um $core_top]]
+puts [format "floorplan: %d rows of %d sites, core %s by %s um, die %s by %s um (%.1f um2)" $rows $row_sites \
+    [um [expr {$core_right - $core_left}]] [um [expr {$core_top - $core_bottom}]] [um $die_right] [um $die_top] \
+    [expr {$die_right * $die_top}]]
+puts [format "cells: %d sites, %.1f um2, %.1f%% of the core" $cell_sites \
+    [expr {$cell_sites * $site_width * $row_height}] [expr {100.0 * $cell_sites / ($rows * $row_sites)}]]
 
 # Tracks
 # Vertical tracks sit in the middle of each site and met1 tracks half a pitch above each row edge, where the cells'
@@ -108,13 +128,98 @@ add_pdn_connect -grid core -layers {met1 met4}
 pdngen
 stage_done power
 
+# Fill
+# Signoff's routed check asks for every row cell in the block. Where the gaps leave a filler unused anywhere in the
+# block, the first filler in row order of the next larger size that is placed more than once is cut into fillers of
+# the unused size, so that the result depends only on the placement.
+proc instances_of {block master} {
+    set found {}
+    foreach inst [$block getInsts] {
+        if {[$inst getMaster] eq $master} {
+            lassign [$inst getLocation] x y
+            lappend found [list $y $x $inst]
+        }
+    }
+    set ordered {}
+    foreach entry [lsort -integer -index 0 [lsort -integer -index 1 $found]] {
+        lappend ordered [lindex $entry 2]
+    }
+    return $ordered
+}
+
+proc use_every_filler {fillers} {
+    set block [ord::get_db_block]
+    set db [ord::get_db]
+    set masters {}
+    foreach name $fillers {
+        set master [$db findMaster $name]
+        lappend masters [list [$master getWidth] $master]
+    }
+    set narrowest {}
+    foreach entry [lsort -integer -index 0 $masters] {
+        lappend narrowest [lindex $entry 1]
+    }
+
+    set cut 0
+    foreach master [lreverse $narrowest] {
+        if {[llength [instances_of $block $master]] > 0} {
+            continue
+        }
+        set width [$master getWidth]
+        set source {}
+        foreach larger $narrowest {
+            set wider [$larger getWidth]
+            set placed [instances_of $block $larger]
+            if {$wider > $width && $wider % $width == 0 && [llength $placed] > 1} {
+                set source [lindex $placed 0]
+                break
+            }
+        }
+        if {$source eq ""} {
+            error "fill: [$master getName] is unused and no filler placed twice can be cut into it"
+        }
+        lassign [$source getLocation] x y
+        set orient [$source getOrient]
+        set status [$source getPlacementStatus]
+        set pieces [expr {[[$source getMaster] getWidth] / $width}]
+        puts "fill: [$source getName] ([[$source getMaster] getName]) cut into $pieces [$master getName]"
+        odb::dbInst_destroy $source
+        for {set k 0} {$k < $pieces} {incr k} {
+            set piece [odb::dbInst_create $block $master FILLER_CUT_$cut]
+            $piece setOrient $orient
+            $piece setLocation [expr {$x + $k * $width}] $y
+            $piece setPlacementStatus $status
+            incr cut
+        }
+    }
+}
+
+proc fill_gaps {fillers} {
+    set block [ord::get_db_block]
+    set db [ord::get_db]
+    filler_placement $fillers
+    use_every_filler $fillers
+
+    set counts {}
+    foreach name $fillers {
+        set count 0
+        foreach inst [instances_of $block [$db findMaster $name]] {
+            if {[string match FILLER_* [$inst getName]]} {
+                incr count
+            }
+        }
+        lappend counts "$name $count"
+    }
+    puts "fill: [join $counts {, }]"
+}
+
 # Placement
 global_placement -skip_io -density 0.6
 place_pins -hor_layers met3 -ver_layers met2
 detailed_placement
 check_placement
 write_def $out/placed.def
-filler_placement yolt_tap_1
+fill_gaps $fillers
 check_placement
 stage_done placement
 

@@ -13,6 +13,9 @@ set margin_rows 2
 set strap_pitch 14.40
 set strap_offset 3.60
 
+# The tap fills every gap too, since it is one site wide (design review R1).
+set fillers yolt_tap_1
+
 # One TH22 input on every output, in fF
 set output_load 3.4
 
