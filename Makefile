@@ -47,6 +47,7 @@ BUDGET_library_abstracts := 3
 BUDGET_library_characterisation := 300
 BUDGET_verilog := 1
 BUDGET_datasheets := 25
+BUDGET_macro_block := 60
 BUDGET_pytest := 150
 BUDGET_signoff_library := 100
 BUDGET_status_check := 2
@@ -61,11 +62,11 @@ plan_stage = @start=$${$(or $(3),STAGE_START):-$$(date +%s)}; $(MAKE) --no-print
 	[ $$spent -le $(BUDGET_$(subst $(space),_,$(2))_stage) ] || echo "$(2) stage: over budget"; exit $$status
 space := $(subst ,, )
 
-.PHONY: all gds extract switch switch-central switch-library lef lib verilog macro block datasheets status status-check paths compare-extracted icarus views test \
+.PHONY: all gds extract switch switch-central switch-library lef lib verilog macro block macro-block datasheets status status-check paths compare-extracted icarus views test \
 	central-stage library-stage phase-2-stage pytest signoff signoff-library pending clean
 .DELETE_ON_ERROR:
 
-all: gds extract lef lib verilog macro block datasheets
+all: gds extract lef lib verilog macro block macro-block datasheets
 
 $(VENV)/stamp: requirements.txt
 	$(PYTHON_BASE) -m venv --system-site-packages $(VENV)
@@ -139,11 +140,16 @@ status:
 status-check:
 	$(PYTHON) -m yolt.datasheet status --check doc/cells/status.csv $(CELLS)
 
-# central block: netlist, place and route, timing and stream
-macro: build/macro/yolt_central.v
+# netlists of the central block and of the full macro, whose divider is sized from the simulated output figures
+macro: build/macro/yolt_central.v build/macro/yolt_macro.v
 
 build/macro/%.v: yolt/macro.py yolt/logic.py | $(VENV)/stamp
 	$(PYTHON) -m yolt.macro $(*:yolt_%=%) $@
+
+build/macro/yolt_macro.v: build/macro/outputs.csv yolt/macro.py yolt/logic.py | $(VENV)/stamp
+	$(PYTHON) -m yolt.macro macro $@ --outputs $<
+
+# central block: place and route, timing and stream
 
 block: build/central/yolt_central.gds
 
@@ -157,13 +163,30 @@ build/central/yolt_central.odb &: flow/central.tcl $(FLOW) build/flow/template.t
 	OUT=build/central MACRO_DIR=build/macro LEF_DIR=build/lef LIB_DIR=build/lib/central JOBS=$(JOBS) \
 		TEMPLATE=build/flow/template.tcl openroad -no_init -exit flow/central.tcl > build/central/flow.log 2>&1 \
 		|| { tail -30 build/central/flow.log; exit 1; }
-	grep -E '^(flow |taps:)' build/central/flow.log
+	grep -E '^(flow |floorplan:|cells:|taps:|fill:)' build/central/flow.log
 	cat build/central/timing.rpt
 	$(PYTHON) -m yolt.taps build/central/placed.def --lef-dir build/lef
 	$(PYTHON) -m yolt.taps build/central/yolt_central.def --lef-dir build/lef
 
 build/central/yolt_central.gds: build/central/yolt_central.odb flow/stream.py flow/layers.map $(CENTRAL:%=build/gds/%.gds)
 	$(PYTHON) flow/stream.py build/central/yolt_central.def build/gds $@ $(TECH_LEF) $(CENTRAL_LEF)
+
+# full macro: place and route, timing and stream
+macro-block: build/yolt_macro/yolt_macro.gds
+
+build/yolt_macro/yolt_macro.odb &: flow/macro.tcl $(FLOW) build/flow/template.tcl build/macro/yolt_macro.v $(LEF) $(LIBS) \
+		yolt/taps.py
+	mkdir -p build/yolt_macro
+	OUT=build/yolt_macro MACRO_DIR=build/macro LEF_DIR=build/lef LIB_DIR=build/lib JOBS=$(JOBS) \
+		TEMPLATE=build/flow/template.tcl openroad -no_init -exit flow/macro.tcl > build/yolt_macro/flow.log 2>&1 \
+		|| { tail -30 build/yolt_macro/flow.log; exit 1; }
+	grep -E '^(flow |floorplan:|cells:|taps:|fill:)' build/yolt_macro/flow.log
+	cat build/yolt_macro/timing.rpt
+	$(PYTHON) -m yolt.taps build/yolt_macro/placed.def --lef-dir build/lef
+	$(PYTHON) -m yolt.taps build/yolt_macro/yolt_macro.def --lef-dir build/lef
+
+build/yolt_macro/yolt_macro.gds: build/yolt_macro/yolt_macro.odb flow/stream.py flow/layers.map $(GDS)
+	$(PYTHON) flow/stream.py build/yolt_macro/yolt_macro.def build/gds $@ $(TECH_LEF) $(LEF)
 
 # slowest path of the central block in ngspice at both corners, against the block's timing report
 paths: build/central/yolt_central.odb $(EXTRACTED) | $(VENV)/stamp
@@ -189,7 +212,7 @@ views: lef lib verilog macro datasheets
 	cp $(LEF) lef/
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
-	cp build/macro/yolt_central.v macro/
+	cp build/macro/yolt_central.v build/macro/yolt_macro.v macro/
 	cp $(DATASHEETS) $(wildcard build/datasheets/*.png) doc/cells/
 
 test:
@@ -216,6 +239,7 @@ library-stage:
 	$(call stage,$(MAKE) --no-print-directory lib,library characterisation)
 	$(call stage,$(MAKE) --no-print-directory verilog,verilog)
 	$(call stage,$(MAKE) --no-print-directory datasheets,datasheets)
+	$(call stage,$(MAKE) --no-print-directory macro-block,macro block)
 	$(call stage,$(MAKE) --no-print-directory pytest,pytest)
 	$(call stage,$(MAKE) --no-print-directory signoff-library,signoff library)
 	$(call stage,$(MAKE) --no-print-directory status-check,status check)
@@ -224,8 +248,9 @@ library-stage:
 phase-2-stage:
 	@echo "phase 2: nothing built yet"
 
-# Workers take whole files, so that the signoff runs of one file never share a folder.
-pytest: $(GDS) $(EXTRACTED) | $(VENV)/stamp
+# Workers take whole files, so that the signoff runs of one file never share a folder. The tap test reads the full
+# macro's placement.
+pytest: $(GDS) $(EXTRACTED) build/yolt_macro/yolt_macro.odb | $(VENV)/stamp
 	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadfile tests
 
 signoff:
