@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -121,6 +122,46 @@ def test_openroad_tapcell_leaves_row_ends(tmp_path, capsys):
     # tapcell puts ROW_1's one tap at 32.64 um, centre 32.88 um, and leaves the row end at 4.80 um open. sum1 packs
     # against that end, 32.88 - 4.80 = 28.08 um from the tap.
     assert "28.08 um: cell sum1 in row ROW_1" in out + err
+
+
+# full macro
+# The flow writes placed.def after detailed placement and yolt_macro.def after fill and routing. make pytest builds the
+# macro first, and a missing or unreadable file fails here rather than skipping.
+
+MACRO = ROOT / "build/yolt_macro"
+FOUND = re.compile(r"largest tap distance \d+\.\d\d um: cell \S+ in row ROW_\d+ \(limit 15\.00 um\)\n")
+
+
+def macro_taps(capsys, path):
+    code = taps.main([str(path), "--lef-dir", str(LEF)])
+    out, err = capsys.readouterr()
+    return code, out + err
+
+
+@pytest.mark.parametrize("stage", ["placed.def", "yolt_macro.def"])
+def test_macro_within_limit(capsys, stage):
+    code, text = macro_taps(capsys, MACRO / stage)
+    assert code == 0, text
+    assert FOUND.fullmatch(text), text
+
+
+def test_macro_missing_def_fails(capsys, tmp_path):
+    code, text = macro_taps(capsys, tmp_path / "placed.def")
+    assert code != 0
+    assert "there is no DEF file" in text
+
+
+def test_macro_garbled_def_fails(capsys, tmp_path):
+    # the garbled case of tests/cases/taps.toml on the macro: one placement loses its y
+    text = (MACRO / "placed.def").read_text()
+    garbled = re.sub(r"(\+ PLACED \( \d+) \d+ \)", r"\1 )", text, count=1)
+    assert garbled != text
+    path = tmp_path / "placed.def"
+    path.write_text(garbled)
+    code, text = macro_taps(capsys, path)
+    assert code != 0
+    assert "a component without a placement" in text
+    assert not FOUND.search(text)
 
 
 def test_farthest_point_in_both_orders():
