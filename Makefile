@@ -150,7 +150,6 @@ build/macro/yolt_macro.v: build/macro/outputs.csv yolt/macro.py yolt/logic.py | 
 	$(PYTHON) -m yolt.macro macro $@ --outputs $<
 
 # central block: place and route, timing and stream
-
 block: build/central/yolt_central.gds
 
 build/flow/template.tcl: yolt/template.py | $(VENV)/stamp

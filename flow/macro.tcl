@@ -15,7 +15,8 @@ set strap_offset 3.60
 # FILL cells close every gap (design review R1), widest first.
 set fillers {yolt_fill_8 yolt_fill_4 yolt_fill_2 yolt_fill_1}
 
-# The stated pad and probe load on every output pin, in fF
+# The stated pad and probe load on every output pin, in fF. It lies about 50 times past the largest load of the
+# Liberty tables, so OpenSTA extrapolates the output drivers' delays.
 set output_load 5000
 
 source [file join [file dirname [info script]] block.tcl]

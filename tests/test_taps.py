@@ -124,6 +124,12 @@ def test_openroad_tapcell_leaves_row_ends(tmp_path, capsys):
     assert "28.08 um: cell sum1 in row ROW_1" in out + err
 
 
+def test_farthest_point_in_both_orders():
+    assert taps.farthest(100, 200, [0, 1000]) == 200
+    assert taps.farthest(800, 900, [0, 1000]) == 200
+    assert taps.farthest(400, 600, [0, 1000]) == 500
+
+
 # full macro
 # The flow writes placed.def after detailed placement and yolt_macro.def after fill and routing. make pytest builds the
 # macro first, and a missing or unreadable file fails here rather than skipping.
@@ -141,6 +147,7 @@ def macro_taps(capsys, path):
 @pytest.mark.parametrize("stage", ["placed.def", "yolt_macro.def"])
 def test_macro_within_limit(capsys, stage):
     code, text = macro_taps(capsys, MACRO / stage)
+    print(f"{stage}: {text}", end="")
     assert code == 0, text
     assert FOUND.fullmatch(text), text
 
@@ -162,12 +169,6 @@ def test_macro_garbled_def_fails(capsys, tmp_path):
     assert code != 0
     assert "a component without a placement" in text
     assert not FOUND.search(text)
-
-
-def test_farthest_point_in_both_orders():
-    assert taps.farthest(100, 200, [0, 1000]) == 200
-    assert taps.farthest(800, 900, [0, 1000]) == 200
-    assert taps.farthest(400, 600, [0, 1000]) == 500
 
 
 # bad inputs
