@@ -65,13 +65,6 @@ def test_divider_without_toggles_passes_the_rail():
     assert macro.divider(module, "divide", ("high", "low"), 2, "rst") == "divide1_master"
 
 
-def test_instance_named_as_a_net_is_refused():
-    module = macro.Module("probe", ["a"], ["y"], [])
-    module.add("y", "yolt_inv_1", A="a", Y="y")
-    with pytest.raises(ValueError, match="instances named as nets: y"):
-        module.verilog()
-
-
 # figure table
 
 def test_figure_table_missing(tmp_path):

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -127,6 +128,47 @@ def test_farthest_point_in_both_orders():
     assert taps.farthest(100, 200, [0, 1000]) == 200
     assert taps.farthest(800, 900, [0, 1000]) == 200
     assert taps.farthest(400, 600, [0, 1000]) == 500
+
+
+# full macro
+# The flow writes placed.def after detailed placement and yolt_macro.def after fill and routing. make pytest builds the
+# macro first, and a missing or unreadable file fails here rather than skipping.
+
+MACRO = ROOT / "build/yolt_macro"
+FOUND = re.compile(r"largest tap distance \d+\.\d\d um: cell \S+ in row ROW_\d+ \(limit 15\.00 um\)\n")
+
+
+def macro_taps(capsys, path):
+    code = taps.main([str(path), "--lef-dir", str(LEF)])
+    out, err = capsys.readouterr()
+    return code, out + err
+
+
+@pytest.mark.parametrize("stage", ["placed.def", "yolt_macro.def"])
+def test_macro_within_limit(capsys, stage):
+    code, text = macro_taps(capsys, MACRO / stage)
+    print(f"{stage}: {text}", end="")
+    assert code == 0, text
+    assert FOUND.fullmatch(text), text
+
+
+def test_macro_missing_def_fails(capsys, tmp_path):
+    code, text = macro_taps(capsys, tmp_path / "placed.def")
+    assert code != 0
+    assert "there is no DEF file" in text
+
+
+def test_macro_garbled_def_fails(capsys, tmp_path):
+    # the garbled case of tests/cases/taps.toml on the macro: one placement loses its y
+    text = (MACRO / "placed.def").read_text()
+    garbled = re.sub(r"(\+ PLACED \( \d+) \d+ \)", r"\1 )", text, count=1)
+    assert garbled != text
+    path = tmp_path / "placed.def"
+    path.write_text(garbled)
+    code, text = macro_taps(capsys, path)
+    assert code != 0
+    assert "a component without a placement" in text
+    assert not FOUND.search(text)
 
 
 # bad inputs
