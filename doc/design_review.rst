@@ -26,8 +26,8 @@ First review
      - high
      - ``yolt_tap_1`` is one site wide and fills every gap in the central block. FILL cells do the same in the full macro.
      - signoff ``routed`` in ``signoff run signoff/central.toml``, where the central block, with every empty site
-       filled by ``yolt_tap_1``, passes Magic's and KLayout's DRC. The full macro is not built yet
-       (``brief:block:yolt_macro``).
+       filled by ``yolt_tap_1``, passes Magic's and KLayout's DRC, and in ``signoff run signoff/yolt.toml``, where the
+       full macro, with every gap closed by the four FILL cells, passes them too.
    * - R2
      - With HOLD DATA cut, TH22 in DATA with one input dropped floats its state node and flips only after tens of
        microseconds at tt 25 C, and never at -40 C, so neither the 1 us logic vectors nor a bench that only holds full
@@ -98,9 +98,8 @@ First review
      - OpenROAD's ``tapcell -distance 14`` leaves taps 27.84 um apart and none at row ends.
      - low
      - Tap distance and row-end taps are set from the 15 um limit.
-     - ``python -m yolt.taps`` on the central block's placed DEF in every flow run, with its tests in
-       ``tests/test_taps.py``, and signoff ``routed`` DRC on the central block. The full macro is not built yet
-       (``brief:block:yolt_macro``).
+     - ``python -m yolt.taps`` on the placed and routed DEF of both blocks in every flow run, with its tests in
+       ``tests/test_taps.py``, and signoff ``routed`` DRC on both blocks.
 
 Second review
 -------------

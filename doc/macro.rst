@@ -201,6 +201,54 @@ register for the next wave. The input register's completion, a TH12 on each oper
 
 Each phase waits for ``yolt_buf_2`` to move a pin, which takes about 2 ms at ss.
 
+Floorplan and flow
+~~~~~~~~~~~~~~~~~~
+
+``make macro-block`` runs ``flow/macro.tcl`` through the shared ``flow/block.tcl``, as for the central block below. The
+full macro gives a utilisation rather than its rows, and the flow makes a core near square, in whole rows and sites,
+that holds the cells at half its area before the taps go in. Taps stand at both row ends and at most 62 sites apart.
+After detailed placement the FILL cells close every gap, widest first (design review R1). Signoff's ``routed`` check
+asks for every row cell, so where the gaps would leave a FILL size unused the flow cuts one larger filler into it. The
+macro's own gaps use all four sizes without that.
+
+.. list-table:: Floorplan
+   :header-rows: 1
+
+   * - item
+     - value
+   * - core
+     - 17 rows of 118 sites, 56.64 um by 56.61 um
+   * - die
+     - 66.24 um by 69.93 um, 4632.2 um2, with margins of 10 sites and 2 rows
+   * - cells
+     - 156 logic cells in 1000 sites, 1598.4 um2, which is 49.9% of the core
+   * - taps
+     - 51 ``yolt_tap_1``, three in each row
+   * - fill
+     - 86 ``yolt_fill_8``, 33 ``yolt_fill_4``, 46 ``yolt_fill_2`` and 43 ``yolt_fill_1``
+   * - supply
+     - the cells' met1 rails and 1.6 um met4 straps 14.4 um apart, which are the macro's supply pins
+   * - signal pins
+     - met2 on the top and bottom edges, met3 on the sides
+   * - routing
+     - met1 to met3, 0 violations after detailed routing, 933 vias
+
+``python -m yolt.taps`` puts the largest distance from a cell to a tap in its row at 14.16 um after placement and
+after fill, against the 15 um limit. In the routed DEF the fill cells count as cells, so the figure stays at half the
+61 sites between two taps.
+
+OpenSTA times the routed macro on its extracted parasitics, with each input driven as by ``yolt_inv_1`` and 5 pF on
+every output. That load lies about 50 times past the largest load of the Liberty tables, so OpenSTA extrapolates the
+drivers, and its ``yolt_inv_4`` delay into the pad is about half of what ngspice gives in the table above. The ring,
+the divider and the adder's handshake are loops, which OpenSTA cuts at one arc each. The report names all 25 cuts.
+No path runs once round the ring, and the cut at the first toggle's master leaves ``ring_rst`` as the only timed
+input of the divider. The chain's path from ``chain_in`` to ``chain_out`` takes 24.5 us at tt and 2.77 ms at ss,
+with the driver's extrapolated delay in it.
+
+The figures come from ``make all`` with 8 jobs at commit 722e952, where detailed routing took 22.9 s. In the same
+tree, the ``routed`` check of ``signoff run signoff/yolt.toml`` found every row cell of the library used as now drawn,
+no violation in Magic's or KLayout's DRC of the streamed GDS, and 1646 devices matched by LVS.
+
 Central block
 -------------
 
