@@ -8,10 +8,10 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
 
-from . import logic, macro
+from . import logic, macro, paths
 from .characterise import CORNERS, GMIN, SUPPLIES, CharacteriseError, crossings, model_lines, netlist_ports, ngspice
+from .paths import PathError
 
 ROOT = Path(__file__).resolve().parent.parent
 PAD_LOAD = 5e-12                         # pad and probe on every macro output pin (design review case 1)
@@ -60,15 +60,11 @@ def control(step, stop, probes):
 
 
 def read_waves(path, count):
-    if not Path(path).is_file():
-        raise OutputsError(f"there is no simulation output {path}")
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise OutputsError(f"{path}: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] != 1 + count:
-        raise OutputsError(f"{path} gives {data.shape[1] - 1} of {count} waves")
-    return data[:, 0], [data[:, k + 1] for k in range(count)]
+        time, waves = paths.read_waves(path, list(range(count)))
+    except PathError as error:
+        raise OutputsError(str(error)) from None
+    return time, [waves[k] for k in range(count)]
 
 
 def run(folder, text, count):
