@@ -8,7 +8,6 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-
 from . import logic, macro, paths
 from .characterise import CORNERS, GMIN, SUPPLIES, CharacteriseError, crossings, model_lines, netlist_ports, ngspice
 from .paths import PathError
