@@ -23,5 +23,6 @@ def test_instance_named_apart_from_nets():
 def test_macro_names_apart_at_any_divider(toggles):
     figures = {("ss", "yolt_inv_4_edge"): 2.0 ** toggles * 1e-4, ("ss", "ring_rail_half_period"): 1e-3}
     module = macro.macro(figures)
-    assert sum(bool(re.fullmatch(r"ring_divide_stage\d+_set", instance.name)) for instance in module.instances) == toggles
+    sets = [instance for instance in module.instances if re.fullmatch(r"ring_divide_stage\d+_set", instance.name)]
+    assert len(sets) == toggles
     module.verilog()

@@ -287,11 +287,11 @@ def macro(outputs):
         raise MacroError(f"the output figures lack {missing.args[0]}") from None
     stages = divider_stages(edge, half_period)
 
-    inputs = ["ring_rst", "chain_in"] + [f"adder_{name}{rail}" for name in OPERANDS for rail in RAILS] + \
-        ["adder_ki", "adder_rst"]
-    outputs_pins = ["ring_out", "chain_out", "chain_copy"] + [f"adder_{name}{rail}" for name in RESULTS for rail in RAILS] + \
-        ["adder_done"]
-    module = Module("yolt_macro", inputs, outputs_pins, [])
+    operands = [f"adder_{name}{rail}" for name in OPERANDS for rail in RAILS]
+    results = [f"adder_{name}{rail}" for name in RESULTS for rail in RAILS]
+    pins_in = ["ring_rst", "chain_in"] + operands + ["adder_ki", "adder_rst"]
+    pins_out = ["ring_out", "chain_out", "chain_copy"] + results + ["adder_done"]
+    module = Module("yolt_macro", pins_in, pins_out, [])
 
     rails = ring(module)
     divided = divider(module, "ring_divide", rails, stages, "ring_rst")
