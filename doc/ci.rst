@@ -3,7 +3,7 @@ Continuous integration
 
 CI runs ``bash .ci/run`` on a fresh clone. It checks that the chip machine's tools and the sky130A kit are in place,
 makes the Python venv of ``requirements.txt``, and then runs ``make test``. It rebuilds every view from source, places
-and routes the central block, runs the Icarus testbench and pytest, signs off the central cells and block with
+and routes the central block and the full macro, runs the Icarus testbenches and pytest, signs off the central cells and block with
 ``signoff run signoff/central.toml`` and then the whole library with ``signoff run signoff/yolt.toml``, whose
 ``rebuilt`` check also compares the datasheet pages. It ends by checking the pages' sign-off status against the reports
 of both runs. Each stage prints its wall time beside its budget, and the run closes with its total against the plan's
@@ -22,78 +22,79 @@ have 17, and phase 2 has 13. A stage over its budget prints so, and an overrun i
 ``make test`` runs the three stages in turn, and each prints its total beside its budget in the form ``central
 stage: 840 s, budget 900 s``. The central stage counts from the start of ``.ci/run``, so it holds the venv's setup.
 Inside a stage every step prints its own time beside its budget. The step budgets live in the ``Makefile`` and in
-``.ci/run`` and add up to their stage's, except in the library stage, whose remainder is held for the full macro and
-its benches. Runs Z10 and Z11 ran as a pair on clean clones of commit fac9880, one under ``taskset -c 0,1`` and the
-other under ``taskset -c 4,5`` of the 8-core machine, each with an empty ``HOME`` and ``CI=true``. Both were green.
+``.ci/run`` and add up to their stage's, except in the library stage, whose remainder is held for the macro benches.
+Runs Z15 and Z16 ran as a pair on clean clones of commit 787e4cf, which brought the full macro, one under ``taskset -c
+0,1`` and the other under ``taskset -c 4,5`` of the 8-core machine, each with an empty ``HOME`` and ``CI=true``. Both
+were green.
 
 .. list-table:: Stages on 2 cores
    :header-rows: 1
 
    * - step
      - budget
-     - run Z10
-     - run Z11
+     - run Z15
+     - run Z16
      - main cost
    * - setup
      - 30 s
-     - 19 s
-     - 21 s
+     - 25 s
+     - 24 s
      - the venv and its pinned packages, matplotlib among them
    * - central layout
      - 10 s
-     - 9 s
-     - 8 s
+     - 13 s
+     - 13 s
      - the routing tries of ``yolt_th34w2_1``
    * - central extraction
      - 5 s
-     - 5 s
-     - 3 s
+     - 4 s
+     - 4 s
      - ``signoff extract`` of the six central cells
    * - central switch
      - 1 s
-     - 0 s
+     - 1 s
      - 0 s
      - the switch-level check of five cells
    * - central abstracts
      - 3 s
      - 2 s
-     - 2 s
+     - 3 s
      - LEF of the six central cells and the site
    * - central characterisation
      - 330 s
-     - 656 s
-     - 664 s
-     - 40 ngspice sessions, 1302 and 1322 s of CPU, of which ``yolt_th34w2_1`` at tt and the first slew took 176 and
-       183 s
+     - 743 s
+     - 738 s
+     - 40 ngspice sessions, 1474 and 1462 s of CPU, of which ``yolt_th34w2_1`` at tt and the first slew took 184 and 186
+       s
    * - block
      - 10 s
-     - 6 s
-     - 6 s
+     - 8 s
+     - 7 s
      - place and route of the central block
    * - icarus
      - 1 s
      - 0 s
      - 0 s
-     - the adder testbench
+     - the central block's adder testbench
    * - signoff central
      - 510 s
-     - 524 s
-     - 522 s
+     - 751 s
+     - 761 s
      - ``signoff run signoff/central.toml`` with its noise hold bench and eight planted faults
    * - **central stage**
      - **900 s**
-     - **1221 s**
-     - **1226 s**
+     - **1547 s**
+     - **1550 s**
      -
    * - library layout
      - 15 s
-     - 4 s
-     - 4 s
+     - 5 s
+     - 6 s
      - the ten other cells
    * - library extraction
      - 5 s
-     - 4 s
-     - 4 s
+     - 6 s
+     - 6 s
      - ``signoff extract`` of the ten other cells
    * - library switch
      - 1 s
@@ -102,35 +103,49 @@ other under ``taskset -c 4,5`` of the 8-core machine, each with an empty ``HOME`
      - the switch-level check of five cells
    * - library abstracts
      - 3 s
-     - 3 s
-     - 3 s
+     - 4 s
+     - 4 s
      - LEF of the ten other cells
    * - library characterisation
      - 300 s
-     - 209 s
-     - 212 s
-     - 30 ngspice sessions, 414 and 420 s of CPU, and the whole library from them and the central cells' stored
-       results
+     - 305 s
+     - 301 s
+     - 30 ngspice sessions, 599 and 595 s of CPU, and the whole library from them and the central cells' stored results
    * - verilog
      - 1 s
      - 0 s
      - 1 s
      - the models of 15 cells
+   * - macro netlist
+     - 30 s
+     - 29 s
+     - 28 s
+     - ``python -m yolt.outputs``, the output drivers into 5 pF and the ring at tt and ss, and the macro's netlist
+   * - icarus macro
+     - 2 s
+     - 1 s
+     - 1 s
+     - the ring, adder stage and divider testbenches of the full macro
    * - datasheets
      - 25 s
-     - 15 s
-     - 15 s
+     - 18 s
+     - 18 s
      - 16 pages, drawn by KLayout and plotted by matplotlib
+   * - macro block
+     - 40 s
+     - 36 s
+     - 36 s
+     - place and route of the full macro, 33 s of it in OpenROAD, most of that detailed routing
    * - pytest
      - 150 s
-     - 115 s
-     - 115 s
-     - 801 cases on two workers, the stored points of every arc among them
+     - 131 s
+     - 133 s
+     - 863 cases on two workers, the stored points of every arc among them
    * - signoff library
      - 100 s
-     - 64 s
-     - 66 s
-     - ``signoff run signoff/yolt.toml`` on all 16 cells
+     - 88 s
+     - 88 s
+     - ``signoff run signoff/yolt.toml`` on all 16 cells, with ``routed`` on the full macro
    * - status check
      - 2 s
      - 1 s
@@ -138,9 +153,9 @@ other under ``taskset -c 4,5`` of the 8-core machine, each with an empty ``HOME`
      - the pages' sign-off status against both reports
    * - **library stage**
      - **1020 s**
-     - **415 s**
-     - **420 s**
-     - the full macro and its benches are still to come
+     - **624 s**
+     - **622 s**
+     - the macro benches are still to come
    * - **phase 2 stage**
      - **780 s**
      - **0 s**
@@ -148,11 +163,20 @@ other under ``taskset -c 4,5`` of the 8-core machine, each with an empty ``HOME`
      - nothing built yet
    * - **total**
      - **2700 s**
-     - **1636 s**
-     - **1646 s**
+     - **2171 s**
+     - **2172 s**
      -
 
-The whole CI took 27 minutes, against 37 to 41 minutes in runs Z8 and Z9 of the single sequence before it. Runs Z12
+The whole CI took 36 minutes. The full macro's own steps took 66 s of the library stage, 28 to 29 s for the output
+figures and the netlist, 36 s for its flow and 1 s for its Icarus benches, and it added 16 to 18 s of pytest and 22
+to 24 s of signoff library against runs Z10 and Z11 of commit fac9880. The library characterisation ran the same
+sessions as there but took 301 and 305 s against 209 and 212 s, with 595 and 599 s of CPU against 414 and 420 s, and
+is now over its budget (``miss:ci_stage_library_characterisation``). The central stage did the same work as in runs
+Z10 and Z11 and took 1547 and 1550 s against 1221 and 1226 s: its characterisation took 738 and 743 s against 656 and
+664 s, and signoff central 751 and 761 s against 522 and 524 s. So the same steps varied by up to a half between pairs
+of runs on this machine. The whole library's characterisation took 2073 and 2057 s of CPU, 1.29 and 1.30 times as fast
+as the 2680 s of run Z8 (``miss:characteriser_speed``). Runs Z10 and Z11 took 27 minutes, against 37 to 41 minutes in runs Z8 and Z9 of the single sequence before
+them. Runs Z12
 and Z13 ran alone under ``taskset -c 0,1`` on the next commits, which changed documents, one test helper and how the
 datasheet pages read Liberty, and were green in 1769 and 1954 s. Their central stages took 1334 and 1517 s, with 677
 and 773 s of central characterisation and 616 and 695 s of signoff central, so the same steps varied by a fifth between
@@ -464,13 +488,14 @@ These figures are a plan, not a measurement. They scale from the stages above.
      - basis
    * - library: the ten other cells, through ``signoff/yolt.toml``, pytest and the datasheets
      - 7 min
-     - 415 and 420 s in runs Z10 and Z11
-   * - library: full macro flow in OpenROAD, streamed by KLayout
+     - 415 and 420 s in runs Z10 and Z11, 558 and 556 s in runs Z15 and Z16
+   * - library: output figures, netlist, flow and Icarus benches of the full macro
      - 2 min
-     - a block of a few hundred cells, against 6 s for the 183 instances of the central block
-   * - library: macro benches ``ring``, ``chain`` and ``adder`` at tt and ss on the extracted macro, and ``routed``
+     - 66 s in runs Z15 and Z16, and ``routed`` within signoff library
+   * - library: macro benches ``ring``, ``chain`` and ``adder`` at tt and ss on the extracted macro
      - 8 min
-     - three benches at two corners, each window sized from a measured TH22 delay
+     - three benches at two corners, each window sized from a measured TH22 delay. The library stage has 396 s left
+       for them after run Z15
    * - phase 2: TH24 and TH44 drawn, extracted and characterised
      - 5 min
      - TH24 as TH34w2 (776 s of CPU in run Z10) and TH44 as TH33 (131 s), on two cores
