@@ -3,11 +3,11 @@ Continuous integration
 
 CI runs ``bash .ci/run`` on a fresh clone. It checks that the chip machine's tools and the sky130A kit are in place,
 makes the Python venv of ``requirements.txt``, and then runs ``make test``. It rebuilds every view from source, places
-and routes the central block and the full macro, runs the Icarus testbenches and pytest, signs off the central cells and block with
-``signoff run signoff/central.toml`` and then the whole library with ``signoff run signoff/yolt.toml``, whose
-``rebuilt`` check also compares the datasheet pages. It ends by checking the pages' sign-off status against the reports
-of both runs. Each stage prints its wall time beside its budget, and the run closes with its total against the plan's
-45 minutes.
+and routes the central block and the full macro, runs the Icarus testbenches and pytest, signs off the central cells
+and block with ``signoff run signoff/central.toml`` and then the whole library with ``signoff run signoff/yolt.toml``,
+whose ``rebuilt`` check also compares the datasheet pages. It ends by checking the pages' sign-off status against the
+reports of both runs. Each stage prints its wall time beside its budget, and the run closes with its total against the
+plan's 45 minutes.
 
 Budget
 ------
