@@ -24,13 +24,13 @@ levels, and every output pin swings between the macro's own rails, so the die's 
      - ``yolt_th22d_1`` on rail 1 of stage 0, ``yolt_th22n_1`` on the other five rails, ``yolt_th12_1`` and
        ``yolt_inv_1`` for each stage's completion and request
    * - divider
-     - ``ring_divide0_*`` to ``ring_divide5_*``, six toggles of ten cells
+     - ``ring_divide_stage0_*`` to ``ring_divide_stage5_*``, six toggles of ten cells
      - ``yolt_th22n_1`` and ``yolt_inv_1``
    * - chain
      - ``chain_stage0`` to ``chain_stage31``, ``chain_tie0`` to ``chain_tie3``
      - ``yolt_th23_1`` and one ``yolt_tie_1`` for every eight stages
    * - adder stage
-     - ``adder_take_*``, ``adder_carry*``, ``adder_sum*``, ``adder_give_*`` and their completion
+     - ``adder_take_*``, ``adder_carry*``, ``adder_sum*``, ``adder_give_*``, and ``adder_stage_*`` for completion
      - ``yolt_th22n_1`` input register, ``yolt_th23_1`` carry and ``yolt_th34w2_1`` sum on each rail, ``yolt_th22_1``
        output register, ``yolt_th12_1``, ``yolt_th33_1``, ``yolt_th22_1`` and ``yolt_inv_1`` for completion
    * - drivers
@@ -239,11 +239,11 @@ after fill, against the 15 um limit. In the routed DEF the fill cells count as c
 
 OpenSTA times the routed macro on its extracted parasitics, with each input driven as by ``yolt_inv_1`` and 5 pF on
 every output. That load lies about 50 times past the largest load of the Liberty tables, so OpenSTA extrapolates the
-drivers, and its ``yolt_inv_4`` delay into the pad is about half of what ngspice gives in the table above. The ring,
-the divider and the adder's handshake are loops, which OpenSTA cuts at one arc each. The report names all 25 cuts.
-No path runs once round the ring, and the cut at the first toggle's master leaves ``ring_rst`` as the only timed
-input of the divider. The chain's path from ``chain_in`` to ``chain_out`` takes 24.5 us at tt and 2.77 ms at ss,
-with the driver's extrapolated delay in it.
+drivers' delays from the tables, and the table above gives their delays in ngspice instead. The ring, the divider and
+the adder's handshake are loops, which OpenSTA cuts at one arc each. The report names all 23 cuts. No path runs once
+round the ring, and the cut at the first toggle's master leaves ``ring_rst`` as the only timed input of the divider.
+The chain's path from ``chain_in`` to ``chain_out`` takes 24.5 us at tt and 2.77 ms at ss, with the driver's
+extrapolated delay in it.
 
 The figures come from ``make all`` with 8 jobs at commit 722e952, where detailed routing took 22.9 s. In the same
 tree, the ``routed`` check of ``signoff run signoff/yolt.toml`` found every row cell of the library used as now drawn,
