@@ -607,7 +607,7 @@ then requires 2^(N-1) rises in each of four half periods, which is two full peri
 Results
 ~~~~~~~
 
-The figures come from ``make icarus icarus-macro`` on the tt views and the netlist of six toggles.
+The figures come from ``make icarus icarus-macro`` at commit fa29d91, on the tt views and the netlist of six toggles.
 
 .. list-table:: Bench results
    :header-rows: 1
