@@ -175,7 +175,11 @@ is now over its budget (``miss:ci_stage_library_characterisation``). The central
 Z10 and Z11 and took 1547 and 1550 s against 1221 and 1226 s: its characterisation took 738 and 743 s against 656 and
 664 s, and signoff central 751 and 761 s against 522 and 524 s. So the same steps varied by up to a half between pairs
 of runs on this machine. The whole library's characterisation took 2073 and 2057 s of CPU, 1.29 and 1.30 times as fast
-as the 2680 s of run Z8 (``miss:characteriser_speed``). Runs Z10 and Z11 took 27 minutes, against 37 to 41 minutes in runs Z8 and Z9 of the single sequence before
+as the 2680 s of run Z8 (``miss:characteriser_speed``). Runs Z19 and Z20 ran as a pair in the same way on commit
+1d19806, which changed documents, a comment and the macro netlist's budget, and were green in 2133 and 2153 s. Their
+central stages took 1563 and 1587 s, with 14 and 12 s of central layout and 750 and 765 s of signoff central, and
+their library stages 570 and 566 s, with the library characterisation back within its budget at 277 and 278 s. Runs
+Z17 and Z18 between them were stopped, because Z18 shared its two cores with the rest of Z17, so they give no figures. Runs Z10 and Z11 took 27 minutes, against 37 to 41 minutes in runs Z8 and Z9 of the single sequence before
 them. Runs Z12
 and Z13 ran alone under ``taskset -c 0,1`` on the next commits, which changed documents, one test helper and how the
 datasheet pages read Liberty, and were green in 1769 and 1954 s. Their central stages took 1334 and 1517 s, with 677
