@@ -179,7 +179,9 @@ as the 2680 s of run Z8 (``miss:characteriser_speed``). Runs Z19 and Z20 ran as 
 1d19806, which changed documents, a comment and the macro netlist's budget, and were green in 2133 and 2153 s. Their
 central stages took 1563 and 1587 s, with 14 and 12 s of central layout and 750 and 765 s of signoff central, and
 their library stages 570 and 566 s, with the library characterisation back within its budget at 277 and 278 s. Runs
-Z17 and Z18 between them were stopped, because Z18 shared its two cores with the rest of Z17, so they give no figures. Runs Z10 and Z11 took 27 minutes, against 37 to 41 minutes in runs Z8 and Z9 of the single sequence before
+Z17 and Z18 between them were stopped, because Z18 shared its two cores with the rest of Z17, so they give no figures. Runs Z21 and Z22 on commit c273ed3, which changed only these figures, were green in 2060 and 2050 s, with central
+stages of 1569 and 1563 s, 789 and 806 s of central characterisation on 1566 and 1594 s of CPU, and library stages of
+491 and 487 s. Runs Z10 and Z11 took 27 minutes, against 37 to 41 minutes in runs Z8 and Z9 of the single sequence before
 them. Runs Z12
 and Z13 ran alone under ``taskset -c 0,1`` on the next commits, which changed documents, one test helper and how the
 datasheet pages read Liberty, and were green in 1769 and 1954 s. Their central stages took 1334 and 1517 s, with 677
