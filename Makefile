@@ -40,11 +40,11 @@ plan_stage = @start=$(if $(3),$${$(3):-$$(date +%s)},$$(date +%s)); $(MAKE) --no
 	spent=$$(( $$(date +%s) - start )); echo "stage $(1), $(2): $$spent s, share $(SHARE_$(1)) s"; \
 	[ $$spent -le $(SHARE_$(1)) ] || echo "stage $(1): over its share"; exit $$status
 
-.PHONY: all gds extract switch switch-central switch-library lef lib verilog macro block macro-block datasheets status status-check paths compare-extracted icarus icarus-macro views test \
-	stage-1 stage-2 stage-3 pytest signoff signoff-library pending clean
+.PHONY: all gds extract switch switch-central switch-library lef lib verilog macro block macro-block parts datasheets status status-check paths period compare-extracted icarus icarus-macro views \
+	test stage-1 stage-2 stage-3 pytest signoff signoff-library pending clean
 .DELETE_ON_ERROR:
 
-all: gds extract lef lib verilog macro block macro-block datasheets
+all: gds extract lef lib verilog macro block macro-block parts datasheets
 
 $(VENV)/stamp: requirements.txt
 	$(PYTHON_BASE) -m venv --system-site-packages $(VENV)
@@ -161,9 +161,21 @@ block: build/yolt_central/yolt_central.gds
 
 macro-block: build/yolt_macro/yolt_macro.gds
 
+# the full macro's parts as routed, each net with its wire capacitance from the SPEF, for the macro benches
+PARTS := build/parts/ring.spice build/parts/chain.spice build/parts/adder.spice
+
+parts: $(PARTS)
+
+$(PARTS) &: build/yolt_macro/yolt_macro.odb yolt/parts.py yolt/paths.py | $(VENV)/stamp
+	$(PYTHON) -m yolt.parts build/parts --netlist build/macro/yolt_macro.v --spef build/yolt_macro/yolt_macro.spef
+
 # slowest path of the central block in ngspice at both corners, against the block's timing report
 paths: build/yolt_central/yolt_central.odb $(EXTRACTED) | $(VENV)/stamp
 	$(PYTHON) -m yolt.paths --run-dir build/paths
+
+# ring period and chain delay against the Liberty arcs, from the benches of the last signoff run signoff/yolt.toml
+period:
+	$(PYTHON) -m yolt.period --check
 
 # our cells against the kit's cells extracted from its own layout, reported only and outside make test
 KIT_COMPARED := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__or2_1 sky130_fd_sc_hd__maj3_1
@@ -232,8 +244,10 @@ stage-2:
 	$(call step,$(MAKE) --no-print-directory icarus-macro,icarus macro)
 	$(call step,$(MAKE) --no-print-directory datasheets,datasheets)
 	$(call step,$(MAKE) --no-print-directory macro-block,macro block)
+	$(call step,$(MAKE) --no-print-directory parts,macro parts)
 	$(call step,$(MAKE) --no-print-directory pytest,pytest)
 	$(call step,$(MAKE) --no-print-directory signoff-library,signoff library)
+	$(call step,$(MAKE) --no-print-directory period,period study)
 	$(call step,$(MAKE) --no-print-directory status-check,status check)
 
 # The floating-gate macro is not built yet. It is the row brief:phase2:yolt_fgth23 of signoff/pending.
@@ -248,7 +262,7 @@ pytest: $(GDS) $(EXTRACTED) build/yolt_macro/yolt_macro.odb | $(VENV)/stamp
 signoff:
 	$(SIGNOFF) run signoff/central.toml
 
-signoff-library:
+signoff-library: $(PARTS)
 	$(SIGNOFF) run signoff/yolt.toml
 
 pending:

@@ -103,3 +103,142 @@ output departs from its rail by a set amount for each high input. These runs che
 least and greatest noise with unequal values in both orders, a departure just past and just short of half the supply,
 the noise of every input against a second measurement in numpy, and that a missing probe or a garbled level prints no
 figure.
+
+Macro benches
+-------------
+
+The ring, chain and adder benches of ``signoff/yolt.toml`` run the full macro's parts as they are on the die. ``make
+parts`` runs ``python -m yolt.parts``, which takes each part's instances from the netlist that the flow routed and
+gives every net of the part its routed wire capacitance from the macro's SPEF as one capacitor to ground. It writes
+them as the subcircuits ``yolt_macro_ring``, ``yolt_macro_chain`` and ``yolt_macro_adder`` into ``build/parts/``, and
+signoff fills in the extracted netlist of each cell. Each bench puts the pad load of 5 pF on every output pin of its
+part and drives the inputs straight from the tester's sources. A Python post step, ``python -m yolt.figures``, reads the
+waves that the deck writes and prints the figures.
+
+Windows
+~~~~~~~
+
+A gate at ss -40 C is about a hundred times slower than at tt, so a fixed window would either waste time at tt or
+report a slow part as stopped (design review R6). Each deck first measures a TH22 delay at its corner, that of a lone
+``yolt_th22_1`` into 5 fF whose B rises after A, in a 1 ms transient. The tester's PWL sources are written in such
+delays. During the first transient they count in seconds, so the part stays in its reset state, and the deck then
+scales their times by the measured delay before the run. Every window and the largest time step are therefore a fixed
+number of TH22 delays at either corner.
+
+.. list-table:: Tester and run
+   :header-rows: 1
+
+   * - bench
+     - tester
+     - run
+     - largest step
+   * - ``ring``
+     - ``ring_rst`` released after 20 delays
+     - 200 delays after the release, about ten laps
+     - a quarter delay
+   * - ``chain``
+     - ``chain_in`` rises after 20 delays and falls after 320
+     - 300 delays after each edge
+     - a quarter delay
+   * - ``adder``
+     - ``adder_rst`` released after 20 delays, then 16 phases of 300 delays, DATA and NULL in turn
+     - 4840 delays
+     - one delay
+
+The adder's tester runs the eight vectors in the order of their value, with a as bit 0, b as bit 1 and cin as bit 2.
+It raises ``adder_ki`` and the operand rails together at the start of a DATA phase and lowers them all at the start of
+the NULL phase. A phase is about twice what a result pin takes to settle at either corner, so the fixed schedule stands
+for a tester that closes the handshake on the pins.
+
+Figures
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+     - spec row
+   * - ``ring.stages_alternating``
+     - ring stages that pass at least three DATA and three NULL waves in turn after the release, with both rails
+       carrying DATA and never both high
+     - ``ring_alternation`` (locked), at least 3
+   * - ``ring.period_us``
+     - the longest lap, from one DATA wave at a stage to the next, over the laps after the first, at the slowest stage
+     -
+   * - ``chain.edges_through``
+     - input edges that reach the 32nd stage and move ``chain_out`` within their window
+     - ``chain_edges`` (locked), at least 2
+   * - ``chain.rise_delay_us``, ``chain.fall_delay_us``
+     - ``chain_out`` against ``chain_copy`` for a rising and a falling input, as the tester measures it
+     -
+   * - ``chain.inner_rise_delay_us``, ``chain.inner_fall_delay_us``
+     - ``chain_in`` to the 32nd stage's output
+     -
+   * - ``adder.correct_sums``
+     - vectors whose sum rail, carry rail and ``adder_done`` stand above 90% of the supply at the end of DATA, with the
+       other rails below 10%, and all four result pins and ``adder_done`` below 10% at the end of the NULL after it
+     - ``adder_sums`` (locked), at least 8
+   * - ``adder.cycle_us``
+     - the slowest vector's DATA latency plus NULL latency, each from ``adder_ki`` to the last of its pins at half
+       the supply
+     -
+
+The ring bench also prints the slew of every net of the loop, which the period study in ``doc/results.rst`` reads, and
+counts the rail waves whose rail input arrived after their request. The study's loop sum holds only while that count
+is 0, and it stops otherwise. Each deck prints the TH22 delay that set its windows as ``th22_delay_ns``.
+
+The chain's operating point at NULL takes ngspice more than the run itself when Newton starts from zero, because of the
+32 held stages. The chain deck therefore gives each stage's output a ``.nodeset`` at NULL, which Newton then confirms.
+
+Results
+~~~~~~~
+
+The figures come from ``signoff run signoff/yolt.toml`` in CI run Z29. Every stage alternated and every vector gave
+its sum at both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt 25 C
+     - ss -40 C
+   * - TH22 delay of the windows
+     - 0.230 us
+     - 25.6 us
+   * - ring stages alternating
+     - 3
+     - 3
+   * - ring period, longest lap
+     - 4.75 us
+     - 545 us
+   * - chain edges through
+     - 2
+     - 2
+   * - chain rise and fall delay at the pins
+     - 16.2 us, 17.2 us
+     - 1.77 ms, 1.91 ms
+   * - adder sums right
+     - 8
+     - 8
+   * - adder cycle
+     - 35.6 us
+     - 3.79 ms
+
+With its wire capacitance the ring laps in about 21 TH22 delays at both corners. The chain at ss takes about twice the
+0.8 and 0.9 ms of the plan's schematic runs, which had no wire load.
+
+The ``faults`` check plants ``tests/cases/ring_stage0_null.patch``, which gives rail 1 of ring stage 0 a TH22N, so that
+reset leaves every stage at NULL. Its build writes the netlist and the parts again without routing, since the patch
+keeps every net. The ring bench then counts no alternating stage at tt and at ss.
+
+Tests
+~~~~~
+
+``tests/test_figures.py`` runs the figures on synthetic waves. A ring stepped from fixed gate delays gives three
+alternating stages and six halves of a lap per period. Single stages with three waves, with two, with three DATA and two
+NULL, on one rail only and with both rails high at once sit on both sides of the limit. The slowest stage is picked with
+unequal periods in both orders. The chain cases pass both edges and hold the fall, and the adder cases give every sum,
+one on the wrong rail and a NULL that outlasts its phase. A missing, garbled or short wave file, a ring without a
+release, a chain with one input edge and a tester with two rails of an operand high must fail. ``tests/test_parts.py``
+writes a part from a small netlist and fails on a net without wire capacitance, a port left out and a missing SPEF.

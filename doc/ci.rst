@@ -17,7 +17,8 @@ plan's three stages and stops at the first failure.
      - 1200 s
    * - 2, other cells and the full macro
      - every other row cell, the whole library's views and datasheet pages, the full macro with its Icarus benches,
-       pytest and ``signoff run signoff/yolt.toml``
+       its parts for the macro benches, pytest, ``signoff run signoff/yolt.toml`` with the macro benches and the
+       ring fault, and the period study
      - 1200 s
    * - 3, floating-gate macro
      - ``signoff run signoff/fgth23.toml``, not built yet
@@ -216,12 +217,39 @@ pytest runs with ``pytest-xdist``, one worker per core. Workers take whole files
 never share a folder, and each test works in its own ``tmp_path``. The cell tests read the GDS of the layout step
 rather than drawing the cells again.
 
+Macro benches
+-------------
+
+The ring, chain and adder benches joined stage 2 with run Z29. Before that we ran each deck once at each corner, as
+``signoff run signoff/yolt.toml`` had left it, in plain ngspice on one core each of the 8-core machine, with six runs at
+a time. Most of a run's time goes into reading the part's netlist and the kit's models, 16 s for the ring with its
+divider, and into the run's fixed count of time steps.
+
+.. list-table:: One run of each macro bench
+   :header-rows: 1
+
+   * - bench
+     - tt, CPU
+     - ss, CPU
+   * - ``ring``
+     - 41 s
+     - 48 s
+   * - ``chain``
+     - 56 s
+     - 56 s
+   * - ``adder``
+     - 50 s
+     - 66 s
+
+The six runs take 318 s of CPU, and the planted ring fault runs the ring bench again at both corners, about 90 s more.
+On two cores that is about 3.4 minutes, against the plan's estimate of 8. ``make parts`` takes under a second and
+``make period`` about 2 s.
+
 Parts still to come
 -------------------
 
-The plan puts the macro benches at about 8 minutes on 2 cores, TH24 and TH44 at 7 to 8, the DUT rings at 3 to 11 and
-the floating-gate benches at 4 to 5. Each part is measured at one corner before it joins CI, and its cost on 2 cores
-goes into this page.
+The plan puts TH24 and TH44 at 7 to 8 minutes on 2 cores, the DUT rings at 3 to 11 and the floating-gate benches at 4
+to 5. Each part is measured at one corner before it joins CI, and its cost on 2 cores goes into this page.
 
 Run log
 -------

@@ -71,7 +71,8 @@ First review
      - medium
      - Each supply's window is sized from a TH22 delay measured at that supply. The cross-check below uses a ten times
        longer window and ten times lower gmin.
-     - ``make vmin``, not built yet (``brief:study:vmin``)
+     - ``make vmin``, not built yet (``brief:study:vmin``). The ring, chain and adder benches at 0.5 V already size
+       their windows from a TH22 delay measured in the same deck (``doc/benches.rst``)
    * - R7
      - Separate rise and fall transients for every arc overrun the characterisation budget, and one fixed step per corner
        reads the fastest tt slew 34% high.
@@ -120,9 +121,9 @@ Second review
      - medium
      - Only the free-running ring rails are divided. The tester paces the adder, its completion leaves undivided
        through its own driver, and its handshake closes on the loaded pins.
-     - the adder bench with the stated load, not built yet (``brief:bench:adder``). The full macro's adder stage
-       sends its completion undivided through ``yolt_buf_2``, and the Icarus bench ``tests/icarus/adder_stage.v``
-       closes each handshake on the output pins and ``adder_done``.
+     - the adder bench with 5 pF on every output pin, whose tester reads the loaded pins at the end of each phase
+       (``doc/benches.rst``). The full macro's adder stage sends its completion undivided through ``yolt_buf_2``, and
+       the Icarus bench ``tests/icarus/adder_stage.v`` closes each handshake on the output pins and ``adder_done``.
    * - R12
      - The plan took INV_4's 50% delay into 5 pF as its edge. The simulated 10% to 90% edge is about twice that, so a
        divider sized from the plan's figure leaves 6.4 edges per half period rather than 10.
@@ -130,8 +131,8 @@ Second review
      - Each divider is sized from its own driver's simulated edge, and divided pins use INV_4.
      - ``python -m yolt.outputs`` simulates ``yolt_inv_4`` into 5 pF on its extracted netlist, and ``yolt/macro.py``
        sizes the divider from that edge (``doc/macro.rst``). ``test_divider_length_against_the_hand_calculation`` in
-       ``tests/test_outputs.py`` checks the length by hand. The ring bench with the stated load is not built yet
-       (``brief:bench:ring``).
+       ``tests/test_outputs.py`` checks the length by hand. The ring bench runs the routed ring with its divider and 5 pF
+       on ``ring_out``.
    * - R13
      - Budgets of 35 and 25 minutes fill the whole 60, while the same CI varied about twofold between runs, so a commit
        would land or miss by chance.
@@ -336,8 +337,7 @@ Case 1: macro outputs against a pad load
    the pad never follows the ring. We add the rule that the pad and instrument load of every macro output is stated,
    that each output has a driver (tapered, or a level shifter toward a 1.8 V receiver) that follows the ring into that
    load, and that the ring, chain and adder benches run with it. ``doc/macro.rst`` states the load, and the full macro
-   divides the ring before ``yolt_inv_4`` drives its pin. The benches with the load are not built yet (the
-   ``brief:bench`` rows).
+   divides the ring before ``yolt_inv_4`` drives its pin. The ring, chain and adder benches run with the load.
 
 Case 2: no pass limit on the comparison with the kit
    The plan reports the comparison of INV_1, TH12 and TH23 with the kit's ``inv_1``, ``or2_1`` and ``maj3_1`` but
@@ -390,9 +390,9 @@ Resolution of our own cases
    * - case
      - resolution
    * - 1
-     - built in part: ``doc/macro.rst`` states 5 pF on every output pin, and the full macro divides the ring before
+     - built: ``doc/macro.rst`` states 5 pF on every output pin, and the full macro divides the ring before
        ``yolt_inv_4`` drives its pin, sized from the driver's edge simulated by ``python -m yolt.outputs``. The ring,
-       chain and adder benches with that load are listed as ``brief:bench`` rows
+       chain and adder benches put that load on every output pin of their part (``doc/benches.rst``)
    * - 2
      - built: ``yolt/compare.py`` runs the three pairs at tt and ss, and each loss stands as a ``compare:`` row in
        ``signoff/pending``, which ``tests/test_compare.py`` keeps in step with the figures. Our cells win on delay at

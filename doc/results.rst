@@ -2,14 +2,16 @@ Results
 =======
 
 This document sets our cells beside the transistor counts and delays of the neuron-MOS paper, "Design and Evaluation
-of Hysterical Threshold Gate based on Neuron MOS" (Tables III and IV), and beside the kit's own cells at 0.5 V. Our
+of Hysterical Threshold Gate based on Neuron MOS" (Tables III and IV), and beside the kit's own cells at 0.5 V. It
+also sets the full macro's ring period and chain delay beside the sums of their Liberty arcs. Our
 threshold gates are the block-type gate of its Section III.C, drawn with plain MOS networks at 0.5 V, while the
 paper's figures come from a 0.35 um process at 3.3 V. We give the paper's figures as context only, never as pass
 marks. A loss against the kit's cells stands as a row in ``signoff/pending``.
 
 Each table below is printed by the command named above it, run in the work tree with the project's Python.
-``tests/test_results.py`` compares the tables in this document with what ``yolt/results.py`` prints now, so a change
-to a cell, its netlist or its Liberty file fails the tests until the tables here are replaced.
+``tests/test_results.py`` compares the count and delay tables in this document with what ``yolt/results.py`` prints
+now, and ``make period`` does the same for the period table, so a change to a cell, its netlist or its Liberty file
+fails until the tables here are replaced.
 
 Transistor counts
 -----------------
@@ -374,3 +376,79 @@ this one sets no row. The kit's extraction is not part of ``make test``, so CI d
 ``tests/test_compare.py`` only checks that the command fails, with the extraction command in its message, when a kit
 netlist is missing. No test compares this table with the command's output, so after a change to our cells we run the
 extraction and the command again and replace the table.
+
+Ring period and chain delay
+---------------------------
+
+The plan sets the ring's measured period and the chain's measured delays beside the sums of their Liberty arcs, at
+tt and ss. The measured figures are those of the ring and chain benches of ``doc/benches.rst``, from the last
+``signoff run signoff/yolt.toml``. The sums read the committed Liberty files. Each arc takes the slew that the bench
+measured on its input net, from 20% to 80% of the supply as the Liberty files give it, and the load of its output net,
+which is the net's routed wire capacitance from the macro's SPEF and the Liberty capacitance of every input pin on it.
+Between the index points of a table the delay is bilinear in slew and load, and past its edge it carries the slope of
+the last two points on.
+
+A lap of the ring holds a DATA wave and a NULL wave at each of its three stages. At stage j a DATA wave raises the
+completion, through TH12, and drops the request, through INV, which lets the rail of the stage before fall to NULL
+through its B input. The NULL wave at stage j then lets that rail rise to DATA. The ring bench counts how often a rail
+input arrived after the request, and the sum holds only while that count is 0, as it is at both corners. The wave runs
+on one rail of each stage, and at each step the sum takes the slower of the two rails' arcs, so it is the slowest lap
+that the Liberty files allow. We set it beside the bench's longest lap. A chain stage moves A and B together, and its
+sum takes the slower of the two arcs at each of the 32 stages, beside the delay from ``chain_in`` to the 32nd stage.
+
+A figure more than 20% from its sum is a ``miss:ring_period:CORNER`` or ``miss:chain_delay:CORNER:EDGE`` row in
+``signoff/pending``. ``make period`` runs ``python -m yolt.period --check`` after ``signoff run signoff/yolt.toml``, and
+fails where a miss is unlisted, a listed row no longer misses or this table differs from the command's.
+
+``python -m yolt.period``
+
+.. list-table:: Ring period and chain delay against the Liberty arcs
+   :header-rows: 1
+
+   * - corner
+     - figure
+     - measured (us)
+     - Liberty sum (us)
+     - measured against sum
+   * - tt
+     - ring period
+     - 4.747
+     - 4.571
+     - +3.8%
+   * - tt
+     - chain rise
+     - 16.11
+     - 14.36
+     - +12.1%
+   * - tt
+     - chain fall
+     - 17.09
+     - 16.04
+     - +6.6%
+   * - ss
+     - ring period
+     - 545.4
+     - 515.9
+     - +5.7%
+   * - ss
+     - chain rise
+     - 1759
+     - 1534
+     - +14.7%
+   * - ss
+     - chain fall
+     - 1904
+     - 1786
+     - +6.6%
+
+No figure misses. The ring's longest lap lies 4 to 6% above its sum, although the sum takes the slower rail at every
+stage. Its laps alternate between two lengths about 7% apart, since the token's value turns over at stage 0 and moves
+the wave to the other rails on every lap. The chain runs 12 to 15% slower than its sum on the rise and 7% slower on the
+fall. Its stages move A and B together, while each Liberty arc moves one input with the others held.
+
+``tests/test_period.py`` holds the hand sums. On a synthetic Liberty file whose tables are straight in slew and load,
+so that interpolation gives them exactly, it sums the ring's 18 arcs and the chain's 32 by hand. A ring sum with the
+request's rise and fall slews exchanged must come out 12 ns longer. It also picks the slower of two arcs in both
+orders, interpolates between and past the index points, and sets a measured figure just inside and just past 20% on
+both sides. A missing, cut or misshapen Liberty file, a missing or garbled bench log, an unlisted miss and a listed row
+that no longer misses must fail.

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from yolt import cells, results
+from yolt import cells, period, results
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
@@ -146,4 +146,6 @@ def test_missing_liberty_fails(tmp_path):
 
 def test_document_holds_the_current_tables(extracted):
     made = results.count_table(extracted) + "\n\n" + results.delay_table(ROOT / "lib")
-    assert list_tables(DOC.read_text()) == list_tables(made)
+    # The period study's table needs the macro benches, so make period checks it after signoff run.
+    ours = [table for table in list_tables(DOC.read_text()) if not table.startswith(f".. list-table:: {period.TITLE}")]
+    assert ours == list_tables(made)

@@ -132,7 +132,7 @@ def read_block(path):
         if found:
             cell, name, pins = found.groups()
             cells[name] = cell
-            connections[name] = dict(re.findall(r"\.(\w+)\((\w+)\)", pins))
+            connections[name] = dict(re.findall(r"\.(\w+)\((\w*)\)", pins))
         elif line.strip().startswith("input "):
             inputs += re.findall(r"\w+", line.strip()[6:])
         elif line.strip().startswith("output "):
@@ -212,7 +212,7 @@ def deck(corner, phase, block, capacitance, extracted, probes):
         missing = [port for port in ports if port not in pins]
         if missing:
             raise PathError(f"{name}: {cell} has ports {missing} that the block leaves open")
-        lines.append(f"x{name} {' '.join(pins[port] for port in ports)} {cell}")
+        lines.append(f"x{name} {' '.join(pins[port] or f'open_{name}_{port}' for port in ports)} {cell}")
     for net, farads in sorted(capacitance.items()):
         if net not in SUPPLIES:
             lines.append(f"cwire_{net} {net} 0 {farads:.6g}")
