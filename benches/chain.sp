@@ -17,8 +17,8 @@ xchain chain_in chain_out chain_copy vpwr 0 yolt_macro_chain
 cout chain_out 0 {pad}
 ccopy chain_copy 0 {pad}
 
-* Newton finds the operating point of the 32 held stages from zero only through source stepping, which costs more
-* than the run, so it starts from the chain at NULL.
+* From zero, Newton finds the operating point of the 32 held stages only through gmin or source stepping, about 15 s
+* at each of the deck's two transients, so it starts from the chain at NULL.
 .nodeset v(xchain.chain0)=0 v(xchain.chain1)=0 v(xchain.chain2)=0 v(xchain.chain3)=0 v(xchain.chain4)=0
 + v(xchain.chain5)=0 v(xchain.chain6)=0 v(xchain.chain7)=0 v(xchain.chain8)=0 v(xchain.chain9)=0 v(xchain.chain10)=0
 + v(xchain.chain11)=0 v(xchain.chain12)=0 v(xchain.chain13)=0 v(xchain.chain14)=0 v(xchain.chain15)=0

@@ -188,8 +188,9 @@ The ring bench also prints the slew of every net of the loop, which the period s
 counts the rail waves whose rail input arrived after their request. The study's loop sum holds only while that count
 is 0, and it stops otherwise. Each deck prints the TH22 delay that set its windows as ``th22_delay_ns``.
 
-The chain's operating point at NULL takes ngspice more than the run itself when Newton starts from zero, because of the
-32 held stages. The chain deck therefore gives each stage's output a ``.nodeset`` at NULL, which Newton then confirms.
+From zero, Newton finds the chain's operating point only through gmin or source stepping, which took about 15 s at
+each of the deck's two transients. The chain deck therefore gives each stage's output a ``.nodeset`` at NULL, and
+Newton then converges directly.
 
 Results
 ~~~~~~~

@@ -41,57 +41,57 @@ takes. CI is never cut off by the clock, since a wall-clock gate would make a la
 Latest pair
 -----------
 
-Runs Z25 and Z26 ran on clean clones of commit 88a0308, under ``taskset -c 0,1`` and ``taskset -c 2,3`` with an
-empty ``HOME`` and ``CI=true``. That commit adds the antenna check to both flows, the output pins' diffusion areas to
-the LEF views and the test of the filler fallback. Both were green. Stage 1 took 1697 s in Z25, the slower run, against
-its share of 1200 s, which is the row ``miss:ci_stage_1``. Stage 2 and the total held their shares.
+Runs Z29 and Z30 ran on clean clones of commit 4c3caf6, under ``taskset -c 0,1`` and ``taskset -c 2,3`` with an empty
+``HOME`` and ``CI=true``. That commit adds the ring, chain and adder benches to ``signoff run signoff/yolt.toml``, with
+the planted ring fault, and the period study. Both were green. Stage 1 took 1799 s in Z30, the slower run, against its
+share of 1200 s, which is the row ``miss:ci_stage_1``. Stage 2 and the total held their shares.
 
-.. list-table:: Runs Z25 and Z26
+.. list-table:: Runs Z29 and Z30
    :header-rows: 1
 
    * - step
-     - run Z25
-     - run Z26
+     - run Z29
+     - run Z30
      - main cost
    * - setup
-     - 24 s
-     - 21 s
+     - 26 s
+     - 25 s
      - the venv and its pinned packages, matplotlib among them
    * - central layout
-     - 11 s
-     - 11 s
+     - 14 s
+     - 14 s
      - the routing tries of ``yolt_th34w2_1``
    * - central extraction
      - 4 s
-     - 5 s
+     - 4 s
      - ``signoff extract`` of the six central cells
    * - central switch
      - 0 s
-     - 0 s
+     - 1 s
      - the switch-level check of five cells
    * - central abstracts
      - 3 s
-     - 3 s
+     - 2 s
      - LEF of the six central cells and the site
    * - central characterisation
-     - 825 s
-     - 816 s
-     - 40 ngspice sessions, 1632 and 1610 s of CPU
+     - 890 s
+     - 890 s
+     - 40 ngspice sessions
    * - block
-     - 10 s
+     - 9 s
      - 10 s
      - place and route of the central block with its antenna check
    * - icarus
-     - 1 s
+     - 0 s
      - 0 s
      - the central block's adder testbench
    * - signoff central
-     - 819 s
-     - 806 s
-     - ``signoff run signoff/central.toml``, whose eight planted faults took 552 and 535 s
+     - 847 s
+     - 853 s
+     - ``signoff run signoff/central.toml`` with its eight planted faults
    * - **stage 1**
-     - **1697 s**
-     - **1672 s**
+     - **1793 s**
+     - **1799 s**
      - share 1200 s
    * - library layout
      - 6 s
@@ -99,67 +99,78 @@ its share of 1200 s, which is the row ``miss:ci_stage_1``. Stage 2 and the total
      - the ten other cells
    * - library extraction
      - 7 s
-     - 5 s
+     - 6 s
      - ``signoff extract`` of the ten other cells
    * - library switch
      - 0 s
-     - 1 s
+     - 0 s
      - the switch-level check of five cells
    * - library abstracts
      - 4 s
      - 4 s
      - LEF of the ten other cells
    * - library characterisation
-     - 282 s
-     - 295 s
+     - 288 s
+     - 289 s
      - 30 ngspice sessions, and the whole library from them and the central cells' stored results
    * - verilog
-     - 0 s
      - 1 s
+     - 0 s
      - the models of 15 cells
    * - macro netlist
-     - 26 s
-     - 27 s
+     - 18 s
+     - 21 s
      - ``python -m yolt.outputs``, the output drivers into 5 pF and the ring at tt and ss, and the macro's netlist
    * - icarus macro
      - 0 s
-     - 0 s
+     - 1 s
      - the ring, adder stage and divider testbenches of the full macro
    * - datasheets
-     - 14 s
      - 18 s
+     - 13 s
      - 16 pages, drawn by KLayout and plotted by matplotlib
    * - macro block
-     - 33 s
-     - 41 s
+     - 31 s
+     - 31 s
      - place and route of the full macro with its antenna check, most of it detailed routing
+   * - macro parts
+     - 0 s
+     - 0 s
+     - ``python -m yolt.parts``, the ring, chain and adder stage with their wire capacitance
    * - pytest
-     - 125 s
-     - 128 s
-     - 886 cases on two workers
+     - 132 s
+     - 127 s
+     - 951 cases on two workers
    * - signoff library
-     - 86 s
-     - 79 s
-     - ``signoff run signoff/yolt.toml`` on all 16 cells, with ``routed`` on the full macro
+     - 243 s
+     - 254 s
+     - ``signoff run signoff/yolt.toml`` on all 16 cells, with ``routed`` on the full macro, the macro benches and the
+       ring fault
+   * - period study
+     - 1 s
+     - 0 s
+     - ``python -m yolt.period --check``
    * - status check
-     - 0 s
-     - 0 s
+     - 1 s
+     - 1 s
      - the pages' sign-off status against both reports
    * - **stage 2**
-     - **583 s**
-     - **605 s**
+     - **750 s**
+     - **753 s**
      - share 1200 s
    * - **stage 3**
      - **0 s**
      - **0 s**
      - share 300 s, nothing built yet
    * - **total**
-     - **2280 s**
-     - **2277 s**
+     - **2543 s**
+     - **2552 s**
      - target 2700 s
 
-The pair ran on a slow day. Its central characterisation took about as much CPU as in runs Z21 and Z22, and 1.4 times
-as much as at review, and signoff central took 819 and 806 s against 457 and 444 s at review.
+The central characterisation took 890 s in both runs, against 825 and 816 s in Z25 and Z26 on the same work, and signoff
+central 847 and 853 s against 819 and 806 s, so the machine ran slower still than on the day of that pair. Signoff
+library took 243 and 254 s against 86 and 79 s in Z25 and Z26. Its spec check, with the three macro benches at both
+corners, took 197 and 202 s, and the faults check with the ring fault 30 and 27 s, both beside the other checks.
 
 Spread between pairs
 --------------------
@@ -242,8 +253,9 @@ divider, and into the run's fixed count of time steps.
      - 66 s
 
 The six runs take 318 s of CPU, and the planted ring fault runs the ring bench again at both corners, about 90 s more.
-On two cores that is about 3.4 minutes, against the plan's estimate of 8. ``make parts`` takes under a second and
-``make period`` about 2 s.
+On two cores that is about 3.4 minutes, against the plan's estimate of 8. In runs Z29 and Z30 signoff library took 157
+and 175 s longer than in Z25 and Z26, since signoff runs the benches beside its other checks. ``make parts`` and
+``make period`` take a second or two.
 
 Parts still to come
 -------------------
@@ -368,5 +380,17 @@ and the pairs from Z10 on ran two at a time as above, the rest alone.
      - 88a0308
      - the antenna check, the output pins' diffusion areas and the fill test
      - 2280, 2277 s
+   * - Z27
+     - 75761bb
+     - documents and pending rows
+     - 2189 s
+   * - Z28
+     - c7a62c0
+     - the fill tests' shared runner
+     - 2315 s
+   * - Z29, Z30
+     - 4c3caf6
+     - the ring, chain and adder benches, the ring fault and the period study
+     - 2543, 2552 s
 
 Runs Z17 and Z18 were stopped because Z18 shared its cores with the rest of Z17, so they give no figures.
