@@ -446,9 +446,9 @@ stage. Its laps alternate between two lengths about 7% apart, since the token's 
 the wave to the other rails on every lap. The chain runs 12 to 15% slower than its sum on the rise and 7% slower on the
 fall. Its stages move A and B together, while each Liberty arc moves one input with the others held.
 
-``tests/test_period.py`` holds the hand sums. On a synthetic Liberty file whose tables are straight in slew and load,
-so that interpolation gives them exactly, it sums the ring's 18 arcs and the chain's 32 by hand. A ring sum with the
-request's rise and fall slews exchanged must come out 12 ns longer. It also picks the slower of two arcs in both
-orders, interpolates between and past the index points, and sets a measured figure just inside and just past 20% on
-both sides. A missing, cut or misshapen Liberty file, a missing or garbled bench log, an unlisted miss and a listed row
-that no longer misses must fail.
+``tests/test_period.py`` holds the hand sums. On a synthetic Liberty file whose tables are straight in slew and load, so
+that interpolation gives them exactly, it sums the ring's 18 arcs and the chain's 32 by hand. A ring sum with every
+net's rise and fall slews exchanged must come out 3 ns shorter, as a second hand sum gives it. It also picks the slower
+of two arcs in both orders, interpolates between and past the index points, and sets a measured figure just inside and
+just past 20% on both sides. A missing, cut or misshapen Liberty file, a missing or garbled bench log, an unlisted miss
+and a listed row that no longer misses must fail.

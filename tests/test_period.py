@@ -19,9 +19,9 @@ CELLS = {
     "yolt_th22d_1": ({"A": 3.0, "B": 3.5, "RST": 1.5}, {("B", edge): arc for edge, arc in TH22D_ARCS.items()}
                      | {("A", edge): (80.0, 1.0, 10.0) for edge in ("rise", "fall")}
                      | {("RST", edge): (50.0, 0.0, 0.0) for edge in ("rise", "fall")}),
-    "yolt_th12_1": ({"A": 2.0, "B": 2.0}, {("A", "rise"): (30.0, 0, 0), ("A", "fall"): (20.0, 0, 0),
-                                          ("B", "rise"): (35.0, 0, 0), ("B", "fall"): (25.0, 0, 0)}),
-    "yolt_inv_1": ({"A": 1.0}, {("A", "rise"): (10.0, 0, 0), ("A", "fall"): (5.0, 0, 0)}),
+    "yolt_th12_1": ({"A": 2.0, "B": 2.0}, {("A", "rise"): (30.0, 1.0, 0), ("A", "fall"): (20.0, 0.5, 0),
+                                          ("B", "rise"): (35.0, 1.0, 0), ("B", "fall"): (25.0, 0.5, 0)}),
+    "yolt_inv_1": ({"A": 1.0}, {("A", "rise"): (10.0, 1.0, 0), ("A", "fall"): (5.0, 2.0, 0)}),
     "yolt_th23_1": ({"A": 4.0, "B": 4.0, "C": 4.0}, {("A", "rise"): (50.0, 1.0, 2.0), ("A", "fall"): (40.0, 1.0, 2.0),
                                                     ("B", "rise"): (55.0, 1.0, 2.0), ("B", "fall"): (38.0, 1.0, 2.0),
                                                     ("C", "rise"): (60.0, 0, 0), ("C", "fall"): (60.0, 0, 0)}),
@@ -112,16 +112,19 @@ RING_LOADS = {f"ring{s}_{net}": 1.0 for s in range(3) for net in ("rail0", "rail
 
 
 def request_slew(net, edge):
-    return {"rise": 4.0, "fall": 2.0}[edge] if net.endswith("request") else 15.0
+    slews = {"request": (4.0, 2.0), "complete": (6.0, 3.0), "rail0": (8.0, 4.0), "rail1": (8.0, 4.0)}[net.split("_")[-1]]
+    return slews[0] if edge == "rise" else slews[1]
 
 
 def test_ring_sum_by_hand(library):
     total, steps = period.ring_sum(library, RING_CELLS, RING_LOADS, request_slew)
-    # Each stage: the slower TH12 pin, B, rises in 35 and falls in 25 ns, and INV answers in 5 and 10 ns.
+    # Each stage: the slower TH12 pin, B, rises in 35 + 8 = 43 ns after a rail's 8 ns rise and falls in
+    # 25 + 0.5 * 4 = 27 ns after its 4 ns fall. INV falls in 5 + 2 * 6 = 17 ns after the completion's 6 ns rise and
+    # rises in 10 + 3 = 13 ns after its 3 ns fall.
     # The rail of the stage before takes its B arc at 1 fF, rising with the request's 4 ns slew and falling with 2 ns:
     # TH22N rises in 100 + 4 + 10 = 114 and falls in 90 + 3 * 2 + 10 = 106 ns, TH22D in 154 and 146 ns. Stage 0 has
     # the TH22D on rail 1, which is the slower.
-    assert total == pytest.approx(3 * (35 + 25 + 5 + 10) + (114 + 106) + (154 + 146) + (114 + 106))
+    assert total == pytest.approx(3 * (43 + 27 + 17 + 13) + (114 + 106) + (154 + 146) + (114 + 106))
     assert len(steps) == 18
     assert ("ring_stage0_rail1 B", "rise", pytest.approx(154.0)) in steps
 
@@ -132,7 +135,9 @@ def test_ring_sum_with_slews_swapped_differs(library):
 
     right, _ = period.ring_sum(library, RING_CELLS, RING_LOADS, request_slew)
     wrong, _ = period.ring_sum(library, RING_CELLS, RING_LOADS, swapped)
-    assert wrong == pytest.approx(right + 3 * 2 * 2)
+    # With every net's rise and fall slews exchanged, each stage's TH22 pair takes 4 ns more, its TH12 pair 2 ns less
+    # and its INV pair 3 ns less.
+    assert wrong == pytest.approx(right + 3 * (4 - 2 - 3))
 
 
 def test_chain_sum_by_hand(library):
@@ -173,7 +178,7 @@ def test_liberty_cut_short_fails(tmp_path):
 
 def test_liberty_table_of_the_wrong_size_fails(tmp_path):
     path = tmp_path / "short.lib"
-    path.write_text(liberty_text().replace('values ("30, 30", "30, 30")', 'values ("30, 30")', 1))
+    path.write_text(liberty_text().replace('values ("40, 40", "50, 50")', 'values ("40, 40")', 1))
     with pytest.raises(PeriodError, match="does not fit"):
         Library(path).delay("yolt_th12_1", "A", "rise", 10.0, 1.0)
 
