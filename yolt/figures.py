@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import logic
 from .characterise import LOWER, MIDDLE, UPPER, crossings
 
 RING_STAGES = 3
@@ -66,9 +67,10 @@ def mean_slew(time, volts, vdd, rising, after, what):
 
 def slowest(periods):
     """Index of the longest period, the first of equals."""
-    if not periods:
-        raise FiguresError("there are no stage periods to compare")
-    return max(range(len(periods)), key=lambda k: (periods[k], -k))
+    try:
+        return logic.slowest((period, k) for k, period in enumerate(periods))[1]
+    except ValueError:
+        raise FiguresError("there are no stage periods to compare") from None
 
 
 # ring
@@ -239,8 +241,8 @@ def adder_figures(time, waves, vdd):
         if not right:
             continue
         correct += 1
-        taken = [next(iter(t for t in edges(time, waves[net], vdd, True, data) if t < null), None) for net in high]
-        given = [next(iter(t for t in edges(time, waves[net], vdd, False, null) if t < end), None) for net in high]
+        taken = [next((t for t in edges(time, waves[net], vdd, True, data) if t < null), None) for net in high]
+        given = [next((t for t in edges(time, waves[net], vdd, False, null) if t < end), None) for net in high]
         if None not in taken + given:
             cycles.append(max(taken) - data + max(given) - null)
     figures = {"correct_sums": correct}

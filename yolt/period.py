@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import datasheet, verilog
+from . import datasheet, logic, verilog
 from .characterise import CORNERS
 from .liberty import file_name
 from .paths import PathError, read_block, read_spef
@@ -72,10 +72,9 @@ class Library:
             except (datasheet.DatasheetError, verilog.VerilogError, ValueError) as error:
                 raise PeriodError(f"{self.path}: {name}: {error}") from None
             for tables in arcs.values():
-                for kind in ("delay",):
-                    rows = tables[kind]
-                    if len(rows) != len(self.slews) or any(len(row) != len(self.loads) for row in rows):
-                        raise PeriodError(f"{self.path}: {name} has a table that does not fit delay_grid")
+                rows = tables["delay"]
+                if len(rows) != len(self.slews) or any(len(row) != len(self.loads) for row in rows):
+                    raise PeriodError(f"{self.path}: {name} has a table that does not fit delay_grid")
             self.cells[name] = (inputs, arcs)
         return self.cells[name]
 
@@ -142,13 +141,10 @@ def figure(figures, name, path):
 
 def worst(candidates):
     """(delay, label) of the slowest arc, the first of equals."""
-    if not candidates:
-        raise PeriodError("there are no arcs to compare")
-    best = candidates[0]
-    for candidate in candidates[1:]:
-        if candidate[0] > best[0]:
-            best = candidate
-    return best
+    try:
+        return logic.slowest(candidates)
+    except ValueError:
+        raise PeriodError("there are no arcs to compare") from None
 
 
 def ring_sum(library, cells, loads, slew):
