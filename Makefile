@@ -40,7 +40,7 @@ plan_stage = @start=$(if $(3),$${$(3):-$$(date +%s)},$$(date +%s)); $(MAKE) --no
 	spent=$$(( $$(date +%s) - start )); echo "stage $(1), $(2): $$spent s, share $(SHARE_$(1)) s"; \
 	[ $$spent -le $(SHARE_$(1)) ] || echo "stage $(1): over its share"; exit $$status
 
-.PHONY: all gds extract switch switch-central switch-library lef lib verilog macro block macro-block parts datasheets status status-check paths period compare-extracted icarus icarus-macro views \
+.PHONY: all gds extract switch switch-central switch-library lef lib verilog macro block macro-block parts datasheets status status-check paths period vmin leakage compare-extracted icarus icarus-macro views \
 	test stage-1 stage-2 stage-3 pytest signoff signoff-library pending clean
 .DELETE_ON_ERROR:
 
@@ -177,6 +177,15 @@ paths: build/yolt_central/yolt_central.odb $(EXTRACTED) | $(VENV)/stamp
 period:
 	$(PYTHON) -m yolt.period --check
 
+# lowest supply of the routed ring at tt and ss, its cross-check and the ss sweep at ten times lower gmin, outside
+# make test; the record and plot in doc/ are the ones that doc/results.rst shows
+vmin: $(EXTRACTED) build/yolt_macro/yolt_macro.odb | $(VENV)/stamp
+	$(PYTHON) -m yolt.vmin --jobs $(JOBS) --record doc/vmin.csv --plot doc/vmin.png
+
+# each cell's ss leakage against ten times lower gmin, from the characterisation (design review R14)
+leakage:
+	$(PYTHON) -m yolt.leakage --check
+
 # our cells against the kit's cells extracted from its own layout, reported only and outside make test
 KIT_COMPARED := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__or2_1 sky130_fd_sc_hd__maj3_1
 
@@ -248,6 +257,7 @@ stage-2:
 	$(call step,$(MAKE) --no-print-directory pytest,pytest)
 	$(call step,$(MAKE) --no-print-directory signoff-library,signoff library)
 	$(call step,$(MAKE) --no-print-directory period,period study)
+	$(call step,$(MAKE) --no-print-directory leakage,leakage study)
 	$(call step,$(MAKE) --no-print-directory status-check,status check)
 
 # The floating-gate macro is not built yet. It is the row brief:phase2:yolt_fgth23 of signoff/pending.

@@ -18,7 +18,7 @@ plan's three stages and stops at the first failure.
    * - 2, other cells and the full macro
      - every other row cell, the whole library's views and datasheet pages, the full macro with its Icarus benches,
        its parts for the macro benches, pytest, ``signoff run signoff/yolt.toml`` with the macro benches and the
-       ring fault, and the period study
+       ring fault, and the period and leakage studies
      - 1200 s
    * - 3, floating-gate macro
      - ``signoff run signoff/fgth23.toml``, not built yet
@@ -257,6 +257,15 @@ On two cores that is about 3.4 minutes, against the plan's estimate of 8. In run
 and 175 s longer than in Z25 and Z26, since signoff runs the benches beside its other checks. ``make parts`` and
 ``make period`` take a second or two.
 
+Studies outside CI
+------------------
+
+``make vmin`` sweeps the routed ring's supply at tt and ss (``doc/results.rst``). It runs 138 sweep runs, two
+cross-checks over ten times the window and two step checks, each with its own ngspice session of one thread. Run V2 took
+3948 s, 66 minutes, on 2 cores, under ``taskset -c 4,5`` with ``JOBS=2`` while the machine's other cores ran other work, so it
+stays out of ``make test``. The leakage study in stage 2 takes about a second, most of it five ngspice sessions for the
+FILL cells and the tap cell, and its tests and those of the sweep another two.
+
 Parts still to come
 -------------------
 
@@ -392,5 +401,17 @@ and the pairs from Z10 on ran two at a time as above, the rest alone.
      - 4c3caf6
      - the ring, chain and adder benches, the ring fault and the period study
      - 2543, 2552 s
+   * - Z31
+     - d971448
+     - documents and a deck comment
+     - 2531 s
+   * - Z32
+     - 39fc60f
+     - a period test
+     - 2479 s
+   * - Z33
+     - f395bbe
+     - the slowest stage and worst arc through ``logic.slowest``
+     - 2373 s
 
 Runs Z17 and Z18 were stopped because Z18 shared its cores with the rest of Z17, so they give no figures.

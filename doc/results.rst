@@ -3,15 +3,17 @@ Results
 
 This document sets our cells beside the transistor counts and delays of the neuron-MOS paper, "Design and Evaluation
 of Hysterical Threshold Gate based on Neuron MOS" (Tables III and IV), and beside the kit's own cells at 0.5 V. It
-also sets the full macro's ring period and chain delay beside the sums of their Liberty arcs. Our
-threshold gates are the block-type gate of its Section III.C, drawn with plain MOS networks at 0.5 V, while the
-paper's figures come from a 0.35 um process at 3.3 V. We give the paper's figures as context only, never as pass
-marks. A loss against the kit's cells stands as a row in ``signoff/pending``.
+also sets the full macro's ring period and chain delay beside the sums of their Liberty arcs, sweeps the ring's supply
+down to the lowest at which it runs, and repeats each cell's leakage at ten times lower gmin. Our threshold gates are
+the block-type gate of the paper's Section III.C, drawn with plain MOS networks at 0.5 V, while the paper's figures come
+from a 0.35 um process at 3.3 V. We give the paper's figures as context only, never as pass marks. A loss against the
+kit's cells stands as a row in ``signoff/pending``.
 
 Each table below is printed by the command named above it, run in the work tree with the project's Python.
 ``tests/test_results.py`` compares the count and delay tables in this document with what ``yolt/results.py`` prints
-now, and ``make period`` does the same for the period table, so a change to a cell, its netlist or its Liberty file
-fails until the tables here are replaced.
+now, and ``make period`` and ``make leakage`` do the same for the period and leakage tables, so a change to a cell, its
+netlist or its Liberty file fails until the tables here are replaced. The supply sweep takes about an hour, so CI does
+not run it, and ``tests/test_vmin.py`` compares its table with the record of the run that made it.
 
 Transistor counts
 -----------------
@@ -452,3 +454,582 @@ net's rise and fall slews exchanged must come out 3 ns shorter, as a second hand
 of two arcs in both orders, interpolates between and past the index points, and sets a measured figure just inside and
 just past 20% on both sides. A missing, cut or misshapen Liberty file, a missing or garbled bench log, an unlisted miss
 and a listed row that no longer misses must fail.
+
+Lowest supply of the ring
+-------------------------
+
+The plan asks for the lowest supply at which the routed macro's ring still runs, at tt and at ss, which tells the
+shuttle team how much margin the 0.5 V supply has (Design review findings, First review, R5 and R6). ``make vmin`` runs
+``python -m yolt.vmin`` over a fixed list of supplies from 0.50 V down to 0.05 V in 10 mV steps, at tt 25 C and ss
+-40 C. Each supply has a run folder of its own under ``build/vmin/`` and two ngspice runs of one thread each, and the
+supplies run in parallel over the jobs given.
+
+The first run measures the delay of a lone extracted TH22 from B rising to Y rising into 5 fF, as the ring bench does.
+It runs for 1000 s on steps that grow while nothing moves, and then for five of the delays that it found, in steps of a
+two-hundredth of a delay. The second run is the ring bench at that supply. It holds the routed ring of ``make parts``
+in reset for 20 TH22 delays and then runs it for 200 more, in steps of a quarter delay at most, with every net's routed
+wire capacitance and 5 pF on ``ring_out``. It counts the alternating stages with the ring bench's own code
+(``doc/benches.rst``), and the ring runs where all three alternate. A probe that does not rise as a TH22 does, because
+it never rises or rises before B, stops the supply.
+
+A corner's vmin is the lowest supply of the unbroken span of running supplies from 0.50 V down. A supply below that
+span at which the ring runs again is reported and not taken, and a sweep whose lowest supply still runs, or which runs
+at no supply, fails. One step below vmin the cross-check runs the ring again over ten times the window and at ten times
+lower gmin, and it must stop. A cross-check that runs moves vmin down one step and is repeated below. A step check then
+runs the ring at vmin again with steps five times finer. The ss sweep runs a second time at gmin 1e-19, and the ring
+period must move by less than 1% at every supply where the ring runs, or that supply is a
+``miss:gmin_period:ss:NNNNmv`` row in ``signoff/pending``.
+
+In these runs the divider and the output driver draw from a supply of their own, so that the energy per cycle is the
+loop's. It is the charge that the loop's supply delivers between the first and the last timed DATA wave of the slowest
+stage, times the supply, over the laps between them. It covers the loop's twelve cells, their wires and the divider's
+inputs.
+
+``make vmin`` with ``JOBS=2``, run V2, whose record is ``doc/vmin.csv``
+
+.. list-table:: Ring period and energy per cycle against supply
+   :header-rows: 1
+
+   * - supply (V)
+     - tt period (us)
+     - tt energy (fJ)
+     - tt
+     - ss period (us)
+     - ss energy (fJ)
+     - ss
+     - ss period at gmin 1e-19 (us)
+   * - 0.50
+     - 4.732
+     - 30.7
+     - 
+     - 543.8
+     - 29.1
+     - 
+     - 543.4
+   * - 0.49
+     - 5.54
+     - 29.5
+     - 
+     - 678.9
+     - 28
+     - 
+     - 678.9
+   * - 0.48
+     - 6.499
+     - 28.3
+     - 
+     - 850.5
+     - 26.8
+     - 
+     - 849.8
+   * - 0.47
+     - 7.651
+     - 27.1
+     - 
+     - 1075
+     - 25.7
+     - 
+     - 1075
+   * - 0.46
+     - 9.006
+     - 26
+     - 
+     - 1369
+     - 24.6
+     - 
+     - 1369
+   * - 0.45
+     - 10.65
+     - 24.9
+     - 
+     - 1747
+     - 23.6
+     - 
+     - 1747
+   * - 0.44
+     - 12.63
+     - 23.9
+     - 
+     - 2250
+     - 22.6
+     - 
+     - 2250
+   * - 0.43
+     - 14.99
+     - 22.9
+     - 
+     - 2917
+     - 21.6
+     - 
+     - 2922
+   * - 0.42
+     - 17.76
+     - 21.9
+     - 
+     - 3810
+     - 20.6
+     - 
+     - 3809
+   * - 0.41
+     - 21.24
+     - 20.9
+     - 
+     - 4988
+     - 19.6
+     - 
+     - 5001
+   * - 0.40
+     - 25.37
+     - 20
+     - 
+     - 6548
+     - 18.7
+     - 
+     - 6553
+   * - 0.39
+     - 30.43
+     - 19.2
+     - 
+     - 8673
+     - 17.8
+     - 
+     - 8670
+   * - 0.38
+     - 36.61
+     - 18.3
+     - 
+     - 1.15e+04
+     - 16.9
+     - 
+     - 1.147e+04
+   * - 0.37
+     - 43.95
+     - 17.5
+     - 
+     - 1.521e+04
+     - 16
+     - 
+     - 1.525e+04
+   * - 0.36
+     - 52.92
+     - 16.8
+     - 
+     - 2.033e+04
+     - 15.2
+     - 
+     - 2.029e+04
+   * - 0.35
+     - 63.98
+     - 16
+     - 
+     - 2.708e+04
+     - 14.3
+     - 
+     - 2.722e+04
+   * - 0.34
+     - 77.41
+     - 15.4
+     - 
+     - 3.624e+04
+     - 13.6
+     - 
+     - 3.636e+04
+   * - 0.33
+     - 93.35
+     - 14.8
+     - 
+     - 4.864e+04
+     - 12.8
+     - 
+     - 4.881e+04
+   * - 0.32
+     - 113.4
+     - 14.2
+     - 
+     - 6.549e+04
+     - 12.1
+     - 
+     - 6.536e+04
+   * - 0.31
+     - 137.2
+     - 13.7
+     - 
+     - 8.788e+04
+     - 11.3
+     - 
+     - 8.812e+04
+   * - 0.30
+     - 165.7
+     - 13.2
+     - 
+     - 1.184e+05
+     - 10.7
+     - 
+     - 1.184e+05
+   * - 0.29
+     - 200.9
+     - 12.8
+     - 
+     - 1.589e+05
+     - 10
+     - 
+     - 1.598e+05
+   * - 0.28
+     - 244.2
+     - 12.5
+     - 
+     - 2.138e+05
+     - 9.29
+     - 
+     - 2.138e+05
+   * - 0.27
+     - 295.5
+     - 12.2
+     - 
+     - 2.886e+05
+     - 8.75
+     - 
+     - 2.886e+05
+   * - 0.26
+     - 359.6
+     - 12.1
+     - 
+     - 3.849e+05
+     - 8.19
+     - 
+     - 3.849e+05
+   * - 0.25
+     - 436.4
+     - 12
+     - 
+     - 5.18e+05
+     - 7.3
+     - 
+     - 5.183e+05
+   * - 0.24
+     - 529.9
+     - 11.9
+     - 
+     - 6.921e+05
+     - 7.41
+     - 
+     - 6.923e+05
+   * - 0.23
+     - 645.6
+     - 12
+     - 
+     - 9.26e+05
+     - 6.4
+     - 
+     - 9.261e+05
+   * - 0.22
+     - 784.1
+     - 12.2
+     - 
+     - 1.237e+06
+     - 6.46
+     - 
+     - 1.237e+06
+   * - 0.21
+     - 952.7
+     - 12.5
+     - 
+     - 1.647e+06
+     - 5.62
+     - 
+     - 1.646e+06
+   * - 0.20
+     - 1162
+     - 12.9
+     - 
+     - 2.195e+06
+     - 5.4
+     - 
+     - 2.195e+06
+   * - 0.19
+     - 1420
+     - 13.4
+     - 
+     - 2.908e+06
+     - 4.46
+     - 
+     - 2.907e+06
+   * - 0.18
+     - 1739
+     - 14.1
+     - 
+     - 3.842e+06
+     - 4.21
+     - 
+     - 3.842e+06
+   * - 0.17
+     - 2149
+     - 15
+     - vmin
+     - 5.068e+06
+     - 3.09
+     - 
+     - 5.068e+06
+   * - 0.16
+     - stops (0 of 3)
+     - 
+     - cross-check stops
+     - 6.658e+06
+     - 3.77
+     - 
+     - 6.66e+06
+   * - 0.15
+     - stops (0 of 3)
+     - 
+     - 
+     - 8.718e+06
+     - 4.2
+     - 
+     - 8.719e+06
+   * - 0.14
+     - stops (0 of 3)
+     - 
+     - 
+     - 1.138e+07
+     - 2.02
+     - 
+     - 1.138e+07
+   * - 0.13
+     - stops (0 of 3)
+     - 
+     - 
+     - 1.481e+07
+     - 0.175
+     - 
+     - 1.481e+07
+   * - 0.12
+     - stops (0 of 3)
+     - 
+     - 
+     - 1.928e+07
+     - 4.95
+     - 
+     - 1.927e+07
+   * - 0.11
+     - the TH22 probe fails
+     - 
+     - 
+     - 2.503e+07
+     - 2.5
+     - 
+     - 2.504e+07
+   * - 0.10
+     - the TH22 probe fails
+     - 
+     - 
+     - 3.263e+07
+     - 5.87
+     - 
+     - 3.262e+07
+   * - 0.09
+     - the TH22 probe fails
+     - 
+     - 
+     - 4.268e+07
+     - 0.133
+     - vmin
+     - 4.271e+07
+   * - 0.08
+     - the TH22 probe fails
+     - 
+     - 
+     - stops (0 of 3)
+     - 
+     - cross-check stops
+     - stops (0 of 3)
+   * - 0.07
+     - the TH22 probe fails
+     - 
+     - 
+     - stops (0 of 3)
+     - 
+     - 
+     - stops (0 of 3)
+   * - 0.06
+     - the TH22 probe fails
+     - 
+     - 
+     - stops (0 of 3)
+     - 
+     - 
+     - stops (0 of 3)
+   * - 0.05
+     - the TH22 probe fails
+     - 
+     - 
+     - the TH22 probe fails
+     - 
+     - 
+     - the TH22 probe fails
+
+.. image:: vmin.png
+   :alt: ring period and energy per cycle against supply at tt and ss
+
+The ring runs down to 0.17 V at tt and to 0.09 V at ss, and both cross-checks stop with no stage alternating. The cold
+corner runs lower because its subthreshold slope is steeper, so that an on device stands further above the leakage of
+the off devices at the same supply. At both corners the ring stops because a gate drops the token while one of its
+inputs is still high. At tt 0.16 V stage 1 takes DATA from stage 0 after the release and loses it as soon as its rail
+input returns to NULL, and at ss 0.08 V stage 0 loses the DATA that the reset gave it. The lone TH22 still switches
+five steps lower at tt and three at ss, so the hold of DATA on one input sets vmin, not the switching.
+
+At 0.50 V the sweep's period of 4.73 us at tt and 544 us at ss lies within 0.4% of the ring bench's figures in
+``doc/benches.rst``. The ss sweep at gmin 1e-19 moves the period by 0.6% at most, at 0.29 V, so no supply misses.
+
+At tt the energy per cycle falls from 30.7 fJ at 0.50 V to its least, 11.9 fJ at 0.24 V, and rises again to 15.0 fJ
+at vmin as the leakage over a longer period takes over. At ss it falls steadily to 5.4 fJ at 0.20 V. Below 0.20 V at
+ss the loop draws under a femtoampere on average, and the figure scatters between 0.1 and 5.9 fJ from one supply to the
+next. The step check at ss vmin moved it from 0.13 to 1.68 fJ, and a one-off run of the same deck with step limits from
+a tenth to a hundredth of a delay gave figures between -0.13 and 3.2 fJ. These figures give the order of the energy and
+no more. The step check moved the period at vmin by -0.8% at tt and -1.3% at ss.
+
+``tests/test_vmin.py`` compares the TH22 delay of each corner's 0.50 V window with the B rise arc of the Liberty file
+at its fastest slew and 5 fF, within 15%, and the energy per cycle at 0.50 V with a sum from the Liberty files within
+10%. The sum takes C V\ :sup:`2` of the rail, completion and request nets of each stage that switch once up and once
+down in a lap, each with its routed wire and pin capacitance, and adds the internal energy of each of those edges at
+its load. It comes to 30.1 fJ at tt and 28.8 fJ at ss. The tests also set vmin from sweeps with unequal results in both
+orders, a sweep whose lowest supply runs and one that runs nowhere, a cross-check that runs and one that stops, a
+period move just inside and just past 1% in both directions, and a missing or garbled probe log, wave file and record,
+which must fail. They check that this table and the ``miss:gmin_period`` rows of ``signoff/pending`` follow the
+record.
+
+Leakage against gmin
+--------------------
+
+Every simulation runs at ``gmin=1e-18``, which at ss -40 C must stay small beside the leakage of our cells (Design
+review findings, First review, R5). To show that it does, we repeat each cell's ss leakage at ten times lower gmin. The
+characteriser takes the operating point of every settled state of a cell at both values. A cell's figure is the mean
+supply current over its settled states, which is its ``cell_leakage_power`` in the ss Liberty file divided by the
+0.5 V supply. The FILL cells and the tap cell have no settled states in the characterisation, so the study first runs
+each of them in a session of its own, with the rails as its only pins.
+
+A figure must move by less than 1% from 1e-18 to 1e-19 wherever one of its two values reaches 1 aA. TIE, FILL and TAP
+have no leakage path across the rails, so they are held below 1 aA at both values instead (Design review findings,
+Second review, R14). A cell that breaks its rule is a ``miss:leakage_gmin:CELL`` or ``miss:leakage_floor:CELL`` row in
+``signoff/pending``. ``make leakage`` runs ``python -m yolt.leakage --check`` after the characterisation in CI, and
+fails where a miss is unlisted, a listed row no longer misses or this table differs from the command's.
+
+``python -m yolt.leakage``
+
+.. list-table:: Leakage at ss against ten times lower gmin
+   :header-rows: 1
+
+   * - cell
+     - gmin 1e-18 (aA)
+     - gmin 1e-19 (aA)
+     - move
+     - rule
+     - result
+   * - ``yolt_inv_1``
+     - 186.3
+     - 181.7
+     - -2.44%
+     - move under 1% above 1 aA
+     - miss
+   * - ``yolt_th22_1``
+     - 446.8
+     - 446.7
+     - -0.02%
+     - move under 1% above 1 aA
+     - pass
+   * - ``yolt_th22n_1``
+     - 388.7
+     - 388.4
+     - -0.07%
+     - move under 1% above 1 aA
+     - pass
+   * - ``yolt_th23_1``
+     - 422.6
+     - 422.8
+     - +0.07%
+     - move under 1% above 1 aA
+     - pass
+   * - ``yolt_th34w2_1``
+     - 603.2
+     - 602.6
+     - -0.10%
+     - move under 1% above 1 aA
+     - pass
+   * - ``yolt_inv_4``
+     - 734.2
+     - 732.1
+     - -0.30%
+     - move under 1% above 1 aA
+     - pass
+   * - ``yolt_buf_2``
+     - 556.0
+     - 555.1
+     - -0.16%
+     - move under 1% above 1 aA
+     - pass
+   * - ``yolt_th12_1``
+     - 298.8
+     - 298.5
+     - -0.11%
+     - move under 1% above 1 aA
+     - pass
+   * - ``yolt_th22d_1``
+     - 341.7
+     - 341.1
+     - -0.18%
+     - move under 1% above 1 aA
+     - pass
+   * - ``yolt_th33_1``
+     - 438.7
+     - 437.5
+     - -0.28%
+     - move under 1% above 1 aA
+     - pass
+   * - ``yolt_tap_1``
+     - 0.0
+     - 0.0
+     - +0.00%
+     - under 1 aA at both
+     - pass
+   * - ``yolt_tie_1``
+     - 11.7
+     - 5.2
+     - -55.56%
+     - under 1 aA at both
+     - miss
+   * - ``yolt_fill_1``
+     - 0.0
+     - 0.0
+     - +0.00%
+     - under 1 aA at both
+     - pass
+   * - ``yolt_fill_2``
+     - 0.0
+     - 0.0
+     - +0.00%
+     - under 1 aA at both
+     - pass
+   * - ``yolt_fill_4``
+     - 0.0
+     - 0.0
+     - +0.00%
+     - under 1 aA at both
+     - pass
+   * - ``yolt_fill_8``
+     - 0.0
+     - 0.0
+     - +0.00%
+     - under 1 aA at both
+     - pass
+
+Every cell but two moves by 0.3% or less, and the FILL cells and the tap cell draw no current at either value. INV_1
+moves by 2.4% and TIE stays above the floor. We read both as the resolution of the measurement rather than an effect of
+gmin. ngspice gives each state's power in whole steps of 2\ :sup:`-62` W, about 0.43 aA of supply current, so that
+TIE's two figures are 27 and 12 such steps. INV_1's input-low state reads 52 aA at 1e-18 and 43 aA at 1e-19. A one-off
+run of the same deck over gmin from 1e-16 to 1e-22 put that state at 47, 52, 43 and 43 aA from 1e-17 to 1e-20, and a
+tighter abstol or vntol changed nothing. Both misses stand in ``signoff/pending`` under the rule as the plan sets it.
+
+``tests/test_leakage.py`` sets a move just inside and just past 1% in both directions, a floor cell at 0.99 aA and at
+1.01 aA, and a cell whose two figures both lie under 1 aA. It gives the same unequal pair in both orders, and works out
+INV_1's mean current from its two states by hand. It also checks the study's INV_1 figure against its
+``cell_leakage_power`` in the ss Liberty file. A missing, cut or misshapen leakage file, a missing cross-check, an
+unlisted miss and a listed row that no longer misses must fail.

@@ -60,3 +60,12 @@ def test_missing_schematic_fails(tmp_path):
 def test_missing_spef_fails(tmp_path, capsys):
     assert parts.main([str(tmp_path / "parts"), "--spef", str(tmp_path / "absent.spef")]) == 1
     assert "no SPEF" in capsys.readouterr().err
+
+
+def test_chosen_instances_draw_from_a_supply_pin_of_their_own():
+    text = parts.subcircuit("chain", BLOCK, WIRES, PORTS.get,
+                            supply=lambda name: "vdrive" if name == "chain_driver" else "vpwr")
+    lines = text.splitlines()
+    assert lines[1] == ".subckt yolt_macro_chain chain_in chain_out vpwr vdrive vgnd"
+    assert "xchain_driver chain0 vgnd vgnd vdrive vdrive chain_out yolt_inv_4" in lines
+    assert "xchain_stage0 chain_in chain_in chain_low0 vgnd vgnd vpwr vpwr chain0 yolt_th23_1" in lines

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from yolt import cells, period, results
+from yolt import cells, leakage, period, results, vmin
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
@@ -146,6 +146,7 @@ def test_missing_liberty_fails(tmp_path):
 
 def test_document_holds_the_current_tables(extracted):
     made = results.count_table(extracted) + "\n\n" + results.delay_table(ROOT / "lib")
-    # The period study's table needs the macro benches, so make period checks it after signoff run.
-    ours = [table for table in list_tables(DOC.read_text()) if not table.startswith(f".. list-table:: {period.TITLE}")]
+    # The period and leakage tables are checked by their own make targets, and the supply table by tests/test_vmin.py.
+    others = tuple(f".. list-table:: {title}" for title in (period.TITLE, leakage.TITLE, vmin.TITLE))
+    ours = [table for table in list_tables(DOC.read_text()) if not table.startswith(others)]
     assert ours == list_tables(made)

@@ -340,6 +340,8 @@ def settled(name):
     """(input levels, output levels, Liberty condition, holds) of each settled state of a cell, for its leakage."""
     if name in logic.CONSTANTS:
         return [({}, logic.CONSTANTS[name], "", False)]
+    if name in logic.PHYSICAL:
+        return [({}, {}, "", False)]
     gate = logic.GATES[name]
     return [(dict(zip(gate.inputs, state.vector)), {gate.output: state.output}, logic.when(gate, state), gate.holds)
             for state in logic.leakage_states(gate)]

@@ -7,9 +7,9 @@ YOLT is a row library of NULL Convention Logic threshold gates with hysteresis (
 | command | what it does |
 |---|---|
 | `make` | draws every cell into `build/gds/`, extracts it with `signoff extract` into `build/extracted/`, writes the LEF views into `build/lef/`, characterises the cells into `build/lib/` (and the central cells alone into `build/lib/central/`), writes their Verilog models into `build/verilog/` and their datasheet pages into `build/datasheets/`, simulates the macro's output drivers and ring on the extracted cells to size the divider, writes both block netlists into `build/macro/`, places, routes, checks for antennas, times and streams the central block and the full macro, and writes the full macro's ring, chain and adder stage with their routed wire capacitance into `build/parts/` for the macro benches |
-| `make test` | runs the plan's three stages in turn: the central cells and block through `signoff run signoff/central.toml`, then the remaining cells, the full macro, pytest, `signoff run signoff/yolt.toml` for the whole library with the macro benches, and the ring period study, then the floating-gate macro, which is not built yet. It prints each step's wall time and each stage's beside its share, and then the open items in `signoff/pending` |
+| `make test` | runs the plan's three stages in turn: the central cells and block through `signoff run signoff/central.toml`, then the remaining cells, the full macro, pytest, `signoff run signoff/yolt.toml` for the whole library with the macro benches, the ring period study and the leakage study at ten times lower gmin, then the floating-gate macro, which is not built yet. It prints each step's wall time and each stage's beside its share, and then the open items in `signoff/pending` |
 
-`make views` copies the rebuilt LEF, Liberty and Verilog files, the block netlists with the macro's output figures and the datasheet pages into `lef/`, `lib/`, `verilog/`, `macro/` and `doc/cells/`, which is what we commit after a change. A page's sign-off table comes from `doc/cells/status.csv`, which `make status` writes from the reports of the last `signoff run` of both configurations, and which `make test` checks against its own runs at the end. `make paths` simulates the central block's slowest path in ngspice at tt and ss beside its timing report, `make period` sets the ring period and chain delay of the last `signoff run signoff/yolt.toml` beside the sums of their Liberty arcs, `python -m yolt.results counts` and `python -m yolt.results delays` print the paper's tables of `doc/results.rst`, `python -m yolt.compare` its comparison with the kit's cells, and `make compare-extracted` the same comparison with the kit's cells extracted from the kit's layout, which is reported only. `doc/characterisation.rst` describes the timing views and the switch-level check, `doc/benches.rst` our benches, the macro benches among them, `doc/macro.rst` the full macro and the central block, their flow, the output drivers and the Icarus benches, `doc/cells/index.rst` the datasheet of every cell, `doc/results.rst` our cells beside the neuron-MOS paper's transistor counts and delays and beside the kit's cells, and `doc/ci.rst` the time that CI may take. The first run of either command makes a Python venv in `build/venv` over the kit's Python and installs the packages pinned in `requirements.txt`.
+`make views` copies the rebuilt LEF, Liberty and Verilog files, the block netlists with the macro's output figures and the datasheet pages into `lef/`, `lib/`, `verilog/`, `macro/` and `doc/cells/`, which is what we commit after a change. A page's sign-off table comes from `doc/cells/status.csv`, which `make status` writes from the reports of the last `signoff run` of both configurations, and which `make test` checks against its own runs at the end. `make paths` simulates the central block's slowest path in ngspice at tt and ss beside its timing report, `make period` sets the ring period and chain delay of the last `signoff run signoff/yolt.toml` beside the sums of their Liberty arcs, `make leakage` sets each cell's ss leakage beside the same figure at ten times lower gmin, `make vmin` sweeps the routed ring's supply down from 0.50 V at tt and ss to find the lowest at which it runs, which takes about an hour on two cores and is not part of `make test`, `python -m yolt.results counts` and `python -m yolt.results delays` print the paper's tables of `doc/results.rst`, `python -m yolt.compare` its comparison with the kit's cells, and `make compare-extracted` the same comparison with the kit's cells extracted from the kit's layout, which is reported only. `doc/characterisation.rst` describes the timing views and the switch-level check, `doc/benches.rst` our benches, the macro benches among them, `doc/macro.rst` the full macro and the central block, their flow, the output drivers and the Icarus benches, `doc/cells/index.rst` the datasheet of every cell, `doc/results.rst` our cells beside the neuron-MOS paper's transistor counts and delays and beside the kit's cells, and `doc/ci.rst` the time that CI may take. The first run of either command makes a Python venv in `build/venv` over the kit's Python and installs the packages pinned in `requirements.txt`.
 
 ## Cells
 
