@@ -41,28 +41,28 @@ takes. CI is never cut off by the clock, since a wall-clock gate would make a la
 Latest pair
 -----------
 
-Runs Z29 and Z30 ran on clean clones of commit 4c3caf6, under ``taskset -c 0,1`` and ``taskset -c 2,3`` with an empty
-``HOME`` and ``CI=true``. That commit adds the ring, chain and adder benches to ``signoff run signoff/yolt.toml``, with
-the planted ring fault, and the period study. Both were green. Stage 1 took 1799 s in Z30, the slower run, against its
-share of 1200 s, which is the row ``miss:ci_stage_1``. Stage 2 and the total held their shares.
+Runs Z34 and Z35 ran on clean clones of commit 553fa90, under ``taskset -c 0,1`` and ``taskset -c 2,3`` with an empty
+``HOME`` and ``CI=true``. That commit adds the leakage study to stage 2 and ``make vmin``, which CI does not run. Both
+were green. Stage 1 took 1725 s in Z34, the slower run, against its share of 1200 s, which is the row
+``miss:ci_stage_1``. Stage 2 and the total held their shares.
 
-.. list-table:: Runs Z29 and Z30
+.. list-table:: Runs Z34 and Z35
    :header-rows: 1
 
    * - step
-     - run Z29
-     - run Z30
+     - run Z34
+     - run Z35
      - main cost
    * - setup
      - 26 s
      - 25 s
      - the venv and its pinned packages, matplotlib among them
    * - central layout
-     - 14 s
+     - 13 s
      - 14 s
      - the routing tries of ``yolt_th34w2_1``
    * - central extraction
-     - 4 s
+     - 5 s
      - 4 s
      - ``signoff extract`` of the six central cells
    * - central switch
@@ -71,34 +71,34 @@ share of 1200 s, which is the row ``miss:ci_stage_1``. Stage 2 and the total hel
      - the switch-level check of five cells
    * - central abstracts
      - 3 s
-     - 2 s
+     - 3 s
      - LEF of the six central cells and the site
    * - central characterisation
-     - 890 s
-     - 890 s
+     - 881 s
+     - 869 s
      - 40 ngspice sessions
    * - block
+     - 8 s
      - 9 s
-     - 10 s
      - place and route of the central block with its antenna check
    * - icarus
-     - 0 s
+     - 1 s
      - 0 s
      - the central block's adder testbench
    * - signoff central
-     - 847 s
-     - 853 s
+     - 788 s
+     - 793 s
      - ``signoff run signoff/central.toml`` with its eight planted faults
    * - **stage 1**
-     - **1793 s**
-     - **1799 s**
+     - **1725 s**
+     - **1718 s**
      - share 1200 s
    * - library layout
      - 6 s
      - 6 s
      - the ten other cells
    * - library extraction
-     - 7 s
+     - 6 s
      - 6 s
      - ``signoff extract`` of the ten other cells
    * - library switch
@@ -110,67 +110,71 @@ share of 1200 s, which is the row ``miss:ci_stage_1``. Stage 2 and the total hel
      - 4 s
      - LEF of the ten other cells
    * - library characterisation
-     - 288 s
-     - 289 s
+     - 260 s
+     - 260 s
      - 30 ngspice sessions, and the whole library from them and the central cells' stored results
    * - verilog
-     - 1 s
+     - 0 s
      - 0 s
      - the models of 15 cells
    * - macro netlist
-     - 18 s
-     - 21 s
+     - 17 s
+     - 17 s
      - ``python -m yolt.outputs``, the output drivers into 5 pF and the ring at tt and ss, and the macro's netlist
    * - icarus macro
      - 0 s
      - 1 s
      - the ring, adder stage and divider testbenches of the full macro
    * - datasheets
-     - 18 s
-     - 13 s
+     - 11 s
+     - 10 s
      - 16 pages, drawn by KLayout and plotted by matplotlib
    * - macro block
-     - 31 s
-     - 31 s
+     - 27 s
+     - 27 s
      - place and route of the full macro with its antenna check, most of it detailed routing
    * - macro parts
-     - 0 s
+     - 1 s
      - 0 s
      - ``python -m yolt.parts``, the ring, chain and adder stage with their wire capacitance
    * - pytest
-     - 132 s
-     - 127 s
-     - 951 cases on two workers
+     - 98 s
+     - 97 s
+     - 1027 cases on two workers
    * - signoff library
-     - 243 s
-     - 254 s
+     - 203 s
+     - 203 s
      - ``signoff run signoff/yolt.toml`` on all 16 cells, with ``routed`` on the full macro, the macro benches and the
        ring fault
    * - period study
      - 1 s
-     - 0 s
+     - 1 s
      - ``python -m yolt.period --check``
+   * - leakage study
+     - 1 s
+     - 1 s
+     - ``python -m yolt.leakage --check``, with five ngspice sessions for the FILL cells and the tap cell
    * - status check
      - 1 s
      - 1 s
      - the pages' sign-off status against both reports
    * - **stage 2**
-     - **750 s**
-     - **753 s**
+     - **636 s**
+     - **634 s**
      - share 1200 s
    * - **stage 3**
      - **0 s**
      - **0 s**
      - share 300 s, nothing built yet
    * - **total**
-     - **2543 s**
-     - **2552 s**
+     - **2361 s**
+     - **2352 s**
      - target 2700 s
 
-The central characterisation took 890 s in both runs, against 825 and 816 s in Z25 and Z26 on the same work, and signoff
-central 847 and 853 s against 819 and 806 s, so the machine ran slower still than on the day of that pair. Signoff
-library took 243 and 254 s against 86 and 79 s in Z25 and Z26. Its spec check, with the three macro benches at both
-corners, took 197 and 202 s, and the faults check with the ring fault 30 and 27 s, both beside the other checks.
+The central characterisation took 881 and 869 s, against 890 s in both runs of Z29 and Z30, and signoff central 788 and
+793 s against 847 and 853 s. Signoff library took 203 s in both runs against 243 and 254 s, with its spec check of the
+three macro benches at both corners at 160 and 172 s. The leakage study and the tests of the leakage study and the
+supply sweep add about 2 s.
 
 Spread between pairs
 --------------------
@@ -260,11 +264,13 @@ and 175 s longer than in Z25 and Z26, since signoff runs the benches beside its 
 Studies outside CI
 ------------------
 
-``make vmin`` sweeps the routed ring's supply at tt and ss (``doc/results.rst``). It runs 138 sweep runs, two
-cross-checks over ten times the window and two step checks, each with its own ngspice session of one thread. Run V2 took
-3948 s, 66 minutes, on 2 cores, under ``taskset -c 4,5`` with ``JOBS=2`` while the machine's other cores ran other work, so it
-stays out of ``make test``. The leakage study in stage 2 takes about a second, most of it five ngspice sessions for the
-FILL cells and the tap cell, and its tests and those of the sweep another two.
+``make vmin`` sweeps the routed ring's supply at tt and ss (``doc/results.rst``). It makes 138 sweep runs, two
+cross-checks over ten times the window and two step checks, each a TH22 probe and a ring run in ngspice sessions of one
+thread. Run V2, on the code of commit 553fa90, took 3948 s on 2 cores under ``taskset -c 4,5`` with ``JOBS=2``, while
+the machine's other cores ran other work. At over an hour it stays out of ``make test``.
+
+The leakage study in stage 2 takes about a second, most of it five ngspice sessions for the FILL cells and the tap
+cell, and its tests and those of the sweep about two more.
 
 Parts still to come
 -------------------
@@ -413,5 +419,9 @@ and the pairs from Z10 on ran two at a time as above, the rest alone.
      - f395bbe
      - the slowest stage and worst arc through ``logic.slowest``
      - 2373 s
+   * - Z34, Z35
+     - 553fa90
+     - the leakage study and ``make vmin``
+     - 2361, 2352 s
 
 Runs Z17 and Z18 were stopped because Z18 shared its cores with the rest of Z17, so they give no figures.
