@@ -69,3 +69,9 @@ def test_chosen_instances_draw_from_a_supply_pin_of_their_own():
     assert lines[1] == ".subckt yolt_macro_chain chain_in chain_out vpwr vdrive vgnd"
     assert "xchain_driver chain0 vgnd vgnd vdrive vdrive chain_out yolt_inv_4" in lines
     assert "xchain_stage0 chain_in chain_in chain_low0 vgnd vgnd vpwr vpwr chain0 yolt_th23_1" in lines
+
+
+def test_vpwr_leads_the_supply_pins_whichever_instance_comes_first():
+    first = parts.subcircuit("chain", BLOCK, WIRES, PORTS.get,
+                             supply=lambda name: "vdrive" if name == "chain_tie0" else "vpwr").splitlines()[1]
+    assert first == ".subckt yolt_macro_chain chain_in chain_out vpwr vdrive vgnd"

@@ -10,7 +10,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import characterise, logic
+from . import characterise, logic, study
 from .characterise import CORNERS, GMIN, CharacteriseError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -123,18 +123,12 @@ def misses(rows, floor=FLOOR, limit=LIMIT):
 
 
 def listed(pending):
-    pending = Path(pending)
-    if not pending.is_file():
-        raise LeakageError(f"there is no pending list {pending}")
-    keys = [line.split()[0] for line in pending.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    return [key for key in keys if key.startswith(KEYS)]
+    return study.listed(pending, KEYS, LeakageError)
 
 
 def check(rows, pending, floor=FLOOR, limit=LIMIT):
     """Complaints where a miss is unlisted or a listed row no longer misses."""
-    found, rows_listed = misses(rows, floor, limit), listed(pending)
-    return ([f"{key} is a miss that signoff/pending does not list" for key in found if key not in rows_listed]
-            + [f"{key} is listed in signoff/pending but no longer misses" for key in rows_listed if key not in found])
+    return study.complaints(misses(rows, floor, limit), listed(pending))
 
 
 # table
@@ -169,9 +163,7 @@ def main(argv=None):
         text = table(rows)
         print(text)
         if args.check:
-            complaints = check(rows, args.pending)
-            if text not in (args.doc.read_text() if args.doc.is_file() else ""):
-                complaints.append(f"{args.doc} does not hold this table; replace it with the one above")
+            complaints = check(rows, args.pending) + list(filter(None, [study.stale_table(text, args.doc)]))
             if complaints:
                 raise LeakageError("; ".join(complaints))
     except (LeakageError, CharacteriseError, OSError) as error:

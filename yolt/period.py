@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import datasheet, logic, verilog
+from . import datasheet, logic, study, verilog
 from .characterise import CORNERS
 from .liberty import file_name
 from .paths import PathError, read_block, read_spef
@@ -218,18 +218,12 @@ def misses(rows, limit=LIMIT):
 
 
 def listed(pending):
-    pending = Path(pending)
-    if not pending.is_file():
-        raise PeriodError(f"there is no pending list {pending}")
-    keys = [line.split()[0] for line in pending.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    return [key for key in keys if key.startswith(("miss:ring_period:", "miss:chain_delay:"))]
+    return study.listed(pending, ("miss:ring_period:", "miss:chain_delay:"), PeriodError)
 
 
 def check(rows, pending, limit=LIMIT):
     """Complaints where a miss is unlisted or a listed row no longer misses."""
-    found, rows_listed = misses(rows, limit), listed(pending)
-    return ([f"{key} is a miss that signoff/pending does not list" for key in found if key not in rows_listed]
-            + [f"{key} is listed in signoff/pending but no longer misses" for key in rows_listed if key not in found])
+    return study.complaints(misses(rows, limit), listed(pending))
 
 
 def table(rows):
@@ -260,9 +254,7 @@ def main(argv=None):
         text = table(rows)
         print(text)
         if args.check:
-            complaints = check(rows, args.pending)
-            if text not in (args.doc.read_text() if args.doc.is_file() else ""):
-                complaints.append(f"{args.doc} does not hold this table; replace it with the one above")
+            complaints = check(rows, args.pending) + list(filter(None, [study.stale_table(text, args.doc)]))
             if complaints:
                 raise PeriodError("; ".join(complaints))
     except (PeriodError, PathError, OSError) as error:

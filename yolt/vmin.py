@@ -19,6 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from . import figures
+from .study import complaints, listed
 from .characterise import CORNERS, GMIN, model_lines
 from .parts import PartsError, schematic_ports, subcircuit
 from .paths import PathError, read_block, read_spef
@@ -258,18 +259,8 @@ def step_line(corner, base, finer):
             f"{base.energy_fj:.3g} to {finer.energy_fj:.3g} fJ")
 
 
-def listed(pending):
-    pending = Path(pending)
-    if not pending.is_file():
-        raise VminError(f"there is no pending list {pending}")
-    keys = [line.split()[0] for line in pending.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    return [key for key in keys if key.startswith("miss:gmin_period:")]
-
-
 def check(found, pending):
-    rows = listed(pending)
-    return ([f"{key} is a miss that signoff/pending does not list" for key in found if key not in rows]
-            + [f"{key} is listed in signoff/pending but no longer misses" for key in rows if key not in found])
+    return complaints(found, listed(pending, ("miss:gmin_period:",), VminError))
 
 
 # record
@@ -452,9 +443,9 @@ def main(argv=None):
             write_record(args.record, runs, f"{len(runs)} runs on {args.jobs} workers in {time.time() - started:.0f} s")
         if args.plot:
             plot(runs, args.plot)
-        complaints = check(misses, args.pending)
-        if complaints:
-            raise VminError("; ".join(complaints))
+        problems = check(misses, args.pending)
+        if problems:
+            raise VminError("; ".join(problems))
     except (VminError, figures.FiguresError, PartsError, PathError, OSError) as error:
         print(f"vmin: {error}", file=sys.stderr)
         return 1
