@@ -1,13 +1,13 @@
 Design review findings
 ======================
 
-The plan was reviewed four times: once before any design work (R1 to R10), once after the first six cells had been
-measured (R11 to R15), once when it gained its phase 2 section (P1 to P6), and once when its CI budget was set anew
-from measured costs (Q1 to Q5). A random draw of mutants at the second
-review left one that no check caught and one search that did not end (M1, M2), and our own reading of the plan and the
-specification raised three more cases. This page is our record of all of them: each finding in our words, how the plan
-or the design answers it, and the test or run that covers it. Where that test does not exist yet, the row says so, and
-``signoff/pending`` holds a ``brief:`` row for the part that will carry it.
+The plan was reviewed five times: once before any design work (R1 to R10), once after the first six cells had been
+measured (R11 to R15), once when it gained its phase 2 section (P1 to P6), once when its CI budget was set anew from
+measured costs (Q1 to Q5), and once for the noise decks and the Liberty reader (S1 to S5). A random draw of mutants at
+the second review left one that no check caught and one search that did not end (M1, M2), and our own reading of the
+plan and the specification raised three more cases. This page is our record of all of them: each finding in our words,
+how the plan or the design answers it, and the test or run that covers it. Where that test does not exist yet, the row
+says so, and ``signoff/pending`` holds a ``brief:`` row for the part that will carry it.
 
 First review
 ------------
@@ -38,7 +38,8 @@ First review
        statetable cell gets ``step_ns`` of three times its measured flip time. -40 C is recorded as unable to catch a
        floating node.
      - ``python -m yolt.flip`` measured the flip on the extracted cells (``doc/characterisation.rst``), which set
-       ``step_ns`` in ``signoff/central.toml``. ``benches/noise_hold.sp`` enters every hold state of TH22 and TH23. The
+       ``step_ns`` in ``signoff/central.toml``. ``benches/noise_th22.sp`` and ``benches/noise_th23.sp`` enter every hold
+       state of TH22 and TH23. The
        ``[[fault]]`` entries ``th22_hold_cut_noise`` and ``th22_hold_cut_logic`` plant the cut, at its ground end, and
        signoff's ``faults`` check finds both caught. The switch-level check of M1 finds the same cut without
        simulation, and so at -40 C too (``th22_hold_cut_switch``).
@@ -90,10 +91,10 @@ First review
      - A noise hold scaled to the ss delay costs about an hour of CPU per CI run.
      - medium
      - A fixed 50 us per hold state at every corner and temperature, since a floating node flips in under 1 us at 125 C.
-     - ``benches/noise_hold.sp`` gives every hold state of TH22 and TH23 its own copy of the cell. Each copy settles
-       through three noise-free steps of 200 us and is then held for 50 us with noise on every input. The spec rows
-       ``noise_hold_th22*`` and ``noise_hold_th23*`` run it, and CI prints the time of signoff central in stage 1,
-       whose share ``doc/ci.rst`` gives.
+     - ``benches/noise_th22.sp`` and ``benches/noise_th23.sp`` give every hold state of their cell its own copy of
+       the cell. Each copy settles through three noise-free steps of 200 us and is then held for 50 us with noise on
+       every input. The spec rows ``noise_hold_th22*`` and ``noise_hold_th23*`` run them, and CI prints the time of
+       signoff central in stage 1, whose share ``doc/ci.rst`` gives.
    * - R9
      - A decade-spaced index interpolates TH22's tt delay 12% low between points.
      - medium
@@ -270,6 +271,51 @@ macro, with shares of 20, 20 and 5 minutes.
      - A run over 60 minutes is ``miss:ci_limit`` with its figure. CI is not cut off by the clock, which would make
        a landing depend on the machine's load.
      - the total lines of ``.ci/run`` and ``doc/ci.rst``
+
+Fifth review
+------------
+
+The fifth round read the noise bench and the Liberty reader against the project as built. The noise findings are
+answered here. S1 and S2 belong to the Liberty reader, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - Our Liberty tables put no comma between the quoted rows of ``values``, which the Liberty form and a stricter
+       reader than OpenSTA's want.
+     - high
+     - The writer puts a comma between rows, and the committed views are rebuilt with it.
+     - not built yet
+   * - S2
+     - A general Liberty parser reads an empty field as -1 and a quoted number as a string, so a damaged table would
+       give a Verilog delay of -1.
+     - medium
+     - One reader converts every value itself and checks each table against its template.
+     - not built yet
+   * - S3
+     - A split of the noise bench that kept the old deck would leave the tests on it while signoff runs the new ones.
+     - high
+     - ``benches/noise_hold.sp`` is gone. Every noise test runs over both decks with their own counts and figures.
+     - ``tests/test_noise.py``, with a test that both decks share their parameters, input subcircuit, window and
+       measures
+   * - S4
+     - The noise sequences change with the number of sources under one seed, so the recorded figures go stale.
+     - low
+     - signoff central was run again, and the status table, the pages and the results of ``doc/benches.rst`` were
+       written from that run.
+     - the status check of stage 2
+   * - S5
+     - The HOLD DATA fault simulated the whole noise deck, TH23 copies included, at six points while one core idled.
+     - medium
+     - The fault runs TH22's deck alone. ``miss:ci_stage_1`` stays until a pair shows stage 1 within its share.
+     - ``doc/ci.rst`` and the stage rows
 
 Random mutant draw
 ------------------

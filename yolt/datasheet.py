@@ -24,7 +24,7 @@ PENDING = ROOT / "signoff/pending"
 REPORTS = {"yolt": ROOT / "build/signoff/yolt/report.json", "central": ROOT / "build/signoff/central/report.json"}
 # checks of signoff/yolt.toml that a page reports, in the order of signoff's groups
 CHECKS = ("drc", "abutment", "lvs", "pex", "lef", "original", "routed", "logic", "liberty", "arcs", "spec", "rebuilt")
-# spec rows that judge one cell: the noise hold bench of signoff/central.toml and the tie bench of signoff/yolt.toml
+# spec rows that judge one cell: its noise bench in signoff/central.toml and the tie bench of signoff/yolt.toml
 SPEC_ROWS = {"yolt_th22_1": ("central", ("noise_hold_th22", "noise_hold_th22_excursion")),
              "yolt_th23_1": ("central", ("noise_hold_th23", "noise_hold_th23_excursion")),
              "yolt_tie_1": ("yolt", ("tie_hi_held", "tie_lo_held"))}

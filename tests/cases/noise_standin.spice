@@ -1,4 +1,4 @@
-* Behavioural stand-ins of TH22 and TH23 for tests of the noise_hold bench's figures
+* Behavioural stand-ins of TH22 and TH23 for tests of the noise benches' figures
 
 * The state node s integrates toward DATA or NULL and holds in between. Y departs from the rail that s holds by
 * depart_a, depart_b and depart_c volts for each input that is high, so every hold window has a known excursion.
