@@ -12,7 +12,7 @@ FILLS := yolt_fill_1 yolt_fill_2 yolt_fill_4 yolt_fill_8
 CELLS := $(CENTRAL) yolt_inv_4 yolt_buf_2 yolt_th12_1 yolt_tie_1 $(FILLS) yolt_th22d_1 yolt_th33_1
 LOGIC := yolt_inv_1 yolt_th22_1 yolt_th22n_1 yolt_th23_1 yolt_th34w2_1 yolt_inv_4 yolt_buf_2 yolt_th12_1 yolt_th22d_1 \
 	yolt_th33_1
-MODELS := $(LOGIC) yolt_tie_1 $(FILLS)
+MODELS := $(LOGIC) yolt_tie_1 yolt_tap_1 $(FILLS)
 OTHERS := $(filter-out $(CENTRAL),$(CELLS))
 JOBS ?= $(shell nproc)
 LAYOUT := yolt/pcells.py yolt/row.py yolt/stack.py yolt/wiring.py yolt/template.py yolt/gds.py yolt/cells/__init__.py

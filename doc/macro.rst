@@ -363,6 +363,9 @@ each stage. ``flow/stream.py`` reads the DEF into KLayout with the layer map ``f
 our own GDS in ``build/gds/`` and writes ``build/yolt_central/yolt_central.gds``. Both blocks share one make recipe,
 which takes the block's name, its cells and its Liberty folder.
 
+``yolt_tap_1`` and the FILL cells have empty Verilog models in ``verilog/``, so a routed netlist with its taps and
+fillers compiles in Icarus, which ``tests/test_tap_model.py`` checks.
+
 ``python -m yolt.taps`` reads the DEF after placement and again after routing, and reports the largest distance from a
 cell to a tap in its own row. It fails above 15 um. A cell's distance is that of the point of its extent farthest from
 the nearest tap centre in its row, which is one of its edges or, where the cell spans it, the midpoint between two
