@@ -208,10 +208,11 @@ Floorplan and flow
 full macro gives a utilisation rather than its rows, and the flow makes a core near square, in whole rows and sites,
 that holds the cells at half its area before the taps go in. Taps stand at both row ends and at most 62 sites apart.
 After detailed placement the FILL cells close every gap, widest first (design review R1). Signoff's ``routed`` check
-asks for every row cell, so where the gaps would leave a FILL size unused the flow cuts one larger filler into it. The
-macro's own gaps use all four sizes without that. ``tests/test_fill.py`` runs the fill procedures of ``flow/fill.tcl``
-on small hand-drawn rows where one or more sizes are left unused, and on one where no larger filler is placed twice,
-which must stop the flow with its error.
+asks for every row cell, so the macro alone sets ``fill_every_size``, and where its gaps would leave a FILL size unused
+the flow cuts one larger filler into it. Any other block may leave a size unused. The macro's own gaps use all four
+sizes without a cut. ``tests/test_fill.py`` runs the fill procedures of ``flow/fill.tcl`` on small hand-drawn rows
+where one or more sizes are left unused, and on one where no larger filler is placed twice, which must stop the flow
+with its error under the macro's rule and pass for any other block.
 
 .. list-table:: Floorplan
    :header-rows: 1

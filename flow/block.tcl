@@ -1,12 +1,15 @@
 # Place and route of one YOLT block. The block's own file sets block, netlist, margin_sites, margin_rows,
 # strap_pitch, strap_offset, fillers and output_load, either rows and row_sites or utilisation, and may set
-# compared_path, then sources this one.
+# compared_path and fill_every_size, then sources this one.
 
 set out $::env(OUT)
 set lef_dir $::env(LEF_DIR)
 set lib_dir $::env(LIB_DIR)
 set platform $::env(FLOW_HOME)/platforms/sky130hd
 source $::env(TEMPLATE)
+if {![info exists fill_every_size]} {
+    set fill_every_size 0
+}
 
 file mkdir $out
 set_thread_count $::env(JOBS)
@@ -136,7 +139,7 @@ place_pins -hor_layers met3 -ver_layers met2
 detailed_placement
 check_placement
 write_def $out/placed.def
-fill_gaps $fillers
+fill_gaps $fillers $fill_every_size
 check_placement
 stage_done placement
 

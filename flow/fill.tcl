@@ -1,7 +1,8 @@
 # Fill
-# Signoff's routed check asks for every row cell in the block. Where the gaps leave a filler unused anywhere in the
-# block, the first filler in row order of the next larger size that is placed more than once is cut into fillers of
-# the unused size, so that the result depends only on the placement.
+# Signoff's routed check asks for every row cell in the test macro, which therefore sets fill_every_size. Where the
+# gaps leave a filler unused anywhere in that block, the first filler in row order of the next larger size that is
+# placed more than once is cut into fillers of the unused size, so that the result depends only on the placement.
+# Other blocks may leave a size unused.
 proc instances_of {block master} {
     set found {}
     foreach inst [$block getInsts] {
@@ -64,11 +65,16 @@ proc use_every_filler {fillers} {
     }
 }
 
-proc fill_gaps {fillers} {
+proc fill_gaps {fillers every_size} {
+    if {![string is boolean -strict $every_size]} {
+        error "fill: fill_every_size is '$every_size', not a boolean"
+    }
     set block [ord::get_db_block]
     set db [ord::get_db]
     filler_placement $fillers
-    use_every_filler $fillers
+    if {$every_size} {
+        use_every_filler $fillers
+    }
 
     set counts {}
     foreach name $fillers {

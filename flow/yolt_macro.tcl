@@ -12,8 +12,10 @@ set margin_rows 2
 set strap_pitch 14.40
 set strap_offset 3.60
 
-# FILL cells close every gap (design review R1), widest first.
+# FILL cells close every gap (design review R1), widest first. Signoff's routed check wants every cell of the
+# library in this block, so every size must be placed.
 set fillers {yolt_fill_8 yolt_fill_4 yolt_fill_2 yolt_fill_1}
+set fill_every_size 1
 
 # The stated pad and probe load on every output pin, in fF. It lies about 50 times past the largest load of the
 # Liberty tables, so OpenSTA extrapolates the output drivers' delays.

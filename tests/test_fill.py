@@ -136,3 +136,29 @@ def test_every_size_present_cuts_nothing(tmp_path):
     ]
     assert fill.filled == fill.placed
     assert fill.messages == ["fill: yolt_fill_8 1, yolt_fill_4 1, yolt_fill_2 1, yolt_fill_1 1"]
+
+
+# blocks other than the test macro
+
+def test_only_the_test_macro_places_every_size():
+    assert re.search(r"^set fill_every_size 1$", (ROOT / "flow/yolt_macro.tcl").read_text(), re.M)
+    assert "fill_every_size" not in (ROOT / "flow/yolt_central.tcl").read_text()
+    assert "set fill_every_size 0\n" in (ROOT / "flow/block.tcl").read_text()
+
+
+def test_block_may_leave_a_size_unused(tmp_path):
+    (tmp_path / "macro").mkdir()
+    (tmp_path / "block").mkdir()
+    macro = run_case("none_twice", tmp_path / "macro")
+    block = run_passing("none_twice_block", tmp_path / "block")
+    assert macro.code != 0
+    assert block.placed == macro.placed
+    assert block.filled == block.placed
+    assert block.messages == ["fill: yolt_fill_8 1, yolt_fill_4 0, yolt_fill_2 2, yolt_fill_1 1"]
+
+
+def test_garbled_setting_stops(tmp_path):
+    fill = run_case("garbled_setting", tmp_path)
+    assert fill.code != 0
+    assert "fill: fill_every_size is 'maybe', not a boolean" in fill.text
+    assert fill.placed == {} and fill.filled == {}

@@ -5,4 +5,5 @@ set picture {
     ........
     ########
 }
+set fill_every_size 1
 source [file join [file dirname [info script]] fill_rows.tcl]

@@ -1,6 +1,7 @@
 # The case sets picture, one line a row and the top row first. A dot is a free site and a hash is a yolt_tap_1 that
 # stands in for a placed cell. Eight F in a row are a yolt_fill_8 made before the gap fill, so that the database holds
-# it ahead of the fillers that the gap fill makes in lower rows.
+# it ahead of the fillers that the gap fill makes in lower rows. The case also sets fill_every_size, on for the test
+# macro's rule.
 
 # Views
 set lef_dir $::env(LEF_DIR)
@@ -77,7 +78,7 @@ proc list_fillers {stage args} {
 # Fill
 # fill_gaps places the fillers and cuts them in one call, so a trace lists the gap fill before the cut.
 source [file join [file dirname [info script]] .. .. flow fill.tcl]
-trace add execution use_every_filler enter {list_fillers placed}
-fill_gaps {yolt_fill_8 yolt_fill_4 yolt_fill_2 yolt_fill_1}
+trace add execution filler_placement leave {list_fillers placed}
+fill_gaps {yolt_fill_8 yolt_fill_4 yolt_fill_2 yolt_fill_1} $fill_every_size
 check_placement
 list_fillers filled
