@@ -132,7 +132,8 @@ build/macro/yolt_macro.v: build/macro/outputs.csv yolt/macro.py yolt/logic.py | 
 	$(PYTHON) -m yolt.macro macro $@ --outputs $<
 
 # Block flow: place, route, time and stream one block from the cells given, with the Liberty of the folder given.
-# The flow stops on a tap further than the template allows or on an antenna violation.
+# The flow stops on an instance pin that its cell lacks, on a tap further than the template allows or on an antenna
+# violation.
 define block_flow
 build/$(1)/$(1).odb &: flow/$(1).tcl $(FLOW) build/flow/template.tcl build/macro/$(1).v $(3:%=build/lef/%.lef) \
 		build/lef/yolt_site.lef $(2)/yolt_tt_0p50v_25c.lib $(2)/yolt_ss_0p50v_n40c.lib yolt/taps.py yolt/antennas.py

@@ -356,13 +356,19 @@ Flow
 ----
 
 ``make block`` runs ``flow/yolt_central.tcl``, which sets the block's sizes and runs the shared ``flow/block.tcl`` in
-OpenROAD. It reads the kit's technology LEF from the ORFS sky130hd platform, our site and cell LEF files and the tt and
-ss Liberty files. It then makes the floorplan and tracks, places the taps, builds the supply grid, places the cells,
-fills the gaps, routes, checks antennas and writes ``build/yolt_central/yolt_central.odb`` and its DEF. OpenROAD's ``extract_parasitics``
-with the platform's RC rules gives the parasitics that OpenSTA then reads at both corners. The flow prints the time of
-each stage. ``flow/stream.py`` reads the DEF into KLayout with the layer map ``flow/layers.map``, fills each cell from
-our own GDS in ``build/gds/`` and writes ``build/yolt_central/yolt_central.gds``. Both blocks share one make recipe,
-which takes the block's name, its cells and its Liberty folder.
+OpenROAD. It reads the kit's technology LEF from the ORFS sky130hd platform, our site and cell LEF files, the tt and
+ss Liberty files and the netlist. It then makes the floorplan and tracks, places the taps, builds the supply grid,
+places the cells, fills the gaps, routes, checks antennas and writes ``build/yolt_central/yolt_central.odb`` with its
+DEF and routed netlist. OpenROAD's ``extract_parasitics`` with the platform's RC rules gives the parasitics that
+OpenSTA then reads at both corners. The flow prints the time of each stage. ``flow/stream.py`` reads the DEF into
+KLayout with the layer map ``flow/layers.map``, fills each cell from our own GDS in ``build/gds/`` and writes
+``build/yolt_central/yolt_central.gds``. Both blocks share one make recipe, which takes the block's name, its cells and
+its Liberty folder.
+
+The flow serves any netlist on our cells. It stops on a connection to a pin that the cell does not have, and names the
+instance, the pin and the netlist line. ``link_design`` drops such a connection with only warning STA-0201 and leaves
+no trace of it in the database, so the flow reads the messages of ``read_verilog`` and ``link_design`` for that
+warning.
 
 ``yolt_tap_1`` and the FILL cells have empty Verilog models in ``verilog/``, so a routed netlist with its taps and
 fillers compiles in Icarus, which ``tests/test_tap_model.py`` checks.

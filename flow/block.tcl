@@ -38,8 +38,34 @@ foreach lef [lsort [glob $lef_dir/yolt_*.lef]] {
 define_corners tt ss
 read_liberty -corner tt $lib_dir/yolt_tt_0p50v_25c.lib
 read_liberty -corner ss $lib_dir/yolt_ss_0p50v_n40c.lib
-read_verilog $netlist
-link_design $block
+
+# Netlist
+# link_design drops a connection to a pin that the cell lacks with only warning STA-0201, and the linked database
+# keeps no trace of it, so no later comparison with the cells' terminals could find it. We keep the reader's own
+# messages and stop on that warning.
+utl::teeStringBegin
+set failed [catch {
+    read_verilog $netlist
+    link_design $block
+} result]
+set messages [utl::teeStringEnd]
+if {$failed} {
+    error $result
+}
+set missing {}
+foreach line [split $messages \n] {
+    if {[string first STA-0201 $line] < 0} {
+        continue
+    }
+    if {![regexp {^\[WARNING STA-0201\] (.+) line (\d+), instance (\S+) port (\S+) not found\.$} $line -> file number \
+            instance pin]} {
+        error "netlist: unreadable warning: $line"
+    }
+    lappend missing "netlist: instance $instance has no pin $pin, [file tail $file] line $number"
+}
+if {[llength $missing] > 0} {
+    error [join $missing \n]
+}
 stage_done read
 
 # Core size
