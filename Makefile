@@ -141,7 +141,7 @@ build/$(1)/$(1).odb &: flow/$(1).tcl $(FLOW) build/flow/template.tcl build/macro
 	OUT=build/$(1) MACRO_DIR=build/macro LEF_DIR=build/lef LIB_DIR=$(2) JOBS=$(JOBS) \
 		TEMPLATE=build/flow/template.tcl openroad -no_init -exit flow/$(1).tcl > build/$(1)/flow.log 2>&1 \
 		|| { tail -30 build/$(1)/flow.log; exit 1; }
-	grep -E '^(flow |floorplan:|cells:|taps:|fill:)' build/$(1)/flow.log
+	grep -E '^(flow |floorplan:|cells:|taps:|placement:|fill:)' build/$(1)/flow.log
 	cat build/$(1)/timing.rpt
 	$(PYTHON) -m yolt.taps build/$(1)/placed.def --lef-dir build/lef
 	$(PYTHON) -m yolt.taps build/$(1)/$(1).def --lef-dir build/lef

@@ -370,6 +370,16 @@ instance, the pin and the netlist line. ``link_design`` drops such a connection 
 no trace of it in the database, so the flow reads the messages of ``read_verilog`` and ``link_design`` for that
 warning.
 
+The target density of global placement is the cells' share of the sites that the taps leave free, rounded up to a
+hundredth, plus one hundredth for the placer's own rounding. The flow prints it after the taps, and it comes to 0.47
+for the central block and 0.53 for the full macro. OpenROAD raises a target below its own figure for that share with
+warning GPL-0302. Its pin density adjustment grows or shrinks each cell of more than two signal pins by up to 20% each
+way, which moves that figure by more than a hundredth, so the flow turns the adjustment off.
+
+``tests/test_block.py`` runs a small NCL stage through ``flow/block.tcl`` with 26% and 88% of the free sites taken. It
+checks the density and that no GPL-0302 appears, and that the denser run leaves a FILL size unused. The same stage must
+stop with a pin that its cell lacks, with more cells than free sites, and under the macro's fill rule.
+
 ``yolt_tap_1`` and the FILL cells have empty Verilog models in ``verilog/``, so a routed netlist with its taps and
 fillers compiles in Icarus, which ``tests/test_tap_model.py`` checks.
 

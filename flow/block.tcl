@@ -159,8 +159,31 @@ stage_done power
 
 source [file join [file dirname [info script]] fill.tcl]
 
+# Placement density
+# The target density is the cells' share of the core that the taps leave free, rounded up to a hundredth, plus one
+# hundredth for the placer's own rounding. OpenROAD replaces a target below its own figure for that share with warning
+# GPL-0302. By default it first grows or shrinks each cell of more than two signal pins by up to 20% each way for pin
+# density, which no small margin covers, so we turn that adjustment off.
+proc placement_density {cell_sites free_sites} {
+    if {$free_sites <= 0 || $cell_sites > $free_sites} {
+        error "placement: the cells take $cell_sites sites, but the taps leave $free_sites of the core free"
+    }
+    set hundredths [expr {(100 * $cell_sites + $free_sites - 1) / $free_sites + 1}]
+    return [format %.2f [expr {min(100, $hundredths) / 100.0}]]
+}
+
+set free_sites [expr {$rows * $row_sites}]
+foreach inst [[ord::get_db_block] getInsts] {
+    if {[$inst isFixed]} {
+        incr free_sites [expr {-([[$inst getMaster] getWidth] / $site_units)}]
+    }
+}
+set density [placement_density $cell_sites $free_sites]
+puts [format "placement: density %s, cells in %d of the %d sites that the taps leave free (%.1f%%)" $density \
+    $cell_sites $free_sites [expr {100.0 * $cell_sites / $free_sites}]]
+
 # Placement
-global_placement -skip_io -density 0.6
+global_placement -skip_io -density $density -disable_pin_density_adjust
 place_pins -hor_layers met3 -ver_layers met2
 detailed_placement
 check_placement
