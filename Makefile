@@ -12,7 +12,7 @@ FILLS := yolt_fill_1 yolt_fill_2 yolt_fill_4 yolt_fill_8
 CELLS := $(CENTRAL) yolt_inv_4 yolt_buf_2 yolt_th12_1 yolt_tie_1 $(FILLS) yolt_th22d_1 yolt_th33_1
 LOGIC := yolt_inv_1 yolt_th22_1 yolt_th22n_1 yolt_th23_1 yolt_th34w2_1 yolt_inv_4 yolt_buf_2 yolt_th12_1 yolt_th22d_1 \
 	yolt_th33_1
-MODELS := $(LOGIC) yolt_tie_1 $(FILLS)
+MODELS := $(LOGIC) yolt_tie_1 yolt_tap_1 $(FILLS)
 OTHERS := $(filter-out $(CENTRAL),$(CELLS))
 JOBS ?= $(shell nproc)
 LAYOUT := yolt/pcells.py yolt/row.py yolt/stack.py yolt/wiring.py yolt/template.py yolt/gds.py yolt/cells/__init__.py
@@ -132,7 +132,8 @@ build/macro/yolt_macro.v: build/macro/outputs.csv yolt/macro.py yolt/logic.py | 
 	$(PYTHON) -m yolt.macro macro $@ --outputs $<
 
 # Block flow: place, route, time and stream one block from the cells given, with the Liberty of the folder given.
-# The flow stops on a tap further than the template allows or on an antenna violation.
+# The flow stops on an instance pin that its cell lacks, on a tap further than the template allows or on an antenna
+# violation.
 define block_flow
 build/$(1)/$(1).odb &: flow/$(1).tcl $(FLOW) build/flow/template.tcl build/macro/$(1).v $(3:%=build/lef/%.lef) \
 		build/lef/yolt_site.lef $(2)/yolt_tt_0p50v_25c.lib $(2)/yolt_ss_0p50v_n40c.lib yolt/taps.py yolt/antennas.py
@@ -140,7 +141,7 @@ build/$(1)/$(1).odb &: flow/$(1).tcl $(FLOW) build/flow/template.tcl build/macro
 	OUT=build/$(1) MACRO_DIR=build/macro LEF_DIR=build/lef LIB_DIR=$(2) JOBS=$(JOBS) \
 		TEMPLATE=build/flow/template.tcl openroad -no_init -exit flow/$(1).tcl > build/$(1)/flow.log 2>&1 \
 		|| { tail -30 build/$(1)/flow.log; exit 1; }
-	grep -E '^(flow |floorplan:|cells:|taps:|fill:)' build/$(1)/flow.log
+	grep -E '^(flow |floorplan:|cells:|taps:|placement:|fill:)' build/$(1)/flow.log
 	cat build/$(1)/timing.rpt
 	$(PYTHON) -m yolt.taps build/$(1)/placed.def --lef-dir build/lef
 	$(PYTHON) -m yolt.taps build/$(1)/$(1).def --lef-dir build/lef

@@ -208,10 +208,11 @@ Floorplan and flow
 full macro gives a utilisation rather than its rows, and the flow makes a core near square, in whole rows and sites,
 that holds the cells at half its area before the taps go in. Taps stand at both row ends and at most 62 sites apart.
 After detailed placement the FILL cells close every gap, widest first (design review R1). Signoff's ``routed`` check
-asks for every row cell, so where the gaps would leave a FILL size unused the flow cuts one larger filler into it. The
-macro's own gaps use all four sizes without that. ``tests/test_fill.py`` runs the fill procedures of ``flow/fill.tcl``
-on small hand-drawn rows where one or more sizes are left unused, and on one where no larger filler is placed twice,
-which must stop the flow with its error.
+asks for every row cell, so the macro alone sets ``fill_every_size``, and where its gaps would leave a FILL size unused
+the flow cuts one larger filler into it. Any other block may leave a size unused. The macro's own gaps use all four
+sizes without a cut. ``tests/test_fill.py`` runs the fill procedures of ``flow/fill.tcl`` on small hand-drawn rows
+where one or more sizes are left unused, and on one where no larger filler is placed twice, which must stop the flow
+with its error under the macro's rule and pass for any other block.
 
 .. list-table:: Floorplan
    :header-rows: 1
@@ -355,13 +356,32 @@ Flow
 ----
 
 ``make block`` runs ``flow/yolt_central.tcl``, which sets the block's sizes and runs the shared ``flow/block.tcl`` in
-OpenROAD. It reads the kit's technology LEF from the ORFS sky130hd platform, our site and cell LEF files and the tt and
-ss Liberty files. It then makes the floorplan and tracks, places the taps, builds the supply grid, places the cells,
-fills the gaps, routes, checks antennas and writes ``build/yolt_central/yolt_central.odb`` and its DEF. OpenROAD's ``extract_parasitics``
-with the platform's RC rules gives the parasitics that OpenSTA then reads at both corners. The flow prints the time of
-each stage. ``flow/stream.py`` reads the DEF into KLayout with the layer map ``flow/layers.map``, fills each cell from
-our own GDS in ``build/gds/`` and writes ``build/yolt_central/yolt_central.gds``. Both blocks share one make recipe,
-which takes the block's name, its cells and its Liberty folder.
+OpenROAD. It reads the kit's technology LEF from the ORFS sky130hd platform, our site and cell LEF files, the tt and
+ss Liberty files and the netlist. It then makes the floorplan and tracks, places the taps, builds the supply grid,
+places the cells, fills the gaps, routes, checks antennas and writes ``build/yolt_central/yolt_central.odb`` with its
+DEF and routed netlist. OpenROAD's ``extract_parasitics`` with the platform's RC rules gives the parasitics that
+OpenSTA then reads at both corners. The flow prints the time of each stage. ``flow/stream.py`` reads the DEF into
+KLayout with the layer map ``flow/layers.map``, fills each cell from our own GDS in ``build/gds/`` and writes
+``build/yolt_central/yolt_central.gds``. Both blocks share one make recipe, which takes the block's name, its cells and
+its Liberty folder.
+
+The flow serves any netlist on our cells. It stops on a connection to a pin that the cell does not have, and names the
+instance, the pin and the netlist line. ``link_design`` drops such a connection with only warning STA-0201 and leaves
+no trace of it in the database, so the flow reads the messages of ``read_verilog`` and ``link_design`` for that
+warning.
+
+The target density of global placement is the cells' share of the sites that the taps leave free, rounded up to a
+hundredth, plus one hundredth for the placer's own rounding. The flow prints it after the taps, and it comes to 0.47
+for the central block and 0.53 for the full macro. OpenROAD raises a target below its own figure for that share with
+warning GPL-0302. Its pin density adjustment grows or shrinks each cell of more than two signal pins by up to 20% each
+way, which moves that figure by more than a hundredth, so the flow turns the adjustment off.
+
+``tests/test_block.py`` runs a small NCL stage through ``flow/block.tcl`` with 26% and 88% of the free sites taken. It
+checks the density and that no GPL-0302 appears, and that the denser run leaves a FILL size unused. The same stage must
+stop with a pin that its cell lacks, with more cells than free sites, and under the macro's fill rule.
+
+``yolt_tap_1`` and the FILL cells have empty Verilog models in ``verilog/``, so a routed netlist with its taps and
+fillers compiles in Icarus, which ``tests/test_tap_model.py`` checks.
 
 ``python -m yolt.taps`` reads the DEF after placement and again after routing, and reports the largest distance from a
 cell to a tap in its own row. It fails above 15 um. A cell's distance is that of the point of its extent farthest from

@@ -1,12 +1,15 @@
 # Place and route of one YOLT block. The block's own file sets block, netlist, margin_sites, margin_rows,
 # strap_pitch, strap_offset, fillers and output_load, either rows and row_sites or utilisation, and may set
-# compared_path, then sources this one.
+# compared_path and fill_every_size, then sources this one.
 
 set out $::env(OUT)
 set lef_dir $::env(LEF_DIR)
 set lib_dir $::env(LIB_DIR)
 set platform $::env(FLOW_HOME)/platforms/sky130hd
 source $::env(TEMPLATE)
+if {![info exists fill_every_size]} {
+    set fill_every_size 0
+}
 
 file mkdir $out
 set_thread_count $::env(JOBS)
@@ -35,8 +38,34 @@ foreach lef [lsort [glob $lef_dir/yolt_*.lef]] {
 define_corners tt ss
 read_liberty -corner tt $lib_dir/yolt_tt_0p50v_25c.lib
 read_liberty -corner ss $lib_dir/yolt_ss_0p50v_n40c.lib
-read_verilog $netlist
-link_design $block
+
+# Netlist
+# link_design drops a connection to a pin that the cell lacks with only warning STA-0201, and the linked database
+# keeps no trace of it, so no later comparison with the cells' terminals could find it. We keep the reader's own
+# messages and stop on that warning.
+utl::teeStringBegin
+set failed [catch {
+    read_verilog $netlist
+    link_design $block
+} result]
+set messages [utl::teeStringEnd]
+if {$failed} {
+    error $result
+}
+set missing {}
+foreach line [split $messages \n] {
+    if {[string first STA-0201 $line] < 0} {
+        continue
+    }
+    if {![regexp {^\[WARNING STA-0201\] (.+) line (\d+), instance (\S+) port (\S+) not found\.$} $line -> file number \
+            instance pin]} {
+        error "netlist: unreadable warning: $line"
+    }
+    lappend missing "netlist: instance $instance has no pin $pin, [file tail $file] line $number"
+}
+if {[llength $missing] > 0} {
+    error [join $missing \n]
+}
 stage_done read
 
 # Core size
@@ -130,13 +159,36 @@ stage_done power
 
 source [file join [file dirname [info script]] fill.tcl]
 
+# Placement density
+# The target density is the cells' share of the core that the taps leave free, rounded up to a hundredth, plus one
+# hundredth for the placer's own rounding. OpenROAD replaces a target below its own figure for that share with warning
+# GPL-0302. By default it first grows or shrinks each cell of more than two signal pins by up to 20% each way for pin
+# density, which no small margin covers, so we turn that adjustment off.
+proc placement_density {cell_sites free_sites} {
+    if {$free_sites <= 0 || $cell_sites > $free_sites} {
+        error "placement: the cells take $cell_sites sites, but the taps leave $free_sites of the core free"
+    }
+    set hundredths [expr {(100 * $cell_sites + $free_sites - 1) / $free_sites + 1}]
+    return [format %.2f [expr {min(100, $hundredths) / 100.0}]]
+}
+
+set free_sites [expr {$rows * $row_sites}]
+foreach inst [[ord::get_db_block] getInsts] {
+    if {[$inst isFixed]} {
+        incr free_sites [expr {-([[$inst getMaster] getWidth] / $site_units)}]
+    }
+}
+set density [placement_density $cell_sites $free_sites]
+puts [format "placement: density %s, cells in %d of the %d sites that the taps leave free (%.1f%%)" $density \
+    $cell_sites $free_sites [expr {100.0 * $cell_sites / $free_sites}]]
+
 # Placement
-global_placement -skip_io -density 0.6
+global_placement -skip_io -density $density -disable_pin_density_adjust
 place_pins -hor_layers met3 -ver_layers met2
 detailed_placement
 check_placement
 write_def $out/placed.def
-fill_gaps $fillers
+fill_gaps $fillers $fill_every_size
 check_placement
 stage_done placement
 
