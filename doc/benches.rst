@@ -67,7 +67,52 @@ that fails leaves its figure unprinted, and signoff then fails the row.
 Results
 -------
 
-RESULTS_PLACEHOLDER
+The figures come from ``signoff run signoff/central.toml`` in ``make test`` with 8 jobs on the code of commit
+6b54dc9. No window flipped at any point. The split changed the noise sequences under the same seed, so TH22's worst
+excursion went from 7.23 to 6.13 mV and TH23's from 7.77 to 7.29 mV against the single deck of run A.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, temperature
+     - TH22 excursion
+     - TH23 excursion
+     - TH22 input noise
+     - TH23 input noise
+   * - tt, -40 C
+     - 4.35 mV
+     - 4.35 mV
+     - 17.82 to 18.36 mV
+     - 17.67 to 18.22 mV
+   * - tt, 25 C
+     - 5.06 mV
+     - 6.30 mV
+     - 17.82 to 18.36 mV
+     - 17.67 to 18.22 mV
+   * - tt, 125 C
+     - 5.24 mV
+     - 6.49 mV
+     - 17.82 to 18.36 mV
+     - 17.68 to 18.22 mV
+   * - ss, -40 C
+     - 4.10 mV
+     - 4.41 mV
+     - 17.82 to 18.36 mV
+     - 17.67 to 18.22 mV
+   * - ss, 25 C
+     - 4.49 mV
+     - 5.02 mV
+     - 17.82 to 18.36 mV
+     - 17.67 to 18.22 mV
+   * - ss, 125 C
+     - 6.13 mV
+     - 7.29 mV
+     - 17.82 to 18.35 mV
+     - 17.67 to 18.22 mV
+
+One run at ss 125 C took 16 s of CPU for ``noise_th22`` and 45 s for ``noise_th23`` in ``signoff sim
+signoff/central.toml`` on one core, against 47 s for the single deck before the split. The ``faults`` check catches
+the planted HOLD DATA cut of TH22 on ``noise_th22`` alone, with 2 flips at tt 25 C in the same run.
 
 Tests
 -----
@@ -171,8 +216,9 @@ Newton then converges directly.
 Results
 ~~~~~~~
 
-The figures come from ``signoff run signoff/yolt.toml`` in CI run Z29. Every stage alternated and every vector gave
-its sum at both corners.
+The figures come from ``signoff run signoff/yolt.toml`` in ``make test`` with 8 jobs on the code of commit 6b54dc9,
+whose placement density follows the macro's cells. Every stage alternated and every vector gave its sum at both
+corners.
 
 .. list-table::
    :header-rows: 1
@@ -187,23 +233,25 @@ its sum at both corners.
      - 3
      - 3
    * - ring period, longest lap
-     - 4.75 us
-     - 545 us
+     - 4.83 us
+     - 554 us
    * - chain edges through
      - 2
      - 2
    * - chain rise and fall delay at the pins
-     - 16.2 us, 17.2 us
+     - 16.2 us, 17.1 us
      - 1.77 ms, 1.91 ms
    * - adder sums right
      - 8
      - 8
    * - adder cycle
-     - 35.6 us
-     - 3.79 ms
+     - 35.7 us
+     - 3.80 ms
 
-With its wire capacitance the ring laps in about 21 TH22 delays at both corners. The chain at ss takes about twice the
-0.8 and 0.9 ms of the plan's schematic runs, which had no wire load.
+With its wire capacitance the ring laps in 21 to 22 TH22 delays at both corners. The chain at ss takes about twice the
+0.8 and 0.9 ms of the plan's schematic runs, which had no wire load. In CI run Z29, on the placement at a fixed density
+of 0.6, the ring's longest lap was 4.75 us at tt and 545 us at ss. The ring's loop nets now carry 30.0 fF of wire,
+where a rerun of the old flow on the same netlist gave 25.8 fF.
 
 The ``faults`` check plants ``tests/cases/ring_stage0_null.patch``, which gives rail 1 of ring stage 0 a TH22N, so that
 reset leaves every stage at NULL. Its build writes the netlist and the parts again without routing, since the patch

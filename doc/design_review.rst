@@ -67,7 +67,7 @@ First review
      - ``[spice] options`` in ``signoff/central.toml`` and the characteriser's options. The test
        ``test_th22_ss_leakage_independent_of_gmin`` (1e-18 against 1e-19). The plan now sets 1e-18 itself, so the
        1e-15 rule and its listed miss are gone. ``make leakage`` repeats every cell's ss leakage at 1e-19 in CI (R14),
-       and ``make vmin`` repeats the ss supply sweep at 1e-19, where the ring period moves by 0.6% at most
+       and ``make vmin`` repeats the ss supply sweep at 1e-19, where the ring period moves by 0.3% at most
        (``doc/results.rst``).
    * - R6
      - At ss -40 C a fixed ring window reports a slow ring as stopped near 0.42 V, and a run one step lower agrees.
@@ -75,7 +75,7 @@ First review
      - Each supply's window is sized from a TH22 delay measured at that supply. The cross-check below uses a ten times
        longer window and ten times lower gmin.
      - ``make vmin``, which measures a TH22 delay at each supply before the ring runs for 200 of them. vmin is
-       0.17 V at tt and 0.09 V at ss, and both cross-checks one step below stop (``doc/results.rst``). The ring, chain
+       0.16 V at tt and 0.09 V at ss, and both cross-checks one step below stop (``doc/results.rst``). The ring, chain
        and adder benches at 0.5 V size their windows from a TH22 delay measured in the same deck
        (``doc/benches.rst``).
    * - R7

@@ -228,13 +228,13 @@ with its error under the macro's rule and pass for any other block.
    * - taps
      - 51 ``yolt_tap_1``, three in each row
    * - fill
-     - 86 ``yolt_fill_8``, 33 ``yolt_fill_4``, 46 ``yolt_fill_2`` and 43 ``yolt_fill_1``
+     - 81 ``yolt_fill_8``, 42 ``yolt_fill_4``, 46 ``yolt_fill_2`` and 47 ``yolt_fill_1``
    * - supply
      - the cells' met1 rails and 1.6 um met4 straps 14.4 um apart, which are the macro's supply pins
    * - signal pins
      - met2 on the top and bottom edges, met3 on the sides
    * - routing
-     - met1 to met3, 0 violations after detailed routing, 933 vias
+     - met1 to met3, 0 violations after detailed routing, 1991 um of wire, 980 vias
 
 ``python -m yolt.taps`` puts the largest distance from a cell to a tap in its row at 14.16 um after placement and
 after fill, against the 15 um limit. In the routed DEF the fill cells count as cells, so the figure stays at half the
@@ -248,9 +248,9 @@ round the ring, and the cut at the first toggle's master leaves ``ring_rst`` as 
 The chain's path from ``chain_in`` to ``chain_out`` takes 24.5 us at tt and 2.77 ms at ss, with the driver's
 extrapolated delay in it.
 
-The figures come from ``make all`` with 8 jobs at commit 722e952, where detailed routing took 22.9 s. In the same
-tree, the ``routed`` check of ``signoff run signoff/yolt.toml`` found every row cell of the library used as now drawn,
-no violation in Magic's or KLayout's DRC of the streamed GDS, and 1646 devices matched by LVS.
+The figures come from ``make test`` with 8 jobs on the code of commit 6b54dc9, where detailed routing took 18.3 s. In
+the same run, the ``routed`` check of ``signoff run signoff/yolt.toml`` found every row cell of the library used as now
+drawn, no violation in Magic's or KLayout's DRC of the streamed GDS, and 1646 devices matched by LVS.
 
 Central block
 -------------
@@ -371,8 +371,8 @@ no trace of it in the database, so the flow reads the messages of ``read_verilog
 warning.
 
 The target density of global placement is the cells' share of the sites that the taps leave free, rounded up to a
-hundredth, plus one hundredth for the placer's own rounding. The flow prints it after the taps, and it comes to 0.47
-for the central block and 0.53 for the full macro. OpenROAD raises a target below its own figure for that share with
+hundredth, plus one hundredth for the placer's own rounding. The flow prints it after the taps. In ``make test`` on
+the code of commit 6b54dc9 it came to 0.47 for the central block and 0.53 for the full macro. OpenROAD raises a target below its own figure for that share with
 warning GPL-0302. Its pin density adjustment grows or shrinks each cell of more than two signal pins by up to 20% each
 way, which moves that figure by more than a hundredth, so the flow turns the adjustment off.
 
@@ -396,7 +396,7 @@ the violated ratios from its report. The make recipe stops on any violation, and
 repeated or unreadable. The specification wants the routed blocks clean in the kit's rules, and signoff's ``routed``
 check leaves antennas out.
 
-.. list-table:: Antenna check, in CI runs Z25 and Z26
+.. list-table:: Antenna check, in ``make test`` on the code of commit 6b54dc9
    :header-rows: 1
 
    * - block
@@ -412,8 +412,8 @@ check leaves antennas out.
 Results
 -------
 
-The figures below come from the block stage of CI run J in ``doc/ci.rst``, on two cores. Run K gave the same
-figures, and routed in 4.1 s rather than 3.8 s.
+The figures below come from the block step of ``make test`` with 8 jobs on the code of commit 6b54dc9, whose
+placement density follows the block's cells.
 
 .. list-table:: Flow
    :header-rows: 1
@@ -421,7 +421,7 @@ figures, and routed in 4.1 s rather than 3.8 s.
    * - figure
      - value
    * - detailed routing
-     - 0 violations, 293 um of wire, 105 vias
+     - 0 violations, 306 um of wire, 111 vias
    * - largest tap distance after placement
      - 14.16 um, half of the 59 sites between a row's end taps
    * - largest tap distance after filling
@@ -429,7 +429,7 @@ figures, and routed in 4.1 s rather than 3.8 s.
    * - instances, taps included
      - 183
    * - flow time
-     - 3.9 s, of which 3.8 s is detailed routing
+     - 4.5 s, of which 4.4 s is detailed routing
 
 OpenSTA times the routed block with its extracted parasitics. Each input is driven as by ``yolt_inv_1`` and each output
 carries 3.4 fF, about one TH22 input. The table gives the slowest path from each input pin, as ``flow/timing.tcl``
@@ -443,37 +443,37 @@ writes it into ``build/yolt_central/timing.rpt``. Both corners read the same par
      - ss (ns)
      - through, at tt
    * - ``a0``
-     - 1656.2
-     - 184033.9
+     - 1622.4
+     - 178308.5
      - ``take_a0``, ``carry0``, ``sum1``, ``give_s1``
    * - ``a1``
-     - 1619.5
-     - 177934.5
+     - 1632.6
+     - 180689.1
      - ``take_a1``, ``carry1``, ``sum0``, ``give_s0``
    * - ``b0``
-     - 1611.8
-     - 177494.4
+     - 1622.1
+     - 178734.9
      - ``take_b0``, ``carry0``, ``sum1``, ``give_s1``
    * - ``b1``
-     - 1619.2
-     - 178406.9
+     - 1639.6
+     - 180892.1
      - ``take_b1``, ``carry1``, ``sum0``, ``give_s0``
    * - ``cin0``
-     - 1524.4
-     - 165037.2
+     - 1544.6
+     - 170453.0
      - ``take_cin0``, ``carry0``, ``sum1``, ``give_s1``
    * - ``cin1``
-     - 1525.5
-     - 165126.0
+     - 1531.3
+     - 166525.5
      - ``take_cin1``, ``carry1``, ``sum0``, ``give_s0``
    * - ``ack``
-     - 2182.2
-     - 244343.8
-     - ``request``, ``take_a0``, ``carry0``, ``sum1``, ``give_s1``
+     - 2170.9
+     - 241846.8
+     - ``request``, ``take_b1``, ``carry1``, ``sum0``, ``give_s0``
    * - ``rst``
-     - 1621.6
-     - 176642.4
-     - ``take_a0``, ``carry0``, ``sum1``, ``give_s1``
+     - 1618.3
+     - 174553.2
+     - ``take_a1``, ``carry1``, ``sum0``, ``give_s0``
 
 Every path runs through a carry into the other rail's sum, and ``ack`` adds the request inverter. The ss paths take
 about 110 times as long as the tt paths.
@@ -487,7 +487,8 @@ Slowest path in ngspice
 
 Signoff's ``routed`` check does not judge the block's timing, and the ring period study will read the same Liberty
 arcs, so we simulate the slowest path again. ``flow/timing.tcl`` writes the path from ``ack`` to ``s1`` for both waves
-at both corners into ``build/yolt_central/path.rpt``. ``python -m yolt.paths`` (``make paths``) builds an ngspice deck of
+at both corners into ``build/yolt_central/path.rpt``. In this placement it lies within 2% of the slowest path from
+``ack``, which mirrors it through ``take_b1``, ``carry1`` and ``sum0`` to ``s0``. ``python -m yolt.paths`` (``make paths``) builds an ngspice deck of
 the whole block from the extracted cells in ``build/extracted/``, puts each net's wire capacitance from the block's
 SPEF on it as one capacitor, drives every input through an extracted ``yolt_inv_1`` from a step and loads every output
 with 3.4 fF, as the timing assumes. The operands a = 0, b = 0 and cin = 1 make carry rail 0 fire on ``a0`` and ``b0``
@@ -508,56 +509,57 @@ than 0.5% at either corner.
      - ss DATA
      - ss NULL
    * - driver
-     - 17.9 / 28.0
-     - 19.1 / 29.1
-     - 1580 / 2499
-     - 2154 / 3280
+     - 18.2 / 28.4
+     - 19.4 / 29.4
+     - 1610 / 2525
+     - 2195 / 3334
    * - ``request``
-     - 304.0 / 302.7
-     - 293.5 / 298.7
-     - 33856 / 33469
-     - 26708 / 27736
+     - 310.8 / 309.5
+     - 300.0 / 305.3
+     - 34648 / 34274
+     - 27312 / 28352
    * - ``take_a0``
-     - 677.8 / 737.3
-     - 479.3 / 513.8
-     - 79104 / 87731
-     - 50954 / 56376
+     - 659.2 / 721.1
+     - 473.1 / 508.9
+     - 76903 / 85866
+     - 50524 / 56111
    * - ``carry0``
-     - 527.6 / 588.0
-     - 488.0 / 509.5
-     - 60364 / 66031
-     - 54642 / 56974
+     - 507.1 / 580.5
+     - 481.6 / 505.1
+     - 57626 / 64979
+     - 53869 / 56379
    * - ``sum1``
-     - 387.2 / 370.2
-     - 569.0 / 566.4
-     - 40632 / 40904
-     - 58779 / 59517
+     - 388.5 / 371.7
+     - 570.0 / 567.0
+     - 40781 / 41081
+     - 58891 / 59614
    * - ``give_s1``
      - 267.6 / 272.0
-     - 255.5 / 258.0
-     - 28808 / 29451
-     - 28513 / 29047
+     - 255.3 / 257.9
+     - 28802 / 29448
+     - 28504 / 29039
    * - end to end
-     - 2164.3 / 2270.1
-     - 2085.3 / 2146.4
-     - 242764 / 257585
-     - 219597 / 229650
+     - 2133.1 / 2254.7
+     - 2080.0 / 2144.2
+     - 238761 / 255649
+     - 219100 / 229494
 
-The figures come from ``make paths`` on the block of this commit, on an 8-core machine with one ngspice thread per
-corner. End to end, ngspice takes 2.9% to 6.1% longer than the timing. Apart from the driver, three stage figures
-differ by more than 10%.
+The figures come from ``make paths`` on the code of commit 6b54dc9, on an 8-core machine with one ngspice thread per
+corner. End to end, ngspice takes 3.1% to 7.1% longer than the timing. Apart from the driver, four stage figures
+differ by more than 10%. The lone-stage figures in the notes below were taken with the slews and loads of the earlier
+placement at a fixed density of 0.6, whose stage timings lay within 4% of today's.
 
-- ``take_a0``, DATA at ss (10.9%) and NULL at ss (10.6%), and 8.8% for DATA at tt. ``ki`` is ``request`` driving the
+- ``take_a0``, DATA at ss (11.7%) and NULL at ss (11.1%), and 9.4% for DATA at tt. ``ki`` is ``request`` driving the
   ten register gates and 7.3 fF of wire, 41 fF in all. Its edge is not the straight ramp that the Liberty arcs were
   characterised with, because its upper part is slower, and TH22N switches late in its ``B`` edge, where the HOLD
   NULL pfet on ``B`` still holds Z up. A lone extracted TH22N at tt with ``A`` high and 13.1 fF on ``Y`` takes
   678.8 ns from a straight ramp of the timed 427 ns slew, which matches the Liberty's 677.8 ns. Driven instead by an
   extracted INV_1 into the 41 fF of ``ki``, whose edge has the same 426 ns slew, it takes 754.4 ns.
-- ``carry0``, DATA at tt (11.4%). The Liberty arc moves one input with the others held, while in the block ``a0_held``
+- ``carry0``, DATA at tt (14.5%) and at ss (12.8%). The Liberty arc moves one input with the others held, while in the block ``a0_held``
   and ``b0_held`` rise together, 26 ns apart at tt. A lone extracted TH23 with 8.8 fF on ``Y`` takes 525.3 ns when
   ``A`` alone ramps with the timed 333 ns slew and 565.0 ns when ``A`` and ``B`` ramp together. The rest comes from the
   shape of the ``a0_held`` edge, as for ``take_a0``.
-- The driver, 52% to 58% at both corners. OpenSTA gives a driving cell's delay into the port's load less its delay with
+- The driver, 51% to 57% at both corners. OpenSTA gives a driving cell's delay into the port's load less its delay with
   no load, while ngspice gives the whole delay. By hand from INV_1's tt ``cell_fall`` table extrapolated to a zero
   input slew, the delay is 29.2 ns into the 2.9 fF of ``ack`` and 11.3 ns into none, which leaves OpenSTA's 17.9 ns.
   The driver is left out of the end to end figure and of the limit below.

@@ -414,33 +414,33 @@ fails where a miss is unlisted, a listed row no longer misses or this table diff
      - measured against sum
    * - tt
      - ring period
-     - 4.747
-     - 4.571
-     - +3.8%
+     - 4.827
+     - 4.618
+     - +4.5%
    * - tt
      - chain rise
-     - 16.11
-     - 14.36
+     - 16.07
+     - 14.34
      - +12.1%
    * - tt
      - chain fall
-     - 17.09
-     - 16.04
-     - +6.6%
+     - 17.07
+     - 16.02
+     - +6.5%
    * - ss
      - ring period
-     - 545.4
-     - 515.9
-     - +5.7%
+     - 554.1
+     - 521
+     - +6.4%
    * - ss
      - chain rise
-     - 1759
-     - 1534
-     - +14.7%
+     - 1754
+     - 1531
+     - +14.6%
    * - ss
      - chain fall
-     - 1904
-     - 1786
+     - 1901
+     - 1784
      - +6.6%
 
 No figure misses. The ring's longest lap lies 4 to 6% above its sum, although the sum takes the slower rail at every
@@ -485,7 +485,7 @@ loop's. It is the charge that the loop's supply delivers between the first and t
 stage, times the supply, over the laps between them. It covers the loop's twelve cells, their wires and the divider's
 inputs.
 
-``make vmin`` with ``JOBS=2``, run V2, whose record is ``doc/vmin.csv``
+``make vmin`` with ``JOBS=8``, run V3, on the code of commit 6b54dc9, whose record is ``doc/vmin.csv``
 
 .. list-table:: Ring period and energy per cycle against supply
    :header-rows: 1
@@ -499,341 +499,341 @@ inputs.
      - ss
      - ss period at gmin 1e-19 (us)
    * - 0.50
-     - 4.732
-     - 30.7
+     - 4.814
+     - 31.2
      - 
-     - 543.8
-     - 29.1
+     - 551.3
+     - 29.6
      - 
-     - 543.4
+     - 551.3
    * - 0.49
-     - 5.54
-     - 29.5
+     - 5.637
+     - 30
      - 
-     - 678.9
-     - 28
+     - 689.1
+     - 28.4
      - 
-     - 678.9
+     - 689.1
    * - 0.48
-     - 6.499
-     - 28.3
+     - 6.615
+     - 28.8
      - 
-     - 850.5
-     - 26.8
+     - 865.9
+     - 27.3
      - 
-     - 849.8
+     - 865.9
    * - 0.47
-     - 7.651
-     - 27.1
+     - 7.765
+     - 27.6
      - 
-     - 1075
-     - 25.7
+     - 1092
+     - 26.2
      - 
-     - 1075
+     - 1092
    * - 0.46
-     - 9.006
-     - 26
+     - 9.128
+     - 26.5
      - 
-     - 1369
-     - 24.6
+     - 1394
+     - 25.1
      - 
-     - 1369
+     - 1394
    * - 0.45
-     - 10.65
-     - 24.9
+     - 10.79
+     - 25.4
      - 
-     - 1747
-     - 23.6
+     - 1779
+     - 24
      - 
-     - 1747
+     - 1778
    * - 0.44
-     - 12.63
-     - 23.9
+     - 12.78
+     - 24.3
      - 
-     - 2250
-     - 22.6
+     - 2293
+     - 23
      - 
-     - 2250
+     - 2293
    * - 0.43
-     - 14.99
-     - 22.9
+     - 15.16
+     - 23.3
      - 
-     - 2917
-     - 21.6
-     - 
-     - 2922
-   * - 0.42
-     - 17.76
+     - 2971
      - 21.9
      - 
-     - 3810
-     - 20.6
+     - 2969
+   * - 0.42
+     - 18.02
+     - 22.3
      - 
-     - 3809
-   * - 0.41
-     - 21.24
+     - 3856
      - 20.9
      - 
-     - 4988
-     - 19.6
+     - 3863
+   * - 0.41
+     - 21.43
+     - 21.3
      - 
-     - 5001
-   * - 0.40
-     - 25.37
+     - 5035
      - 20
      - 
-     - 6548
-     - 18.7
+     - 5035
+   * - 0.40
+     - 25.61
+     - 20.3
      - 
-     - 6553
+     - 6634
+     - 19
+     - 
+     - 6636
    * - 0.39
-     - 30.43
-     - 19.2
+     - 30.63
+     - 19.5
      - 
-     - 8673
+     - 8718
+     - 18.1
+     - 
+     - 8715
+   * - 0.38
+     - 36.67
+     - 18.6
+     - 
+     - 1.156e+04
+     - 17.2
+     - 
+     - 1.156e+04
+   * - 0.37
+     - 44.12
      - 17.8
      - 
-     - 8670
-   * - 0.38
-     - 36.61
-     - 18.3
+     - 1.535e+04
+     - 16.3
      - 
-     - 1.15e+04
-     - 16.9
-     - 
-     - 1.147e+04
-   * - 0.37
-     - 43.95
-     - 17.5
-     - 
-     - 1.521e+04
-     - 16
-     - 
-     - 1.525e+04
+     - 1.533e+04
    * - 0.36
-     - 52.92
-     - 16.8
+     - 53.22
+     - 17
      - 
-     - 2.033e+04
-     - 15.2
-     - 
-     - 2.029e+04
-   * - 0.35
-     - 63.98
-     - 16
-     - 
-     - 2.708e+04
-     - 14.3
-     - 
-     - 2.722e+04
-   * - 0.34
-     - 77.41
+     - 2.043e+04
      - 15.4
      - 
-     - 3.624e+04
-     - 13.6
+     - 2.043e+04
+   * - 0.35
+     - 64.44
+     - 16.3
      - 
-     - 3.636e+04
+     - 2.722e+04
+     - 14.6
+     - 
+     - 2.728e+04
+   * - 0.34
+     - 77.63
+     - 15.6
+     - 
+     - 3.658e+04
+     - 13.9
+     - 
+     - 3.652e+04
    * - 0.33
-     - 93.35
-     - 14.8
+     - 93.85
+     - 15
      - 
-     - 4.864e+04
-     - 12.8
+     - 4.903e+04
+     - 13
      - 
-     - 4.881e+04
+     - 4.889e+04
    * - 0.32
-     - 113.4
-     - 14.2
+     - 113.7
+     - 14.4
      - 
-     - 6.549e+04
-     - 12.1
+     - 6.543e+04
+     - 12.3
      - 
-     - 6.536e+04
+     - 6.543e+04
    * - 0.31
-     - 137.2
-     - 13.7
+     - 137.1
+     - 13.9
      - 
-     - 8.788e+04
-     - 11.3
+     - 8.851e+04
+     - 11.5
      - 
-     - 8.812e+04
+     - 8.824e+04
    * - 0.30
-     - 165.7
-     - 13.2
-     - 
-     - 1.184e+05
-     - 10.7
-     - 
-     - 1.184e+05
-   * - 0.29
-     - 200.9
-     - 12.8
-     - 
-     - 1.589e+05
-     - 10
-     - 
-     - 1.598e+05
-   * - 0.28
-     - 244.2
-     - 12.5
-     - 
-     - 2.138e+05
-     - 9.29
-     - 
-     - 2.138e+05
-   * - 0.27
-     - 295.5
-     - 12.2
-     - 
-     - 2.886e+05
-     - 8.75
-     - 
-     - 2.886e+05
-   * - 0.26
-     - 359.6
-     - 12.1
-     - 
-     - 3.849e+05
-     - 8.19
-     - 
-     - 3.849e+05
-   * - 0.25
-     - 436.4
-     - 12
-     - 
-     - 5.18e+05
-     - 7.3
-     - 
-     - 5.183e+05
-   * - 0.24
-     - 529.9
-     - 11.9
-     - 
-     - 6.921e+05
-     - 7.41
-     - 
-     - 6.923e+05
-   * - 0.23
-     - 645.6
-     - 12
-     - 
-     - 9.26e+05
-     - 6.4
-     - 
-     - 9.261e+05
-   * - 0.22
-     - 784.1
-     - 12.2
-     - 
-     - 1.237e+06
-     - 6.46
-     - 
-     - 1.237e+06
-   * - 0.21
-     - 952.7
-     - 12.5
-     - 
-     - 1.647e+06
-     - 5.62
-     - 
-     - 1.646e+06
-   * - 0.20
-     - 1162
-     - 12.9
-     - 
-     - 2.195e+06
-     - 5.4
-     - 
-     - 2.195e+06
-   * - 0.19
-     - 1420
+     - 166.8
      - 13.4
      - 
-     - 2.908e+06
-     - 4.46
+     - 1.189e+05
+     - 10.9
      - 
-     - 2.907e+06
+     - 1.19e+05
+   * - 0.29
+     - 202.3
+     - 13
+     - 
+     - 1.608e+05
+     - 10.2
+     - 
+     - 1.609e+05
+   * - 0.28
+     - 245.5
+     - 12.7
+     - 
+     - 2.142e+05
+     - 9.45
+     - 
+     - 2.142e+05
+   * - 0.27
+     - 298
+     - 12.4
+     - 
+     - 2.887e+05
+     - 8.89
+     - 
+     - 2.887e+05
+   * - 0.26
+     - 361.4
+     - 12.2
+     - 
+     - 3.878e+05
+     - 8.31
+     - 
+     - 3.879e+05
+   * - 0.25
+     - 439.6
+     - 12.1
+     - 
+     - 5.194e+05
+     - 7.43
+     - 
+     - 5.194e+05
+   * - 0.24
+     - 532.6
+     - 12.1
+     - 
+     - 6.962e+05
+     - 7.53
+     - 
+     - 6.952e+05
+   * - 0.23
+     - 647.8
+     - 12.2
+     - 
+     - 9.308e+05
+     - 6.52
+     - 
+     - 9.309e+05
+   * - 0.22
+     - 789.1
+     - 12.4
+     - 
+     - 1.244e+06
+     - 6.56
+     - 
+     - 1.244e+06
+   * - 0.21
+     - 959.4
+     - 12.7
+     - 
+     - 1.658e+06
+     - 5.71
+     - 
+     - 1.658e+06
+   * - 0.20
+     - 1171
+     - 13.1
+     - 
+     - 2.203e+06
+     - 5.49
+     - 
+     - 2.203e+06
+   * - 0.19
+     - 1432
+     - 13.6
+     - 
+     - 2.919e+06
+     - 4.54
+     - 
+     - 2.921e+06
    * - 0.18
-     - 1739
-     - 14.1
+     - 1754
+     - 14.3
      - 
-     - 3.842e+06
-     - 4.21
+     - 3.863e+06
+     - 4.27
      - 
-     - 3.842e+06
+     - 3.858e+06
    * - 0.17
-     - 2149
-     - 15
-     - vmin
-     - 5.068e+06
-     - 3.09
+     - 2170
+     - 15.2
      - 
-     - 5.068e+06
+     - 5.098e+06
+     - 3.12
+     - 
+     - 5.098e+06
    * - 0.16
-     - stops (0 of 3)
+     - 2652
+     - 16
+     - vmin
+     - 6.7e+06
+     - 3.82
      - 
-     - cross-check stops
-     - 6.658e+06
-     - 3.77
-     - 
-     - 6.66e+06
+     - 6.697e+06
    * - 0.15
      - stops (0 of 3)
      - 
+     - cross-check stops
+     - 8.774e+06
+     - 4.26
      - 
-     - 8.718e+06
-     - 4.2
-     - 
-     - 8.719e+06
+     - 8.774e+06
    * - 0.14
      - stops (0 of 3)
      - 
      - 
-     - 1.138e+07
-     - 2.02
+     - 1.146e+07
+     - 2.07
      - 
-     - 1.138e+07
+     - 1.146e+07
    * - 0.13
      - stops (0 of 3)
      - 
      - 
-     - 1.481e+07
-     - 0.175
+     - 1.497e+07
+     - 0.187
      - 
-     - 1.481e+07
+     - 1.497e+07
    * - 0.12
      - stops (0 of 3)
      - 
      - 
-     - 1.928e+07
-     - 4.95
+     - 1.953e+07
+     - 5.02
      - 
-     - 1.927e+07
+     - 1.953e+07
    * - 0.11
      - the TH22 probe fails
      - 
      - 
-     - 2.503e+07
-     - 2.5
+     - 2.547e+07
+     - 2.52
      - 
-     - 2.504e+07
+     - 2.548e+07
    * - 0.10
      - the TH22 probe fails
      - 
      - 
-     - 3.263e+07
-     - 5.87
+     - 3.329e+07
+     - 5.96
      - 
-     - 3.262e+07
+     - 3.327e+07
    * - 0.09
      - the TH22 probe fails
      - 
      - 
-     - 4.268e+07
-     - 0.133
+     - 4.352e+07
+     - 0.128
      - vmin
-     - 4.271e+07
+     - 4.356e+07
    * - 0.08
      - the TH22 probe fails
      - 
@@ -870,28 +870,32 @@ inputs.
 .. image:: vmin.png
    :alt: ring period and energy per cycle against supply at tt and ss
 
-The ring runs down to 0.17 V at tt and to 0.09 V at ss, and both cross-checks stop with no stage alternating. The cold
+The ring runs down to 0.16 V at tt and to 0.09 V at ss, and both cross-checks stop with no stage alternating. The cold
 corner runs lower because its subthreshold slope is steeper, so that an on device stands further above the leakage of
-the off devices at the same supply. At both corners the ring stops because a gate drops the token while one of its
-inputs is still high. At tt 0.16 V stage 1 takes DATA from stage 0 after the release and loses it as soon as its rail
-input returns to NULL, and at ss 0.08 V stage 0 loses the DATA that the reset gave it. The lone TH22 still switches
-five steps lower at tt and three at ss, so the hold of DATA on one input sets vmin, not the switching.
+the off devices at the same supply. The lone TH22 still switches four steps below vmin at tt and three at ss, so the
+hold of DATA on one input sets vmin, not the switching, as it did in run V2.
 
-At 0.50 V the sweep's period of 4.73 us at tt and 544 us at ss lies within 0.4% of the ring bench's figures in
-``doc/benches.rst``. The ss sweep at gmin 1e-19 moves the period by 0.6% at most, at 0.29 V, so no supply misses.
+Run V2 swept the placement at a fixed density of 0.6, and there the tt ring ran down to 0.17 V only. At 0.16 V stage 1
+took DATA from stage 0 after the release and lost it as soon as its rail input returned to NULL, and at ss 0.08 V
+stage 0 lost the DATA that the reset gave it. The present placement puts 30.0 fF of wire on the ring's loop nets,
+where a rerun of the old flow on the same netlist gave 25.8 fF. We have not found which change of the placement gives
+the tt ring its extra step, and have not looked at the waves of run V3 below vmin.
 
-At tt the energy per cycle falls from 30.7 fJ at 0.50 V to its least, 11.9 fJ at 0.24 V, and rises again to 15.0 fJ
-at vmin as the leakage over a longer period takes over. At ss it falls steadily to 5.4 fJ at 0.20 V. Below 0.20 V at
-ss the loop draws under a femtoampere on average, and the figure scatters between 0.1 and 5.9 fJ from one supply to the
-next. The step check at ss vmin moved it from 0.13 to 1.68 fJ, and a one-off run of the same deck with step limits from
-a tenth to a hundredth of a delay gave figures between -0.13 and 3.2 fJ. These figures give the order of the energy and
-no more. The step check moved the period at vmin by -0.8% at tt and -1.3% at ss.
+At 0.50 V the sweep's period of 4.81 us at tt and 551 us at ss lies within 0.5% of the ring bench's figures in
+``doc/benches.rst``. The ss sweep at gmin 1e-19 moves the period by 0.3% at most, at 0.31 V, so no supply misses.
+
+At tt the energy per cycle falls from 31.2 fJ at 0.50 V to its least, 12.1 fJ at 0.25 V, and rises again to 16.0 fJ
+at vmin as the leakage over a longer period takes over. At ss it falls steadily to 5.5 fJ at 0.20 V. Below 0.20 V at
+ss the loop draws under a femtoampere on average, and the figure scatters between 0.13 and 6.0 fJ from one supply to
+the next. The step check at ss vmin moved it from 0.13 to 1.70 fJ, and in run V2 a one-off run of the same deck with
+step limits from a tenth to a hundredth of a delay gave figures between -0.13 and 3.2 fJ. These figures give the order
+of the energy and no more. The step check moved the period at vmin by -1.1% at tt and -1.2% at ss.
 
 ``tests/test_vmin.py`` compares the TH22 delay of each corner's 0.50 V window with the B rise arc of the Liberty file
 at its fastest slew and 5 fF, within 15%, and the energy per cycle at 0.50 V with a sum from the Liberty files within
 10%. The sum takes C V\ :sup:`2` of the rail, completion and request nets of each stage that switch once up and once
 down in a lap, each with its routed wire and pin capacitance, and adds the internal energy of each of those edges at
-its load. It comes to 30.1 fJ at tt and 28.8 fJ at ss. The tests also set vmin from sweeps with unequal results in both
+its load. It comes to 30.6 fJ at tt and 29.2 fJ at ss. The tests also set vmin from sweeps with unequal results in both
 orders, a sweep whose lowest supply runs and one that runs nowhere, a cross-check that runs and one that stops, a
 period move just inside and just past 1% in both directions, and a missing or garbled probe log, wave file and record,
 which must fail. They check that this table and the ``miss:gmin_period`` rows of ``signoff/pending`` follow the
