@@ -41,109 +41,109 @@ takes. CI is never cut off by the clock, since a wall-clock gate would make a la
 Latest pair
 -----------
 
-Runs Z34 and Z35 ran on clean clones of commit 553fa90, under ``taskset -c 0,1`` and ``taskset -c 2,3`` with an empty
-``HOME`` and ``CI=true``. That commit adds the leakage study to stage 2 and ``make vmin``, which CI does not run. Both
-were green. Stage 1 took 1725 s in Z34, the slower run, against its share of 1200 s, which is the row
-``miss:ci_stage_1``. Stage 2 and the total held their shares.
+Runs Z37 and Z38 ran on clean clones of commit 04b9152, under ``taskset -c 0,1`` and ``taskset -c 2,3`` with an empty
+``HOME`` and ``CI=true``. That commit splits the noise bench into one deck a cell and lets the block flow's placement
+density follow each block's cells. Both were green, and every stage and the total held their shares, so the row
+``miss:ci_stage_1`` is gone. Stage 1 took 907 s in Z37, the slower run.
 
-.. list-table:: Runs Z34 and Z35
+.. list-table:: Runs Z37 and Z38
    :header-rows: 1
 
    * - step
-     - run Z34
-     - run Z35
+     - run Z37
+     - run Z38
      - main cost
    * - setup
-     - 26 s
-     - 25 s
+     - 18 s
+     - 18 s
      - the venv and its pinned packages, matplotlib among them
    * - central layout
-     - 13 s
-     - 14 s
+     - 9 s
+     - 11 s
      - the routing tries of ``yolt_th34w2_1``
    * - central extraction
-     - 5 s
      - 4 s
+     - 3 s
      - ``signoff extract`` of the six central cells
    * - central switch
      - 0 s
-     - 1 s
+     - 0 s
      - the switch-level check of five cells
    * - central abstracts
-     - 3 s
-     - 3 s
+     - 2 s
+     - 2 s
      - LEF of the six central cells and the site
    * - central characterisation
-     - 881 s
-     - 869 s
+     - 575 s
+     - 570 s
      - 40 ngspice sessions
    * - block
-     - 8 s
-     - 9 s
+     - 7 s
+     - 6 s
      - place and route of the central block with its antenna check
    * - icarus
-     - 1 s
+     - 0 s
      - 0 s
      - the central block's adder testbench
    * - signoff central
-     - 788 s
-     - 793 s
-     - ``signoff run signoff/central.toml`` with its eight planted faults
+     - 292 s
+     - 292 s
+     - ``signoff run signoff/central.toml`` with the two noise decks and its eight planted faults
    * - **stage 1**
-     - **1725 s**
-     - **1718 s**
+     - **907 s**
+     - **902 s**
      - share 1200 s
    * - library layout
-     - 6 s
-     - 6 s
+     - 4 s
+     - 5 s
      - the ten other cells
    * - library extraction
-     - 6 s
-     - 6 s
+     - 4 s
+     - 4 s
      - ``signoff extract`` of the ten other cells
    * - library switch
      - 0 s
      - 0 s
      - the switch-level check of five cells
    * - library abstracts
-     - 4 s
-     - 4 s
+     - 2 s
+     - 3 s
      - LEF of the ten other cells
    * - library characterisation
-     - 260 s
-     - 260 s
+     - 200 s
+     - 192 s
      - 30 ngspice sessions, and the whole library from them and the central cells' stored results
    * - verilog
      - 0 s
      - 0 s
-     - the models of 15 cells
+     - the models of 16 cells
    * - macro netlist
-     - 17 s
-     - 17 s
+     - 23 s
+     - 22 s
      - ``python -m yolt.outputs``, the output drivers into 5 pF and the ring at tt and ss, and the macro's netlist
    * - icarus macro
      - 0 s
-     - 1 s
+     - 0 s
      - the ring, adder stage and divider testbenches of the full macro
    * - datasheets
      - 11 s
-     - 10 s
+     - 13 s
      - 16 pages, drawn by KLayout and plotted by matplotlib
    * - macro block
-     - 27 s
-     - 27 s
+     - 25 s
+     - 25 s
      - place and route of the full macro with its antenna check, most of it detailed routing
    * - macro parts
      - 1 s
      - 0 s
      - ``python -m yolt.parts``, the ring, chain and adder stage with their wire capacitance
    * - pytest
-     - 98 s
-     - 97 s
-     - 1027 cases on two workers
+     - 103 s
+     - 104 s
+     - 1069 cases on two workers
    * - signoff library
-     - 203 s
-     - 203 s
+     - 174 s
+     - 180 s
      - ``signoff run signoff/yolt.toml`` on all 16 cells, with ``routed`` on the full macro, the macro benches and the
        ring fault
    * - period study
@@ -152,29 +152,32 @@ were green. Stage 1 took 1725 s in Z34, the slower run, against its share of 120
      - ``python -m yolt.period --check``
    * - leakage study
      - 1 s
-     - 1 s
+     - 0 s
      - ``python -m yolt.leakage --check``, with five ngspice sessions for the FILL cells and the tap cell
    * - status check
-     - 1 s
+     - 0 s
      - 1 s
      - the pages' sign-off status against both reports
    * - **stage 2**
-     - **636 s**
-     - **634 s**
+     - **549 s**
+     - **550 s**
      - share 1200 s
    * - **stage 3**
      - **0 s**
      - **0 s**
      - share 300 s, nothing built yet
    * - **total**
-     - **2361 s**
-     - **2352 s**
+     - **1456 s**
+     - **1452 s**
      - target 2700 s
 
-The central characterisation took 881 and 869 s, against 890 s in both runs of Z29 and Z30, and signoff central 788 and
-793 s against 847 and 853 s. Signoff library took 203 s in both runs against 243 and 254 s, with its spec check of the
-three macro benches at both corners at 160 and 172 s. The leakage study and the tests of the leakage study and the
-supply sweep add about 2 s.
+Signoff central took 292 s in both runs, against 788 and 793 s in Z34 and Z35 and 821 s at the fifth review. Its spec
+check of the two decks at six points took 194 and 195 s, and its faults 92 and 93 s against 460 s at the fifth review,
+where the HOLD DATA fault alone simulated the whole noise deck for 452 s. Part of the gain is the day's. The central
+characterisation took 575 and 570 s against 881 and 869 s in Z34 and Z35, so this pair sampled a fast state of the
+machine, like the pair at the fourth review. Scaled by that ratio of 1.53, stage 1 would take about 1390 s on a day
+like Z34's, over its share. The spec figures of both runs equal those of ``make test`` with 8 jobs on the code of
+commit 6b54dc9, from which the results of ``doc/benches.rst`` and ``doc/macro.rst`` come.
 
 Spread between pairs
 --------------------
@@ -261,13 +264,25 @@ On two cores that is about 3.4 minutes, against the plan's estimate of 8. In run
 and 175 s longer than in Z25 and Z26, since signoff runs the benches beside its other checks. ``make parts`` and
 ``make period`` take a second or two.
 
+Noise decks and flow tests
+--------------------------
+
+Before the split joined CI we ran each new deck once at ss 125 C in ``signoff sim signoff/central.toml`` on one core
+of the 8-core machine, with other work on its other cores. ``noise_th22`` took 16 s of CPU and ``noise_th23`` 45 s,
+against 47 s for the single deck. At that cost a point, the spec rows' twelve decks take about 84 s more CPU than the
+six single decks did, while the HOLD DATA fault runs only ``noise_th22``, about 96 s for its six points.
+``tests/test_noise.py`` took 75 s on one core for its 39 cases, against 74 s for the 12 cases of the single deck's
+tests. The new tests of the block flow, ``tests/test_block.py`` and ``tests/test_tap_model.py``, took 10 s together on
+one core.
+
 Studies outside CI
 ------------------
 
 ``make vmin`` sweeps the routed ring's supply at tt and ss (``doc/results.rst``). It makes 138 sweep runs, two
 cross-checks over ten times the window and two step checks, each a TH22 probe and a ring run in ngspice sessions of one
 thread. Run V2, on the code of commit 553fa90, took 3948 s on 2 cores under ``taskset -c 4,5`` with ``JOBS=2``, while
-the machine's other cores ran other work. At over an hour it stays out of ``make test``.
+the machine's other cores ran other work. Run V3, on the code of commit 6b54dc9, took 1004 s on all eight cores with
+``JOBS=8``. At about an hour on 2 cores it stays out of ``make test``.
 
 The leakage study in stage 2 takes about a second, most of it five ngspice sessions for the FILL cells and the tap
 cell, and its tests and those of the sweep about two more.
@@ -423,5 +438,9 @@ and the pairs from Z10 on ran two at a time as above, the rest alone.
      - 553fa90
      - the leakage study and ``make vmin``
      - 2361, 2352 s
+   * - Z37, Z38
+     - 04b9152
+     - the noise decks one cell a deck, and the block flow for any netlist
+     - 1456, 1452 s
 
 Runs Z17 and Z18 were stopped because Z18 shared its cores with the rest of Z17, so they give no figures.

@@ -315,7 +315,7 @@ answered here. S1 and S2 belong to the Liberty reader, which is not built yet.
      - The HOLD DATA fault simulated the whole noise deck, TH23 copies included, at six points while one core idled.
      - medium
      - The fault runs TH22's deck alone. ``miss:ci_stage_1`` stays until a pair shows stage 1 within its share.
-     - ``doc/ci.rst`` and the stage rows
+     - ``doc/ci.rst``, where runs Z37 and Z38 took 907 and 902 s in stage 1, and the row is gone
 
 Random mutant draw
 ------------------

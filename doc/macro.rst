@@ -372,9 +372,10 @@ warning.
 
 The target density of global placement is the cells' share of the sites that the taps leave free, rounded up to a
 hundredth, plus one hundredth for the placer's own rounding. The flow prints it after the taps. In ``make test`` on
-the code of commit 6b54dc9 it came to 0.47 for the central block and 0.53 for the full macro. OpenROAD raises a target below its own figure for that share with
-warning GPL-0302. Its pin density adjustment grows or shrinks each cell of more than two signal pins by up to 20% each
-way, which moves that figure by more than a hundredth, so the flow turns the adjustment off.
+the code of commit 6b54dc9 it came to 0.47 for the central block and 0.53 for the full macro. OpenROAD raises a target
+below its own figure for that share with warning GPL-0302. Its pin density adjustment grows or shrinks each cell of
+more than two signal pins by up to 20% each way, which moves that figure by more than a hundredth, so the flow turns
+the adjustment off.
 
 ``tests/test_block.py`` runs a small NCL stage through ``flow/block.tcl`` with 26% and 88% of the free sites taken. It
 checks the density and that no GPL-0302 appears, and that the denser run leaves a FILL size unused. The same stage must
@@ -488,12 +489,13 @@ Slowest path in ngspice
 Signoff's ``routed`` check does not judge the block's timing, and the ring period study will read the same Liberty
 arcs, so we simulate the slowest path again. ``flow/timing.tcl`` writes the path from ``ack`` to ``s1`` for both waves
 at both corners into ``build/yolt_central/path.rpt``. In this placement it lies within 2% of the slowest path from
-``ack``, which mirrors it through ``take_b1``, ``carry1`` and ``sum0`` to ``s0``. ``python -m yolt.paths`` (``make paths``) builds an ngspice deck of
-the whole block from the extracted cells in ``build/extracted/``, puts each net's wire capacitance from the block's
-SPEF on it as one capacitor, drives every input through an extracted ``yolt_inv_1`` from a step and loads every output
-with 3.4 fF, as the timing assumes. The operands a = 0, b = 0 and cin = 1 make carry rail 0 fire on ``a0`` and ``b0``
-and sum rail 1 wait for it, which puts the path through ``take_a0``, ``carry0`` and ``sum1``. After a reset the DATA
-wave starts when ``ack`` falls, and the NULL wave when it rises again with the operands already low.
+``ack``, which mirrors it through ``take_b1``, ``carry1`` and ``sum0`` to ``s0``. ``python -m yolt.paths`` (``make
+paths``) builds an ngspice deck of the whole block from the extracted cells in ``build/extracted/``, puts each net's
+wire capacitance from the block's SPEF on it as one capacitor, drives every input through an extracted ``yolt_inv_1``
+from a step and loads every output with 3.4 fF, as the timing assumes. The operands a = 0, b = 0 and cin = 1 make
+carry rail 0 fire on ``a0`` and ``b0`` and sum rail 1 wait for it, which puts the path through ``take_a0``, ``carry0``
+and ``sum1``. After a reset the DATA wave starts when ``ack`` falls, and the NULL wave when it rises again with the
+operands already low.
 
 Each stage runs from the 50% crossing of its input net to that of its output net, and every node must cross once, in
 the sense that the timing report gives it. The end to end figure runs from ``ack`` to ``s1``. The largest time step is
@@ -555,14 +557,14 @@ placement at a fixed density of 0.6, whose stage timings lay within 4% of today'
   NULL pfet on ``B`` still holds Z up. A lone extracted TH22N at tt with ``A`` high and 13.1 fF on ``Y`` takes
   678.8 ns from a straight ramp of the timed 427 ns slew, which matches the Liberty's 677.8 ns. Driven instead by an
   extracted INV_1 into the 41 fF of ``ki``, whose edge has the same 426 ns slew, it takes 754.4 ns.
-- ``carry0``, DATA at tt (14.5%) and at ss (12.8%). The Liberty arc moves one input with the others held, while in the block ``a0_held``
-  and ``b0_held`` rise together, 26 ns apart at tt. A lone extracted TH23 with 8.8 fF on ``Y`` takes 525.3 ns when
-  ``A`` alone ramps with the timed 333 ns slew and 565.0 ns when ``A`` and ``B`` ramp together. The rest comes from the
-  shape of the ``a0_held`` edge, as for ``take_a0``.
-- The driver, 51% to 57% at both corners. OpenSTA gives a driving cell's delay into the port's load less its delay with
-  no load, while ngspice gives the whole delay. By hand from INV_1's tt ``cell_fall`` table extrapolated to a zero
-  input slew, the delay is 29.2 ns into the 2.9 fF of ``ack`` and 11.3 ns into none, which leaves OpenSTA's 17.9 ns.
-  The driver is left out of the end to end figure and of the limit below.
+- ``carry0``, DATA at tt (14.5%) and at ss (12.8%). The Liberty arc moves one input with the others held, while in the
+  block ``a0_held`` and ``b0_held`` rise together, 26 ns apart at tt. A lone extracted TH23 with 8.8 fF on ``Y`` takes
+  525.3 ns when ``A`` alone ramps with the timed 333 ns slew and 565.0 ns when ``A`` and ``B`` ramp together. The rest
+  comes from the shape of the ``a0_held`` edge, as for ``take_a0``.
+- The driver, 51% to 57% at both corners. OpenSTA gives a driving cell's delay into the port's load less its delay
+  with no load, while ngspice gives the whole delay. By hand from INV_1's tt ``cell_fall`` table extrapolated to a
+  zero input slew, the delay is 29.2 ns into the 2.9 fF of ``ack`` and 11.3 ns into none, which left OpenSTA's 17.9 ns
+  there. The driver is left out of the end to end figure and of the limit below.
 
 The lone stages come from ``ngspice -b benches/review/path_stages.sp`` on the extracted cells. The ring period study
 reads the same arcs, so it should expect a Liberty sum to read low by about this much where a gate's input comes from
