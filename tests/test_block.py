@@ -57,8 +57,8 @@ def dense(tmp_path_factory):
 def test_pin_that_the_cell_lacks_stops(tmp_path):
     flow = run_flow("missing_pin", tmp_path)
     assert flow.code != 0
-    assert "netlist: instance drive_z0 has no pin Y, block_missing_pin.v line 17" in flow.text
-    assert "netlist: instance drive_z1 has no pin Y, block_missing_pin.v line 18" in flow.text
+    assert "netlist: instance drive_z0 has no pin Y, block_missing_pin.v line 18" in flow.text
+    assert "netlist: instance drive_z1 has no pin Y, block_missing_pin.v line 19" in flow.text
     assert "floorplan:" not in flow.text
 
 
