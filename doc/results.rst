@@ -326,10 +326,11 @@ the output settled within 0.2% of the supply.
    ===============  ==========  ========  ============  ============  ===========  ==========  =========  =========  =============
 
 Our cells are faster at both corners, and by far the most at ss -40 C, where every pull-up in the kit's cells runs
-through hvt pfets. They lose in energy at both corners. The kit's netlists carry neither parasitic capacitors nor
-junction areas while ours are extracted, which favours the kit in that figure. Our 3.33 um template against the kit's
-2.72 um rows costs ``yolt_th12_1`` its area, although it is narrower than ``or2_1``. ``yolt_th23_1`` has 20 transistors
-against the 14 of ``maj3_1`` and loses in area by a wide margin.
+through hvt pfets. They lose in energy at both corners. At ss -40 C the internal node of ``or2_1`` still charges after
+X has settled in the window that we read, so its 0.406 fJ is a lower bound. The kit's netlists carry neither parasitic
+capacitors nor junction areas while ours are extracted, which favours the kit in that figure. Our 3.33 um template
+against the kit's 2.72 um rows costs ``yolt_th12_1`` its area, although it is narrower than ``or2_1``. ``yolt_th23_1``
+has 20 transistors against the 14 of ``maj3_1`` and loses in area by a wide margin.
 
 ``tests/test_compare.py`` fails when a loss is missing from ``signoff/pending``, when a listed row is no longer a loss,
 and when the table above differs from what the command prints now. It also holds our inverter's delays and energy to
